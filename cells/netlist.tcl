@@ -1,0 +1,105 @@
+source [file join [file dirname [info script]] sizing.tcl]
+
+proc um {value} {
+    return "[format %g $value]u"
+}
+
+proc device {name drain gate source bulk model w l} {
+    return "x$name $drain $gate $source $bulk $model w=[um $w] l=[um $l]"
+}
+
+# A chain of equal devices or resistor segments from one node to another.
+# Each segment is its own instance, so that the layout can match it one to one.
+proc chain {prefix inner from to count make} {
+    set lines {}
+    set node $from
+    for {set index 1} {$index <= $count} {incr index} {
+        set next [expr {$index == $count ? $to : "${inner}$index"}]
+        lappend lines [{*}$make ${prefix}$index $node $next]
+        set node $next
+    }
+    return $lines
+}
+
+proc nmos_segment {size name drain source} {
+    lassign $size w l
+    return [device $name $drain IBIAS $source VSS sg13_hv_nmos $w $l]
+}
+
+proc rppd_segment {size name first second} {
+    lassign $size w l
+    return "x$name $first $second VSS rppd w=[um $w] l=[um $l]"
+}
+
+proc core_netlist {values} {
+    dict with values {}
+    set nmos [list $nmos_w $nmos_l]
+    set res [list $res_w $res_l]
+    set quads [expr {$units_per_side / $units_per_quad}]
+
+    set lines [list ".subckt $core_cell VDD VSS IBIAS BLEED OUT"]
+
+    lappend lines "* bias diode and tail"
+    lappend lines [device mbias IBIAS IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
+    for {set index 1} {$index <= $tail_units} {incr index} {
+        lappend lines [device mtail$index TAIL IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
+    }
+
+    lappend lines "* emitter degeneration"
+    lappend lines {*}[chain re1_ RE1_ E1 TAIL $re_segments [list rppd_segment $res]]
+    lappend lines {*}[chain re2_ RE2_ E2 TAIL $re_segments [list rppd_segment $res]]
+
+    lappend lines "* transducers, Q1 at the hot edge"
+    for {set index 1} {$index <= $quads} {incr index} {
+        lappend lines "xq1_$index C1 VB E1 VSS dtmon_quad"
+    }
+    for {set index 1} {$index <= $quads} {incr index} {
+        lappend lines "xq2_$index BLEED VB E2 VSS dtmon_quad"
+    }
+
+    lappend lines "* load mirrors"
+    lappend lines [device m1a C1 C1 VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
+    lappend lines [device m1b OUT C1 VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
+    lappend lines [device m2a BLEED BLEED VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
+    lappend lines [device m2b N3 BLEED VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
+    lappend lines [device m3a N3 N3 VSS VSS sg13_hv_nmos $mirror_nmos_w $mirror_nmos_l]
+    lappend lines [device m3b OUT N3 VSS VSS sg13_hv_nmos $mirror_nmos_w $mirror_nmos_l]
+
+    lappend lines "* offset sink on the Q1 collector"
+    lappend lines {*}[chain mos OS C1 VSS $offset_stack [list nmos_segment $nmos]]
+
+    lappend lines "* base reference, VDD - VSG - V_X"
+    lappend lines [device mrep VR VR VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
+    lappend lines {*}[chain rx X VR VB $rx_segments [list rppd_segment $res]]
+    for {set index 1} {$index <= $replica_units} {incr index} {
+        lappend lines [device mx$index VB IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
+    }
+
+    lappend lines ".ends $core_cell"
+    return [join $lines \n]
+}
+
+proc leaf {name} {
+    set handle [open [file join [file dirname [info script]] $name.spice] r]
+    set text [read $handle]
+    close $handle
+    return [string trimright $text]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh cells/netlist.tcl SIZING OUTPUT"
+        exit 2
+    }
+    lassign $argv sizing_path output
+    if {[catch {sizing::read $sizing_path} values]} {
+        puts stderr $values
+        exit 1
+    }
+    set text "* [dict get $values core_cell], written by cells/netlist.tcl from $sizing_path\n"
+    append text [leaf dtmon_quad] \n\n [core_netlist $values] \n
+    file mkdir [file dirname $output]
+    set handle [open $output w]
+    puts -nonewline $handle $text
+    close $handle
+}

@@ -1,0 +1,540 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root cells netlist.tcl]
+source [file join $root layout quad.tcl]
+
+namespace eval tiler {
+    variable wire 0.3
+    variable pitch 0.8
+    variable gap 1.0
+    variable margin 1.0
+    variable row_space 2.0
+    variable tap_height 0.36
+    variable tap_reach 1.5
+    variable well_surround 0.62
+    variable offset_row 8
+
+    variable layers {metal1 metal2 metal3}
+    variable vias {via1 via2}
+    variable parts
+    variable rows {}
+}
+
+proc tiler::fail {message} {
+    puts stderr "tiler: $message"
+    exit 1
+}
+
+proc tiler::snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc tiler::rect {layer x1 y1 x2 y2} {
+    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# The centre is snapped first: a 0.2 um cut square that straddles the grid
+# comes out 0.195 um wide, and Magic then writes no cut in it.
+proc tiler::square {layer x y half} {
+    set x [snap $x]
+    set y [snap $y]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stacked vias from one metal level up to another.  The pads are 0.4 um
+# square, because a lone 0.3 um pad is below the minimum metal area.
+proc tiler::via {x y from to} {
+    variable layers
+    variable vias
+    for {set level $from} {$level <= $to} {incr level} {
+        square [lindex $layers [expr {$level - 1}]] $x $y 0.2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        square [lindex $vias [expr {$level - 1}]] $x $y 0.1
+    }
+}
+
+# horizontal or vertical wire between two points, covering both ends
+proc tiler::strap {layer x1 y1 x2 y2} {
+    variable wire
+    set half [expr {$wire / 2.0}]
+    lassign [lmap value [list $x1 $y1 $x2 $y2] {snap $value}] x1 y1 x2 y2
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# instances of the schematic as name -> {model nets w l}, sizes in um
+proc tiler::instances {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![string match x* $line]} {
+            continue
+        }
+        set nets {}
+        set w 0
+        set l 0
+        foreach token [lrange $line 1 end] {
+            if {[regexp {^(w|l)=([0-9.eE+-]+)u$} $token -> key value]} {
+                set $key $value
+            } elseif {[string match *=* $token]} {
+                fail "cannot read '$token' of [lindex $line 0]"
+            } else {
+                lappend nets $token
+            }
+        }
+        dict set result [lindex $line 0] [list [lindex $nets end] [lrange $nets 0 end-1] $w $l]
+    }
+    return $result
+}
+
+proc tiler::extent {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    return $values
+}
+
+# label centres of a cell, relative to its lower-left corner
+proc tiler::labels {def names} {
+    set here [cellname list window]
+    load $def
+    select top cell
+    lassign [box values] left bottom
+    set result [dict create]
+    foreach name $names {
+        box $left $bottom $left $bottom
+        findlabel $name
+        lassign [box values] x1 y1 x2 y2
+        if {$x1 == $left && $y1 == $bottom} {
+            fail "cell $def has no label $name"
+        }
+        dict set result $name [list [expr {($x1 + $x2) / 2.0 - $left}] [expr {($y1 + $y2) / 2.0 - $bottom}]]
+    }
+    select clear
+    load $here
+    return $result
+}
+
+proc tiler::generate {name model w l x lift} {
+    box $x $lift $x $lift
+    switch -- $model {
+        sg13_hv_nmos - sg13_hv_pmos {
+            magic::gencell sg13g2::$model $name w $w l $l nf 1 m 1 guard 0 botc 0
+            set pins {D G S}
+        }
+        rppd {
+            magic::gencell sg13g2::rppd $name w $w l $l m 1 nx 1 guard 0 bar 0
+            set pins {R1 R2}
+        }
+        default {
+            fail "no generator for $name ($model)"
+        }
+    }
+    select cell $name
+    move to $x $lift
+    select clear
+    return [labels [instance list celldef $name] $pins]
+}
+
+# Turns a resistor upside down, so that a series chain keeps its joints on
+# one side of the row; R1 then lies at the bottom.
+proc tiler::turn {name pins} {
+    lassign [extent $name] x1 y1 x2 y2
+    select cell $name
+    upsidedown
+    select clear
+    set result [dict create]
+    dict for {pin position} $pins {
+        lassign $position px py
+        dict set result $pin [list $px [expr {$y2 - $y1 - $py}]]
+    }
+    return $result
+}
+
+proc tiler::place_quad {name x lift} {
+    box $x $lift $x $lift
+    getcell $quad::cell child 0 0 parent $x $lift
+    identify $name
+    select clear
+    return [labels $quad::cell {C B E VSS}]
+}
+
+# A row of instances from x = 0, moved into place later.  Rows start apart,
+# because Magic refuses an instance on an exact copy of itself.
+# Each terminal is {net x y direction level}, relative to the row, and
+# goes up or down on metal3 to a channel of its own row.
+proc tiler::row {kind names {direction up}} {
+    variable parts
+    variable rows
+    variable gap
+    variable pitch
+    variable tap_height
+    variable tap_reach
+
+    set pin_nets [dict create D 0 G 1 S 2 R1 0 R2 1 C 0 B 1 E 2 VSS 3]
+    set lift [expr {1000.0 * ([llength $rows] + 1)}]
+    set x 0.0
+    set height 0.0
+    set placed {}
+    set terminals {}
+    set shared ""
+    set high {}
+    set low {}
+    foreach name $names {
+        lassign [dict get $parts $name] model nets w l
+        switch -- $model {
+            sg13_hv_nmos {set bulk VSS}
+            sg13_hv_pmos {set bulk VDD}
+            default {set bulk ""}
+        }
+        if {$bulk ne "" && [lindex $nets 3] ne $bulk} {
+            fail "$name has its bulk on [lindex $nets 3], but its row ties it to $bulk"
+        }
+        # the quad's straps run across the whole cell on metal2, with metal3 free above
+        if {$model eq $quad::cell} {
+            set pins [place_quad $name $x $lift]
+            if {$shared ne "" && $shared ne $nets} {
+                fail "the quads of one row share their straps, and $name has other nets"
+            }
+        } else {
+            set pins [generate $name $model $w $l $x $lift]
+        }
+        if {$model eq "rppd"} {
+            lassign $nets top bottom
+            if {$top in $low || $bottom in $high} {
+                set pins [turn $name $pins]
+                lassign $nets bottom top
+            }
+            lappend high $top
+            lappend low $bottom
+        }
+        lassign [extent $name] x1 y1 x2 y2
+        set y1 [expr {$y1 - $lift}]
+        set y2 [expr {$y2 - $lift}]
+        set height [expr {max($height, $y2)}]
+        set index 0
+        dict for {pin position} $pins {
+            lassign $position px py
+            set where [expr {$model eq "rppd" && 2 * $py < $y2 - $y1 ? "down" : $direction}]
+            set net [lindex $nets [dict get $pin_nets $pin]]
+            if {$model ne $quad::cell} {
+                lappend terminals [list $net [expr {$x1 + $px}] [expr {$y1 + $py}] $where 2]
+            } elseif {$shared eq ""} {
+                lappend terminals [list $net [expr {$x1 + 1.0 + $index * $pitch}] [expr {$y1 + $py}] $where 2]
+            }
+            incr index
+        }
+        if {$model eq $quad::cell} {
+            set shared $nets
+        }
+        lappend placed [list $name $x1 $y1 $x2 $y2]
+        set x [expr {$x2 + $gap}]
+    }
+
+    set bottom 0.0
+    if {$kind in {nmos pmos}} {
+        set bottom [expr {-$tap_height - 0.5}]
+        set supply [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+        lappend terminals [list $supply [expr {-$tap_reach + 0.5}] [expr {$bottom + $tap_height / 2.0}] $direction 1]
+    }
+    set quads [expr {$kind eq "quad" ? [labels $quad::cell {C B E VSS}] : {}}]
+    lappend rows [dict create kind $kind lift $lift placed $placed width [expr {$x - $gap}] \
+        bottom $bottom top $height terminals $terminals quads $quads]
+}
+
+proc tiler::chunks {items size} {
+    set result {}
+    for {set i 0} {$i < [llength $items]} {incr i $size} {
+        lappend result [lrange $items $i [expr {$i + $size - 1}]]
+    }
+    return $result
+}
+
+proc tiler::named {pattern} {
+    variable parts
+    return [lsort -dictionary [dict keys $parts $pattern]]
+}
+
+# left-edge track assignment for one channel; intervals are {net xmin xmax}
+proc tiler::assign {intervals} {
+    variable pitch
+    set ends {}
+    set result [dict create]
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval net xmin xmax
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + $pitch > $xmin} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $xmax
+        } else {
+            lset ends $track $xmax
+        }
+        dict set result $net $track
+    }
+    return [list [llength $ends] $result]
+}
+
+proc tiler::route {} {
+    variable rows
+    variable pitch
+    variable margin
+    variable row_space
+
+    # channels and global nets
+    set spans [dict create]
+    set channels_of [dict create]
+    set left 0.0
+    set index 0
+    foreach row $rows {
+        foreach terminal [dict get $row terminals] {
+            lassign $terminal net x y direction
+            set key $index,$direction
+            if {[dict exists $spans $key $net]} {
+                lassign [dict get $spans $key $net] xmin xmax
+                dict set spans $key $net [list [expr {min($xmin, $x)}] [expr {max($xmax, $x)}]]
+            } else {
+                dict set spans $key $net [list $x $x]
+            }
+            dict lappend channels_of $net $key
+            set left [expr {min($left, $x)}]
+        }
+        incr index
+    }
+    set trunk_x [dict create]
+    set count 0
+    foreach net [lsort [dict keys $channels_of]] {
+        if {[llength [lsort -unique [dict get $channels_of $net]]] > 1} {
+            dict set trunk_x $net [expr {$left - 1.5 - $count * $pitch}]
+            incr count
+        }
+    }
+
+    set assigned [dict create]
+    set heights [dict create]
+    dict for {key nets} $spans {
+        set intervals {}
+        dict for {net span} $nets {
+            lassign $span xmin xmax
+            if {[dict exists $trunk_x $net]} {
+                set xmin [dict get $trunk_x $net]
+            } elseif {$xmin == $xmax} {
+                fail "net $net has a single terminal"
+            }
+            dict set spans $key $net [list $xmin $xmax]
+            lappend intervals [list $net $xmin $xmax]
+        }
+        lassign [assign $intervals] count tracks
+        dict set assigned $key $tracks
+        dict set heights $key [expr {$count ? 2 * $margin + $count * $pitch : 0.0}]
+    }
+
+    # rows stacked bottom to top, each between its own channels
+    set bases {}
+    set y 0.0
+    set previous 0.0
+    set index 0
+    foreach row $rows {
+        set below [expr {[dict exists $heights $index,down] ? [dict get $heights $index,down] : 0.0}]
+        if {$index > 0} {
+            set y [expr {$y + max($row_space, $previous + $below)}]
+        }
+        set base [expr {$y - [dict get $row bottom]}]
+        lappend bases $base
+        set y [expr {$base + [dict get $row top]}]
+        set previous [expr {[dict exists $heights $index,up] ? [dict get $heights $index,up] : 0.0}]
+        incr index
+    }
+
+    # tracks
+    set track_y [dict create]
+    set spots [dict create]
+    dict for {key tracks} $assigned {
+        lassign [split $key ,] index direction
+        set row [lindex $rows $index]
+        set base [lindex $bases $index]
+        dict for {net track} $tracks {
+            if {$direction eq "up"} {
+                set ty [expr {$base + [dict get $row top] + $margin + ($track + 0.5) * $pitch}]
+            } else {
+                set ty [expr {$base + [dict get $row bottom] - $margin - ($track + 0.5) * $pitch}]
+            }
+            dict set track_y $key $net $ty
+            lassign [dict get $spans $key $net] xmin xmax
+            strap metal2 $xmin $ty $xmax $ty
+            if {[dict exists $trunk_x $net]} {
+                via [dict get $trunk_x $net] $ty 2 3
+            } else {
+                dict set spots $net [list $xmin $ty metal2]
+            }
+        }
+    }
+
+    # drops from terminals to tracks
+    set index 0
+    foreach row $rows {
+        set base [lindex $bases $index]
+        foreach terminal [dict get $row terminals] {
+            lassign $terminal net x y direction level
+            set y [expr {$y + $base}]
+            set ty [dict get $track_y $index,$direction $net]
+            via $x $y $level 3
+            strap metal3 $x $y $x $ty
+            via $x $ty 2 3
+        }
+        incr index
+    }
+
+    # trunks between channels
+    dict for {net x} $trunk_x {
+        set ys {}
+        foreach key [lsort -unique [dict get $channels_of $net]] {
+            lappend ys [dict get $track_y $key $net]
+        }
+        set ys [lsort -real $ys]
+        strap metal3 $x [lindex $ys 0] $x [lindex $ys end]
+        dict set spots $net [list $x [lindex $ys 0] metal3]
+    }
+
+    return [list $bases $spots]
+}
+
+# moves each row to its height and draws its taps, well and strap bridges
+proc tiler::finish_rows {bases} {
+    variable rows
+    variable tap_height
+    variable tap_reach
+    variable well_surround
+    variable wire
+
+    set index 0
+    foreach row $rows {
+        set base [lindex $bases $index]
+        foreach item [dict get $row placed] {
+            select cell [lindex $item 0]
+            move n [expr {$base - [dict get $row lift]}]
+            select clear
+        }
+        set width [dict get $row width]
+        set kind [dict get $row kind]
+        if {$kind in {nmos pmos}} {
+            set y1 [expr {$base + [dict get $row bottom]}]
+            set y2 [expr {$y1 + $tap_height}]
+            set x1 [expr {-$tap_reach}]
+            if {$kind eq "nmos"} {
+                set diffusion hvpsd
+                set contact hvpsc
+            } else {
+                set diffusion hvnsd
+                set contact hvnsc
+                rect nwell [expr {$x1 - $well_surround}] [expr {$y1 - $well_surround}] \
+                    [expr {$width + $well_surround}] [expr {$base + [dict get $row top]}]
+            }
+            rect $diffusion $x1 $y1 $width $y2
+            rect metal1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$width - 0.04}] [expr {$y2 - 0.04}]
+            rect $contact [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$width - 0.1}] [expr {$y2 - 0.1}]
+        }
+        if {$kind eq "quad"} {
+            set placed [dict get $row placed]
+            for {set i 1} {$i < [llength $placed]} {incr i} {
+                set xa [lindex $placed [expr {$i - 1}] 3]
+                set xb [lindex $placed $i 1]
+                dict for {pin position} [dict get $row quads] {
+                    set py [expr {$base + [lindex $position 1]}]
+                    rect metal2 $xa [expr {$py - $wire / 2.0}] $xb [expr {$py + $wire / 2.0}]
+                }
+            }
+        }
+        incr index
+    }
+}
+
+proc tiler::ports {names spots} {
+    set number 1
+    foreach name $names {
+        if {![dict exists $spots $name]} {
+            fail "port $name has no wire"
+        }
+        lassign [dict get $spots $name] x y layer
+        box [snap $x] [snap $y] [snap $x] [snap $y]
+        label $name c $layer
+        port make $number
+        incr number
+    }
+}
+
+# sizing and schematic
+foreach name {SIZING OUT PYTHON_EXE} {
+    if {![info exists env($name)]} {
+        tiler::fail "set $name in the environment"
+    }
+}
+if {[catch {sizing::read $env(SIZING)} values]} {
+    puts stderr $values
+    exit 1
+}
+set tiler::parts [tiler::instances [core_netlist $values]]
+set cell [dict get $values core_cell]
+
+# fixed seed, so that a rebuild gives the same cell names
+random seed 1
+
+# leaf and top cell
+quad::draw
+cellname create $cell
+load $cell
+box 0 0 0 0
+
+# floorplan, bottom to top: Q2 at the cold edge, Q1 at the hot edge
+set resistors {}
+set pair 0
+foreach first [tiler::named xre1_*] second [tiler::named xre2_*] {
+    if {$pair % 2} {
+        lappend resistors $second $first
+    } else {
+        lappend resistors $first $second
+    }
+    incr pair
+}
+tiler::row quad [tiler::named xq2_*] up
+tiler::row res [concat $resistors [tiler::named xrx*]]
+tiler::row nmos [concat [tiler::named xmtail*] xmbias [tiler::named xmx*] xm3a xm3b]
+foreach chunk [lreverse [tiler::chunks [tiler::named xmos*] $tiler::offset_row]] {
+    tiler::row nmos $chunk
+}
+tiler::row pmos {xm1b xm1a xm2a xm2b xmrep}
+tiler::row quad [tiler::named xq1_*] down
+
+set placed {}
+foreach row $tiler::rows {
+    foreach item [dict get $row placed] {
+        lappend placed [lindex $item 0]
+    }
+}
+set missing {}
+foreach name [dict keys $tiler::parts] {
+    if {$name ni $placed} {
+        lappend missing $name
+    }
+}
+if {[llength $missing]} {
+    tiler::fail "the floorplan leaves out [join $missing {, }]"
+}
+
+lassign [tiler::route] bases spots
+tiler::finish_rows $bases
+tiler::ports {VDD VSS IBIAS BLEED OUT} $spots
+
+select top cell
+puts "tiler: $cell [box width] x [box height] um"
+file mkdir [file dirname $env(OUT)]
+gds write $env(OUT)
+
+# Magic writes rppd without EXTBlock, which the kit's rules need to see it
+if {[catch {exec $env(PYTHON_EXE) [file join $root layout extblock.py] $env(OUT)} message]} {
+    tiler::fail "adding EXTBlock: $message"
+}
+puts $message
+quit -noprompt

@@ -1,0 +1,35 @@
+import os
+
+import pytest
+
+from conftest import CASES, ROOT, run, tool
+
+SIZING = ROOT / "config" / "pa_aging.sizing.tcl"
+
+
+def tile(tmp_path, sizing, pdk_root):
+    output = tmp_path / "core.gds"
+    rc = pdk_root / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    result = run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "tiler.tcl")],
+                 cwd=tmp_path, env={"SIZING": str(sizing), "OUT": str(output),
+                                    "PYTHON_EXE": os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")})
+    return result, output
+
+
+def test_tiler_writes_the_core(tmp_path, pdk_root):
+    result, output = tile(tmp_path, SIZING, pdk_root)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert output.stat().st_size > 0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.sizing.tcl", "cannot read sizing file"),
+    ("garbled.sizing.tcl", "not a flat list of set commands"),
+    ("units_not_four.sizing.tcl", "units_per_side 6 in"),
+    ("nokit.sizing.tcl", "kit 'nokit'"),
+])
+def test_tiler_refuses_a_bad_sizing_file(tmp_path, pdk_root, case, message):
+    result, output = tile(tmp_path, CASES / case, pdk_root)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()

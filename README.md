@@ -1,0 +1,30 @@
+# dtmon
+
+dtmon is a differential thermal monitor for IHP SG13G2. Two npn13G2 transducers form a degenerated differential pair with a PMOS mirror load, and a 10-bit current DAC bleeds current into the Q2 collector until the output crosses its quiescent level. The code that balances the pair reads the temperature difference that a nearby circuit under test causes between Q1 and Q2. A Tcl sizing tool sizes the block from a configuration, a Tcl netlister writes its schematic, and a Magic Tcl tiler lays it out. The pa-aging configuration is the binding one, and lna-bias shows that the same tool serves a second specification.
+
+The plan is in the architecture document of the project, and this repository follows its folder layout.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | writes the pa-aging core's netlist, lays it out in Magic and runs the long form of the dc testbench |
+| `make test` | what CI runs: netlist, layout, the pytest suite, and `signoff run signoff/pa_aging.toml` |
+
+Both run from the repository root and write only under build/.
+
+## Tools
+
+The project needs the sign-off command `signoff`, together with Magic, Netgen, KLayout, ngspice 45, tclsh and the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on the pending list, signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| config | configurations and their sizing files |
+| cells | leaf SPICE subcircuits and the Tcl netlister |
+| layout | Magic Tcl leaf cells and the tiler |
+| benches | ngspice testbenches |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| doc | design review, CI budget and bench notes |
+| tests | pytest suite, with test inputs in tests/cases |
