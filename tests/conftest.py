@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -29,3 +30,30 @@ def pdk_root():
     if not (PDK_ROOT / "ihp-sg13g2" / "libs.tech").is_dir():
         pytest.fail(f"the IHP SG13G2 PDK is not under {PDK_ROOT}")
     return PDK_ROOT
+
+
+SIZING = ROOT / "config" / "pa_aging.sizing.tcl"
+
+# Each bad sizing file is the committed one with a single line changed, so
+# that it stays valid in every other respect as the sizing moves on.
+BAD_SIZINGS = {
+    "missing": None,
+    "garbled": (r"^set nmos_l (.*)$", r"set nmos_l {\1"),
+    "command": (r"^set nmos_l (.*)$", "set nmos_l \\1\nexec true"),
+    "lacking": (r"^set res_w .*\n", ""),
+    "text_value": (r"^set pmos_w .*$", "set pmos_w four"),
+    "fraction": (r"^set tail_units .*$", "set tail_units 2.5"),
+    "units_not_four": (r"^set units_per_side .*$", "set units_per_side 6"),
+    "quad_of_two": (r"^set units_per_quad .*$", "set units_per_quad 2"),
+    "nokit": (r"^set kit .*$", "set kit nokit"),
+}
+
+
+def bad_sizing(folder, name):
+    path = folder / f"{name}.sizing.tcl"
+    change = BAD_SIZINGS[name]
+    if change is not None:
+        text, count = re.subn(change[0], change[1], SIZING.read_text(), flags=re.M)
+        assert count == 1, f"the {name} case no longer applies to {SIZING}"
+        path.write_text(text)
+    return path

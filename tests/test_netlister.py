@@ -2,9 +2,7 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT, run, tool
-
-SIZING = ROOT / "config" / "pa_aging.sizing.tcl"
+from conftest import ROOT, SIZING, bad_sizing, run, tool
 
 
 def sized(name):
@@ -68,19 +66,19 @@ def test_sizes_follow_the_sizing_file(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing.sizing.tcl", "cannot read sizing file"),
-    ("garbled.sizing.tcl", "not a flat list of set commands"),
-    ("command.sizing.tcl", "not a flat list of set commands"),
-    ("lacking.sizing.tcl", "lacks res_w"),
-    ("text_value.sizing.tcl", "pmos_w 'four' in"),
-    ("fraction.sizing.tcl", "tail_units '2.5' in"),
-    ("units_not_four.sizing.tcl", "units_per_side 6 in"),
-    ("quad_of_two.sizing.tcl", "units_per_quad is 2"),
-    ("nokit.sizing.tcl", "kit 'nokit'"),
+    ("missing", "cannot read sizing file"),
+    ("garbled", "not a flat list of set commands"),
+    ("command", "not a flat list of set commands"),
+    ("lacking", "lacks res_w"),
+    ("text_value", "pmos_w 'four' in"),
+    ("fraction", "tail_units '2.5' in"),
+    ("units_not_four", "units_per_side 6 in"),
+    ("quad_of_two", "units_per_quad is 2"),
+    ("nokit", "kit 'nokit'"),
 ])
 def test_bad_sizing_is_refused(tmp_path, case, message):
     output = tmp_path / "core.spice"
-    result = netlist(CASES / case, output)
+    result = netlist(bad_sizing(tmp_path, case), output)
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()

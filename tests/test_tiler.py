@@ -2,9 +2,7 @@ import os
 
 import pytest
 
-from conftest import CASES, ROOT, run, tool
-
-SIZING = ROOT / "config" / "pa_aging.sizing.tcl"
+from conftest import ROOT, SIZING, bad_sizing, run, tool
 
 
 def tile(tmp_path, sizing, pdk_root):
@@ -23,13 +21,13 @@ def test_tiler_writes_the_core(tmp_path, pdk_root):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing.sizing.tcl", "cannot read sizing file"),
-    ("garbled.sizing.tcl", "not a flat list of set commands"),
-    ("units_not_four.sizing.tcl", "units_per_side 6 in"),
-    ("nokit.sizing.tcl", "kit 'nokit'"),
+    ("missing", "cannot read sizing file"),
+    ("garbled", "not a flat list of set commands"),
+    ("units_not_four", "units_per_side 6 in"),
+    ("nokit", "kit 'nokit'"),
 ])
 def test_tiler_refuses_a_bad_sizing_file(tmp_path, pdk_root, case, message):
-    result, output = tile(tmp_path, CASES / case, pdk_root)
+    result, output = tile(tmp_path, bad_sizing(tmp_path, case), pdk_root)
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
