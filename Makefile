@@ -11,7 +11,7 @@ BUILD := build/$(CONFIG)
 SIZING := config/$(CONFIG).sizing.tcl
 CORE := dtmon_$(CONFIG)_core
 
-.PHONY: all netlist layout bench-long pytest signoff test clean
+.PHONY: all netlist layout bench-long crossings pytest signoff test clean
 
 all: netlist layout bench-long
 
@@ -39,6 +39,10 @@ $(BUILD)/$(CORE).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dtmon_q
 # long forms, nominal at every corner; their logs stay under build/signoff
 bench-long: netlist layout
 	signoff sim -j 2 signoff/$(CONFIG).toml dc --samples 0 -D dc_form=dc_long
+
+# the crossings that the corner ranges allow, once outside CI
+crossings: netlist layout
+	signoff sim -j 2 signoff/$(CONFIG)_crossings.toml dc --samples 0
 
 pytest: netlist
 	$(PYTHON) -m pytest -q tests

@@ -111,6 +111,47 @@ The figures below come from `signoff run signoff/pa_aging.toml` on the extracted
 
 Over 40 mismatch samples the three-sigma offset at tt is 2.47 K, the least headroom is 1.85 K at tt and 1.13 K at fast_cold, and the least headroom at the ends of the IBIAS tolerance (1.8 uA and 2.2 uA) is 1.74 K, at fast_cold with 1.8 uA.
 
+`make crossings` runs the dc bench nominally at the crossings that the corner ranges allow. All of its rows were met there, and the largest VCE, 1.063 V, came at ff with the passives at wcs, 3.6 V and -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - HBT, R, C
+     - VDD
+     - Temperature
+     - Headroom (K)
+     - Largest VCE (V)
+   * - ss_cold
+     - ss
+     - wcs
+     - 3.0 V
+     - -40 C
+     - 3.42
+     - 1.06
+   * - ff_hot
+     - ff
+     - bcs
+     - 3.0 V
+     - 125 C
+     - 3.12
+     - 0.73
+   * - ff_passives_slow
+     - ff
+     - wcs
+     - 3.6 V
+     - -40 C
+     - 3.34
+     - 1.06
+   * - ss_passives_fast
+     - ss
+     - bcs
+     - 3.0 V
+     - 125 C
+     - 3.15
+     - 0.73
+
 The plan started from 8 units a side with PMOS mirrors of 4 um / 5 um and NMOS mirrors of 2 um / 10 um. With those sizes the extracted core gave a three-sigma offset of 3.68 K at tt, and one of the 40 samples at fast_cold, run again from its signoff deck, balanced code 1023 at 9.67 K, below the 10 K that balance_headroom_cold asks for. Twelve units a side and mirrors of four times the gate area at the same W/L brought the three-sigma offset at tt to the 2.47 K above.
 
 Testbench

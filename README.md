@@ -10,6 +10,7 @@ The plan is in the architecture document of the project, and this repository fol
 |---|---|
 | `make` | writes the pa-aging core's netlist, lays it out in Magic and runs the long form of the dc testbench |
 | `make test` | what CI runs: netlist, layout, the pytest suite, and `signoff run signoff/pa_aging.toml` |
+| `make crossings` | the dc testbench at the corner crossings that the specification's ranges allow, run once outside CI |
 
 Both run from the repository root and write only under build/.
 
