@@ -42,7 +42,7 @@ Steps measured so far
      - pa_aging netlist and layout, 3 s
    * - pytest, layout check, kit KLayout LVS
      - 8 min
-     - pytest, 17 s (layout check and KLayout LVS not built)
+     - pytest, about 20 s (layout check and KLayout LVS not built)
    * - signoff run pa_aging, with faults
      - 25 min
      - 4 min 25 s on this machine's 8 cores (17 min 28 s of processor time), of which the dc rows took 106 s and the two faults 158 s

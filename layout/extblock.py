@@ -1,10 +1,3 @@
-"""Adds EXTBlock (111/0) over each poly resistor in a GDS written by Magic.
-
-Magic's IHP output leaves the layer out, and without it neither the kit's
-rules nor LVS see a resistor. The block is drawn in the cell that holds the
-resistor's poly, so the hierarchy stays as Magic wrote it.
-"""
-
 import sys
 
 import klayout.db as db
@@ -16,6 +9,9 @@ ENCLOSURE_UM = 0.18  # Rppd.d
 MERGE_UM = 0.155  # closes gaps under EXTB.b, 0.31 um
 
 
+# Magic's IHP output leaves EXTBlock out, and without it neither the kit's
+# rules nor LVS see a resistor. The block goes into the cell that holds the
+# resistor's poly, so the hierarchy stays as Magic wrote it.
 def add_extblock(path):
     layout = db.Layout()
     layout.read(path)
