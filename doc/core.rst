@@ -157,4 +157,4 @@ The plan started from 8 units a side with PMOS mirrors of 4 um / 5 um and NMOS m
 Testbench
 ---------
 
-The dc testbench is run by signoff as a command, tclsh benches/dc.tcl. The extracted netlist renumbers the npn13G2 units, so the command finds each unit of Q1 and Q2 by its collector net, writes their names beside the deck, and runs ngspice on benches/dc.sp. The deck sets T(Q1) - T(Q2) as +dT/2 on every Q1 unit and -dT/2 on every Q2 unit through each unit's dtemp. The balance search steps outward from its guess, doubling the step up to 20 K, until OUT changes side, and then closes by regula falsi with the Illinois modification, within 1 uV of VDD/2 or 30 iterations. A code whose search fails prints a line that starts with "balance failed" and none of the figures that rest on it. The long form, benches/dc_long.sp, adds transfer curves of 5 K either side of balance at codes 0, the zero code and 1023, and runs under `make` as `signoff sim signoff/pa_aging.toml dc -D dc_form=dc_long`.
+The dc testbench is run by signoff as a command, tclsh benches/dc.tcl. The extracted netlist renumbers the npn13G2 units, so the command finds each unit of Q1 and Q2 by its collector net, writes their names beside the deck, and runs ngspice on benches/dc.sp. The deck sets T(Q1) - T(Q2) as +dT/2 on every Q1 unit and -dT/2 on every Q2 unit through each unit's dtemp. The balance search steps outward from its guess, doubling the step up to 20 K, until OUT changes side, and then closes by regula falsi with the Illinois modification, within 1 uV of VDD/2 or 30 iterations. A code whose search fails prints a line that starts with "balance failed" and none of the figures that rest on it, so the rows that need them fail. The search uses operating points and vector arithmetic and no measure, so the bench lists nothing in may_fail. The long form, benches/dc_long.sp, adds transfer curves of 5 K either side of balance at codes 0, the zero code and 1023, and runs under `make` as `signoff sim signoff/pa_aging.toml dc -D dc_form=dc_long`.
