@@ -12,8 +12,8 @@ dc testbench of the dtmon pa-aging core, short form
 .csparam ilsb={ilsb * ibias / ibias_nominal}
 .csparam zero_code={zero_code}
 
-* The direct Newton start of an operating point fails here, and in some samples it leaves a singular matrix at the inner nodes of an npn13G2 dummy, whose terminals are all on VSS, so that gmin stepping fails too. Going straight to gmin stepping, with a 1 TOhm shunt on every node, converged in all 40 extracted mismatch samples at fast_cold and in the crossings, where up to a quarter failed before. The shunt moves the balance by well under 0.1 mK at the output node.
-.option rshunt=1e12 noopiter
+* The direct Newton start of an operating point fails here, and in some samples it leaves a singular matrix at the inner nodes of an npn13G2 dummy, whose terminals are all on VSS, so that gmin stepping fails too. Each of the three settings below cured some failing runs of the extracted core and not others, and together they converged in every run tried. The 1 TOhm shunt on every node moves the balance by well under 0.1 mK at the output node.
+.option rshunt=1e12 noopiter gmin=1e-13
 
 vdd vdd 0 {vdd}
 xdut vdd 0 ibias bleed out dtmon_pa_aging_core
