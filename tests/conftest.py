@@ -34,6 +34,10 @@ def pdk_root():
 
 SIZING = ROOT / "config" / "pa_aging.sizing.tcl"
 
+
+def sized(name):
+    return float(re.search(rf"(?m)^set {name} (\S+)$", SIZING.read_text()).group(1))
+
 # Each bad sizing file is the committed one with a single line changed, so
 # that it stays valid in every other respect as the sizing moves on.
 BAD_SIZINGS = {

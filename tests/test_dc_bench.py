@@ -3,10 +3,9 @@ import re
 
 import pytest
 
-from conftest import CASES, PDK_ROOT, ROOT, run, tool
+from conftest import CASES, PDK_ROOT, ROOT, SIZING, run, tool
 
 BENCHES = ROOT / "benches"
-SIZING = ROOT / "config" / "pa_aging.sizing.tcl"
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 FIGURES = ("offset_k", "headroom_k", "sens_v_per_k", "idd_ua", "vce_max_v", "ctr_db", "s_bjt_na_per_k")
 ERROR = re.compile(r"^\s*(error|fatal)\b|no such (device|variable|vector)|simulation\(s\) aborted|"

@@ -2,11 +2,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, SIZING, bad_sizing, run, tool
-
-
-def sized(name):
-    return float(re.search(rf"(?m)^set {name} (\S+)$", SIZING.read_text()).group(1))
+from conftest import ROOT, SIZING, bad_sizing, run, sized, tool
 
 
 def netlist(sizing, output):

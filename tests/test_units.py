@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT, run, tool
+from conftest import CASES, ROOT, SIZING, run, sized, tool
 
 UNITS = ROOT / "benches" / "units.tcl"
 DC = ROOT / "benches" / "dc.tcl"
@@ -27,15 +27,14 @@ def variant(tmp_path, old, new):
 
 def test_schematic_lists_equal_the_committed_file(tmp_path):
     netlist = tmp_path / "core.spice"
-    made = run([tool("tclsh"), str(ROOT / "cells" / "netlist.tcl"), str(ROOT / "config" / "pa_aging.sizing.tcl"), str(netlist)])
+    made = run([tool("tclsh"), str(ROOT / "cells" / "netlist.tcl"), str(SIZING), str(netlist)])
     assert made.returncode == 0, made.stderr
     result = find(netlist, "dtmon_pa_aging_core")
     assert result.returncode == 0, result.stderr
     committed = (ROOT / "benches" / "pa_aging_units.sp").read_text().splitlines()[1:]
     assert result.stdout.splitlines() == committed
     found = sides(result.stdout)
-    units = re.search(r"(?m)^set units_per_side (\d+)$", (ROOT / "config" / "pa_aging.sizing.tcl").read_text())
-    assert len(found["q1"]) == len(found["q2"]) == int(units.group(1))
+    assert len(found["q1"]) == len(found["q2"]) == sized("units_per_side")
     assert all(".xq1_" in name for name in found["q1"])
     assert all(".xq2_" in name for name in found["q2"])
 
