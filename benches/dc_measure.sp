@@ -1,23 +1,14 @@
-* dc figures of the core, shared by the short and the long form
+* dc figures of the front end, shared by the short and the long form
 .include pa_aging_units.sp
-
-* search settings, in K and V
-* The search stops within 1 uV of VDD/2, a few uK at a sensitivity of a few V/K. The operating point repeats far better than that, and ctr_db needs shifts of a few mK resolved.
-let balance_first_step = 0.1
-let balance_limit = 20
-let balance_iterations = 30
-let balance_vtol = 1e-6
-let balance_ttol = 1e-6
+.include search.sp
 
 * figure settings
 let dc_span = 10
 let dc_common = 1
 let dc_sweep = 3
-let dc_sens_step = 0.005
-let ops = 0
 
-* The first guess takes the step from a nominal S_BJT of 40 nA/K. Later guesses take it from the codes already balanced.
-let dc_step = ilsb / 40e-9
+* Later guesses take the step from the codes already balanced.
+let dc_step = step_guess
 
 * code 0
 let balance_code = 0
@@ -41,12 +32,12 @@ let dc_sens = 0
 if dc_found_zero
 let point_code = zero_code
 let point_common = 0
-let point_dt = dc_t_zero + dc_sens_step
+let point_dt = dc_t_zero + sens_step
 .include dc_point.sp
 let dc_sens = point_out
-let point_dt = dc_t_zero - dc_sens_step
+let point_dt = dc_t_zero - sens_step
 .include dc_point.sp
-let dc_sens = (dc_sens - point_out) / (2 * dc_sens_step)
+let dc_sens = (dc_sens - point_out) / (2 * sens_step)
 end
 
 * code 1023

@@ -18,7 +18,7 @@ op
 let ops = ops + 1
 
 * IBIAS hangs on the supply source, so i(vdd) already holds the bias input current.
-let point_out = v(out)
+let point_out = v(vout)
 let point_mid = v(vdd) / 2
 let point_idd = -i(vdd)
 

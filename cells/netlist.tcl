@@ -31,23 +31,21 @@ proc rppd_segment {size name first second} {
     return "x$name $first $second VSS rppd w=[um $w] l=[um $l]"
 }
 
-proc core_netlist {values} {
+proc core_lines {values} {
     dict with values {}
     set nmos [list $nmos_w $nmos_l]
-    set res [list $res_w $res_l]
     set quads [expr {$units_per_side / $units_per_quad}]
 
-    set lines [list ".subckt $core_cell VDD VSS IBIAS BLEED OUT"]
-
-    lappend lines "* bias diode and tail"
+    set lines [list "* bias diode and tail"]
     lappend lines [device mbias IBIAS IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
     for {set index 1} {$index <= $tail_units} {incr index} {
         lappend lines [device mtail$index TAIL IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
     }
 
     lappend lines "* emitter degeneration"
-    lappend lines {*}[chain re1_ RE1_ E1 TAIL $re_segments [list rppd_segment $res]]
-    lappend lines {*}[chain re2_ RE2_ E2 TAIL $re_segments [list rppd_segment $res]]
+    set re [list $re_w $re_l]
+    lappend lines {*}[chain re1_ RE1_ E1 TAIL $re_segments [list rppd_segment $re]]
+    lappend lines {*}[chain re2_ RE2_ E2 TAIL $re_segments [list rppd_segment $re]]
 
     lappend lines "* transducers, Q1 at the hot edge"
     for {set index 1} {$index <= $quads} {incr index} {
@@ -68,14 +66,39 @@ proc core_netlist {values} {
     lappend lines "* offset sink on the Q1 collector"
     lappend lines {*}[chain mos OS C1 VSS $offset_stack [list nmos_segment $nmos]]
 
-    lappend lines "* base reference, VDD - VSG - V_X"
-    lappend lines [device mrep VR VR VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
-    lappend lines {*}[chain rx X VR VB $rx_segments [list rppd_segment $res]]
-    for {set index 1} {$index <= $replica_units} {incr index} {
+    # Both collectors feed the base node through equal drops, so the base
+    # sits V_X below the collectors. The sink's current keeps both load
+    # diodes on while the pair is still off in a supply ramp, which holds
+    # VCE near V_X + VBE there too.
+    lappend lines "* base reference, V_X below the collectors"
+    set rx [list $rx_w $rx_l]
+    lappend lines {*}[chain rxa XA C1 VB $rx_segments [list rppd_segment $rx]]
+    lappend lines {*}[chain rxb XB BLEED VB $rx_segments [list rppd_segment $rx]]
+    for {set index 1} {$index <= $base_units} {incr index} {
         lappend lines [device mx$index VB IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
     }
+    return $lines
+}
 
-    lappend lines ".ends $core_cell"
+# The non-inverting input sits on the diode side of the load mirror, and
+# VOUT feeds back to the other input.
+proc follower_lines {values} {
+    dict with values {}
+    set lines [list "* output follower, OUT to VOUT"]
+    for {set index 1} {$index <= $follower_tail_units} {incr index} {
+        lappend lines [device mft$index FT IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
+    }
+    lappend lines [device mf1 FD OUT FT VSS sg13_hv_nmos $follower_input_w $follower_input_l]
+    lappend lines [device mf2 VOUT VOUT FT VSS sg13_hv_nmos $follower_input_w $follower_input_l]
+    lappend lines [device mf3 FD FD VDD VDD sg13_hv_pmos $follower_load_w $follower_load_l]
+    lappend lines [device mf4 VOUT FD VDD VDD sg13_hv_pmos $follower_load_w $follower_load_l]
+    return $lines
+}
+
+proc front_netlist {values} {
+    set cell [dict get $values front_cell]
+    set lines [list ".subckt $cell VDD VSS IBIAS BLEED VOUT"]
+    lappend lines {*}[core_lines $values] {*}[follower_lines $values] ".ends $cell"
     return [join $lines \n]
 }
 
@@ -96,8 +119,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $values
         exit 1
     }
-    set text "* [dict get $values core_cell], written by cells/netlist.tcl from $sizing_path\n"
-    append text [leaf dtmon_quad] \n\n [core_netlist $values] \n
+    set text "* [dict get $values front_cell], written by cells/netlist.tcl from $sizing_path\n"
+    append text [leaf dtmon_quad] \n\n [front_netlist $values] \n
     file mkdir [file dirname $output]
     set handle [open $output w]
     puts -nonewline $handle $text

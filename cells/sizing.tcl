@@ -1,12 +1,13 @@
 namespace eval sizing {
     variable required {
-        config kit core_cell units_per_side units_per_quad ibias tail_units
-        offset_stack replica_units nmos_w nmos_l pmos_w pmos_l
-        mirror_nmos_w mirror_nmos_l res_w res_l re_segments rx_segments
-        ilsb zero_code
+        config kit front_cell units_per_side units_per_quad ibias tail_units
+        offset_stack base_units nmos_w nmos_l pmos_w pmos_l
+        mirror_nmos_w mirror_nmos_l re_w re_l re_segments rx_w rx_l rx_segments
+        ilsb zero_code follower_tail_units follower_input_w follower_input_l
+        follower_load_w follower_load_l
     }
     variable counts {units_per_side units_per_quad tail_units offset_stack
-        replica_units re_segments rx_segments zero_code}
+        base_units re_segments rx_segments zero_code follower_tail_units}
 }
 
 # Reads a sizing file in a safe interpreter and returns its values as a dict.
@@ -55,7 +56,7 @@ proc sizing::read {path} {
             }
             continue
         }
-        if {$name in {config core_cell}} {
+        if {$name in {config front_cell}} {
             if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
                 error "sizing: $name '$value' in '$path' is not a cell or configuration name"
             }

@@ -11,6 +11,8 @@ namespace eval tiler {
     variable tap_height 0.36
     variable tap_reach 1.5
     variable well_surround 0.62
+    variable tap_span 15.0
+    variable widest 28.0
     variable offset_row 8
 
     variable layers {metal1 metal2 metal3}
@@ -117,9 +119,15 @@ proc tiler::labels {def names} {
 }
 
 proc tiler::generate {name model w l x lift} {
+    variable widest
     box $x $lift $x $lift
     switch -- $model {
         sg13_hv_nmos - sg13_hv_pmos {
+            # The kit's generator loops without end on a finger whose width
+            # and length both pass this.
+            if {min($w, $l) > $widest} {
+                fail "$name is $w um wide and $l um long, and the kit's generator draws no finger with both over $widest um"
+            }
             magic::gencell sg13g2::$model $name w $w l $l nf 1 m 1 guard 0 botc 0
             set pins {D G S}
         }
@@ -171,6 +179,7 @@ proc tiler::row {kind names {direction up}} {
     variable pitch
     variable tap_height
     variable tap_reach
+    variable tap_span
 
     set pin_nets [dict create D 0 G 1 S 2 R1 0 R2 1 C 0 B 1 E 2 VSS 3]
     set lift [expr {1000.0 * ([llength $rows] + 1)}]
@@ -233,14 +242,22 @@ proc tiler::row {kind names {direction up}} {
     }
 
     set bottom 0.0
+    set capped 0
     if {$kind in {nmos pmos}} {
         set bottom [expr {-$tap_height - 0.5}]
         set supply [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
         lappend terminals [list $supply [expr {-$tap_reach + 0.5}] [expr {$bottom + $tap_height / 2.0}] $direction 1]
+
+        # A second tap along the top keeps every part of a wide PMOS within
+        # the 20 um of a well tie that the latch-up rule LU.a allows.
+        if {$kind eq "pmos" && $height > $tap_span} {
+            set capped 1
+            set height [expr {$height + 0.5 + $tap_height}]
+        }
     }
     set quads [expr {$kind eq "quad" ? [labels $quad::cell {C B E VSS}] : {}}]
     lappend rows [dict create kind $kind lift $lift placed $placed width [expr {$x - $gap}] \
-        bottom $bottom top $height terminals $terminals quads $quads]
+        bottom $bottom top $height capped $capped terminals $terminals quads $quads]
 }
 
 proc tiler::chunks {items size} {
@@ -421,8 +438,15 @@ proc tiler::finish_rows {bases} {
         set kind [dict get $row kind]
         if {$kind in {nmos pmos}} {
             set y1 [expr {$base + [dict get $row bottom]}]
-            set y2 [expr {$y1 + $tap_height}]
             set x1 [expr {-$tap_reach}]
+            set taps [list $y1]
+            set well_top [expr {$base + [dict get $row top]}]
+            if {[dict get $row capped]} {
+                set y2 [expr {$well_top - $tap_height}]
+                lappend taps $y2
+                set well_top [expr {$well_top + $well_surround}]
+                rect metal1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x1 + 0.44}] [expr {$y2 + $tap_height - 0.04}]
+            }
             if {$kind eq "nmos"} {
                 set diffusion hvpsd
                 set contact hvpsc
@@ -430,11 +454,14 @@ proc tiler::finish_rows {bases} {
                 set diffusion hvnsd
                 set contact hvnsc
                 rect nwell [expr {$x1 - $well_surround}] [expr {$y1 - $well_surround}] \
-                    [expr {$width + $well_surround}] [expr {$base + [dict get $row top]}]
+                    [expr {$width + $well_surround}] $well_top
             }
-            rect $diffusion $x1 $y1 $width $y2
-            rect metal1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$width - 0.04}] [expr {$y2 - 0.04}]
-            rect $contact [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$width - 0.1}] [expr {$y2 - 0.1}]
+            foreach ya $taps {
+                set yb [expr {$ya + $tap_height}]
+                rect $diffusion $x1 $ya $width $yb
+                rect metal1 [expr {$x1 + 0.04}] [expr {$ya + 0.04}] [expr {$width - 0.04}] [expr {$yb - 0.04}]
+                rect $contact [expr {$x1 + 0.1}] [expr {$ya + 0.1}] [expr {$width - 0.1}] [expr {$yb - 0.1}]
+            }
         }
         if {$kind eq "quad"} {
             set placed [dict get $row placed]
@@ -475,8 +502,8 @@ if {[catch {sizing::read $env(SIZING)} values]} {
     puts stderr $values
     exit 1
 }
-set tiler::parts [tiler::instances [core_netlist $values]]
-set cell [dict get $values core_cell]
+set tiler::parts [tiler::instances [front_netlist $values]]
+set cell [dict get $values front_cell]
 
 # fixed seed, so that a rebuild gives the same cell names
 random seed 1
@@ -499,12 +526,15 @@ foreach first [tiler::named xre1_*] second [tiler::named xre2_*] {
     incr pair
 }
 tiler::row quad [tiler::named xq2_*] up
-tiler::row res [concat $resistors [tiler::named xrx*]]
-tiler::row nmos [concat [tiler::named xmtail*] xmbias [tiler::named xmx*] xm3a xm3b]
+tiler::row res [concat $resistors [tiler::named xrxa*] [tiler::named xrxb*]]
+tiler::row nmos [concat [tiler::named xmtail*] xmbias [tiler::named xmx*]]
+tiler::row nmos {xm3a xm3b}
 foreach chunk [lreverse [tiler::chunks [tiler::named xmos*] $tiler::offset_row]] {
     tiler::row nmos $chunk
 }
-tiler::row pmos {xm1b xm1a xm2a xm2b xmrep}
+tiler::row nmos [concat [tiler::named xmft*] xmf1 xmf2]
+tiler::row pmos {xm2a xm2b}
+tiler::row pmos {xm1b xm1a xmf3 xmf4}
 tiler::row quad [tiler::named xq1_*] down
 
 set placed {}
@@ -525,7 +555,7 @@ if {[llength $missing]} {
 
 lassign [tiler::route] bases spots
 tiler::finish_rows $bases
-tiler::ports {VDD VSS IBIAS BLEED OUT} $spots
+tiler::ports {VDD VSS IBIAS BLEED VOUT} $spots
 
 select top cell
 puts "tiler: $cell [box width] x [box height] um"

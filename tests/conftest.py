@@ -44,7 +44,7 @@ BAD_SIZINGS = {
     "missing": None,
     "garbled": (r"^set nmos_l (.*)$", r"set nmos_l {\1"),
     "command": (r"^set nmos_l (.*)$", "set nmos_l \\1\nexec true"),
-    "lacking": (r"^set res_w .*\n", ""),
+    "lacking": (r"^set re_w .*\n", ""),
     "text_value": (r"^set pmos_w .*$", "set pmos_w four"),
     "fraction": (r"^set tail_units .*$", "set tail_units 2.5"),
     "units_not_four": (r"^set units_per_side .*$", "set units_per_side 6"),

@@ -10,14 +10,7 @@ KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 FIGURES = ("offset_k", "headroom_k", "sens_v_per_k", "idd_ua", "vce_max_v", "ctr_db", "s_bjt_na_per_k")
 ERROR = re.compile(r"^\s*(error|fatal)\b|no such (device|variable|vector)|simulation\(s\) aborted|"
                    r"timestep too small|could not find|cannot compute|is not available", re.I | re.M)
-SEARCH = [
-    "let balance_first_step = 0.1",
-    "let balance_limit = 20",
-    "let balance_iterations = 30",
-    "let balance_vtol = 1e-6",
-    "let balance_ttol = 1e-6",
-    "let ops = 0",
-]
+DECKS = ("dc", "ac", "noise", "startup", "supply_step")
 
 
 class Run:
@@ -55,13 +48,19 @@ def kit():
 
 @pytest.fixture(scope="module")
 def core(tmp_path_factory, kit):
-    output = tmp_path_factory.mktemp("core") / "dtmon_pa_aging_core.spice"
+    output = tmp_path_factory.mktemp("core") / "dtmon_pa_aging_front.spice"
     result = run([tool("tclsh"), str(ROOT / "cells" / "netlist.tcl"), str(SIZING), str(output)])
     assert result.returncode == 0, result.stderr
     return output
 
 
+# The decks include their shared circuit and control scripts by name, so each
+# run gets a copy of the benches beside its deck.
 def simulate(folder, kit, lines, netlist=None):
+    for script in BENCHES.glob("*.sp"):
+        target = folder / script.name
+        if not target.exists():
+            target.write_text(script.read_text())
     models = kit / "models"
     head = [f".lib {models}/cornerMOShv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
             f".lib {models}/cornerHBT.lib hbt_typ", ".temp 27"]
@@ -90,6 +89,9 @@ def units():
     return [include("pa_aging_units.sp")]
 
 
+SEARCH = [include("search.sp")]
+
+
 def search(code, guess, common=0):
     return [f"let balance_code = {code}", f"let balance_common = {common}", f"let balance_guess = {guess}",
             include("balance.sp")]
@@ -111,17 +113,25 @@ def sizing_value(folder, name):
     return float(result.stdout)
 
 
-@pytest.mark.parametrize("deck", ["dc.sp", "dc_long.sp"])
-def test_bench_constants_equal_the_sizing_file(tmp_path, deck):
-    text = (BENCHES / deck).read_text()
-    for name, sized in (("ibias", "ibias"), ("ibias_nominal", "ibias"), ("ilsb", "ilsb"), ("zero_code", "zero_code")):
+def test_bench_constants_equal_the_sizing_file(tmp_path):
+    text = (BENCHES / "front_circuit.sp").read_text()
+    for name, sized in (("ibias_nominal", "ibias"), ("ilsb", "ilsb"), ("zero_code", "zero_code")):
         given = re.findall(rf"(?m)^\.param {name}=(\S+)$", text)
-        assert len(given) == 1, f"{deck} sets {name} {len(given)} times"
+        assert len(given) == 1, f"front_circuit.sp sets {name} {len(given)} times"
         assert float(given[0]) == sizing_value(tmp_path, sized)
 
 
-def test_both_forms_share_one_circuit():
-    assert bench_circuit("dc.sp") == bench_circuit("dc_long.sp")
+@pytest.mark.parametrize("deck", DECKS)
+def test_short_and_long_forms_share_one_circuit(deck):
+    assert bench_circuit(f"{deck}.sp") == bench_circuit(f"{deck}_long.sp")
+
+
+@pytest.mark.parametrize("deck", [f"{name}{form}.sp" for name in DECKS for form in ("", "_long")])
+def test_every_deck_includes_the_circuit_once_at_the_nominal_bias(tmp_path, deck):
+    lines = bench_circuit(deck)
+    assert lines.count(".include front_circuit.sp") == 1
+    assert lines.count(".param vdd=3.3") == 1
+    assert [float(value) for value in re.findall(r"(?m)^\.param ibias=(\S+)$", "\n".join(lines))] == [sizing_value(tmp_path, "ibias")]
 
 
 @pytest.mark.parametrize("order", [("q1", "q2"), ("q2", "q1")])
@@ -133,7 +143,7 @@ def test_heating_one_side_moves_out_through_the_midpoint(tmp_path, kit, core, or
         lines += ["foreach unit $q1_units", f"alter $unit dtemp = base / 2 + {q1}", "end",
                   "foreach unit $q2_units", f"alter $unit dtemp = -base / 2 + {q2}", "end",
                   "alter idac dc = zero_code * ilsb", "op",
-                  "let moved = v(out) - v(vdd) / 2", f'echo "moved_{side} = $&moved"', "destroy all"]
+                  "let moved = v(vout) - v(vdd) / 2", f'echo "moved_{side} = $&moved"', "destroy all"]
     result = simulate(tmp_path, kit, bench_circuit() + control(*lines), core)
     assert abs(result.value("residual")) < 1e-5
     assert result.value("moved_q1") > 0.5
@@ -327,7 +337,8 @@ def test_garbled_unit_name_fails(tmp_path, kit, core):
 
 
 def test_missing_bench_constant_fails(tmp_path, kit, core):
-    lines = [line for line in short_form() if not line.startswith(".param ilsb")]
-    result = simulate(tmp_path, kit, lines, core)
+    circuit = (BENCHES / "front_circuit.sp").read_text()
+    (tmp_path / "front_circuit.sp").write_text(re.sub(r"(?m)^\.param ilsb=.*\n", "", circuit))
+    result = simulate(tmp_path, kit, short_form(), core)
     assert result.failed
     assert not set(FIGURES) & set(result.values)

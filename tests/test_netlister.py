@@ -17,13 +17,17 @@ def written(tmp_path, sizing=SIZING):
 
 
 def core_lines(text):
-    body = text.split(".subckt dtmon_pa_aging_core", 1)[1]
+    body = text.split(".subckt dtmon_pa_aging_front", 1)[1]
     return [line for line in body.splitlines() if line.startswith("x")]
 
 
-def test_core_has_pins_in_order(tmp_path):
+def named(lines, name):
+    return next(line.split() for line in lines if line.startswith(f"{name} "))
+
+
+def test_front_end_has_pins_in_order(tmp_path):
     text = written(tmp_path)
-    assert ".subckt dtmon_pa_aging_core VDD VSS IBIAS BLEED OUT" in text
+    assert ".subckt dtmon_pa_aging_front VDD VSS IBIAS BLEED VOUT" in text
 
 
 def test_every_unit_is_its_own_instance(tmp_path):
@@ -43,13 +47,40 @@ def test_no_multiplier_on_any_instance(tmp_path):
 def test_chains_are_separate_devices(tmp_path):
     lines = core_lines(written(tmp_path))
     offset = [line for line in lines if line.startswith("xmos")]
-    assert len(offset) == 15
+    assert len(offset) == sized("offset_stack")
     assert offset[0].split()[1] == "C1" and offset[-1].split()[3] == "VSS"
-    base = [line for line in lines if line.startswith("xrx")]
-    assert len(base) == 6
-    assert base[0].split()[1] == "VR" and base[-1].split()[2] == "VB"
+    for side, collector in (("a", "C1"), ("b", "BLEED")):
+        base = [line for line in lines if line.startswith(f"xrx{side}")]
+        assert len(base) == sized("rx_segments")
+        assert base[0].split()[1] == collector and base[-1].split()[2] == "VB"
     tail = [line for line in lines if line.startswith("xmtail")]
-    assert len(tail) == 2
+    assert len(tail) == sized("tail_units")
+
+
+def test_base_sink_is_the_only_current_out_of_the_base_node(tmp_path):
+    lines = core_lines(written(tmp_path))
+    sinks = [line.split() for line in lines if line.startswith("xmx")]
+    assert len(sinks) == sized("base_units")
+    assert all(words[1:5] == ["VB", "IBIAS", "VSS", "VSS"] for words in sinks)
+    assert not [line for line in lines if line.startswith("xmrep")]
+
+
+def test_follower_is_a_five_transistor_ota_closed_to_unity_gain(tmp_path):
+    lines = core_lines(written(tmp_path))
+    assert named(lines, "xmf1")[1:6] == ["FD", "OUT", "FT", "VSS", "sg13_hv_nmos"]
+    assert named(lines, "xmf2")[1:6] == ["VOUT", "VOUT", "FT", "VSS", "sg13_hv_nmos"]
+    assert named(lines, "xmf3")[1:6] == ["FD", "FD", "VDD", "VDD", "sg13_hv_pmos"]
+    assert named(lines, "xmf4")[1:6] == ["VOUT", "FD", "VDD", "VDD", "sg13_hv_pmos"]
+    tail = [line.split() for line in lines if line.startswith("xmft")]
+    assert len(tail) == sized("follower_tail_units")
+    assert all(words[1:6] == ["FT", "IBIAS", "VSS", "VSS", "sg13_hv_nmos"] for words in tail)
+    assert named(lines, "xmf1")[6:] == [f"w={sized('follower_input_w'):g}u", f"l={sized('follower_input_l'):g}u"]
+    assert named(lines, "xmf3")[6:] == [f"w={sized('follower_load_w'):g}u", f"l={sized('follower_load_l'):g}u"]
+
+
+def test_every_device_is_a_kit_hv_device_or_a_quad(tmp_path):
+    models = {line.split()[-3] if "=" in line else line.split()[-1] for line in core_lines(written(tmp_path))}
+    assert models == {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "dtmon_quad"}
 
 
 def test_sizes_follow_the_sizing_file(tmp_path):
@@ -65,7 +96,7 @@ def test_sizes_follow_the_sizing_file(tmp_path):
     ("missing", "cannot read sizing file"),
     ("garbled", "not a flat list of set commands"),
     ("command", "not a flat list of set commands"),
-    ("lacking", "lacks res_w"),
+    ("lacking", "lacks re_w"),
     ("text_value", "pmos_w 'four' in"),
     ("fraction", "tail_units '2.5' in"),
     ("units_not_four", "units_per_side 6 in"),

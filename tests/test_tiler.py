@@ -1,4 +1,5 @@
 import os
+import re
 
 import pytest
 
@@ -31,3 +32,15 @@ def test_tiler_refuses_a_bad_sizing_file(tmp_path, pdk_root, case, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
+
+
+@pytest.mark.parametrize("width, accepted", [(28, True), (28.05, False)])
+def test_tiler_refuses_a_finger_that_the_kit_cannot_draw(tmp_path, pdk_root, width, accepted):
+    sizing = tmp_path / "wide.sizing.tcl"
+    text = re.sub(r"(?m)^set pmos_w .*$", f"set pmos_w {width}", SIZING.read_text())
+    sizing.write_text(re.sub(r"(?m)^set pmos_l .*$", "set pmos_l 40", text))
+    result, output = tile(tmp_path, sizing, pdk_root)
+    assert (result.returncode == 0) is accepted, result.stderr[-2000:]
+    assert output.exists() is accepted
+    if not accepted:
+        assert "xm2a is 28.05 um wide and 40 um long" in result.stderr

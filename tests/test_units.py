@@ -29,7 +29,7 @@ def test_schematic_lists_equal_the_committed_file(tmp_path):
     netlist = tmp_path / "core.spice"
     made = run([tool("tclsh"), str(ROOT / "cells" / "netlist.tcl"), str(SIZING), str(netlist)])
     assert made.returncode == 0, made.stderr
-    result = find(netlist, "dtmon_pa_aging_core")
+    result = find(netlist, "dtmon_pa_aging_front")
     assert result.returncode == 0, result.stderr
     committed = (ROOT / "benches" / "pa_aging_units.sp").read_text().splitlines()[1:]
     assert result.stdout.splitlines() == committed
@@ -68,7 +68,7 @@ def test_missing_cell_and_missing_file_are_refused(tmp_path):
 
 
 def test_bench_refuses_to_run_outside_signoff(tmp_path):
-    result = run([tool("tclsh"), str(DC), str(ROOT / "benches" / "dc.sp"), "dtmon_pa_aging_core"],
+    result = run([tool("tclsh"), str(DC), str(ROOT / "benches" / "dc.sp"), "dtmon_pa_aging_front"],
                  env={"SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": "", "SIGNOFF_DIR": ""})
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr

@@ -7,5 +7,5 @@ vlow low 0 0.9
 vbase base 0 0.75
 xhigh high base 0 0 npn13G2
 xlow low base 0 0 npn13G2
-rout vdd out 1k
-idac out 0 0
+rout vdd vout 1k
+idac vout 0 0

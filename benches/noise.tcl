@@ -1,0 +1,24 @@
+source [file join [file dirname [file normalize [info script]]] run.tcl]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set output [run::deck $argv]
+run::refuse_failures $output
+
+set noises {}
+foreach code [run::codes $output] {
+    if {![regexp -line "^noise: code $code sensitivity (\\S+) " $output -> sensitivity]
+        || ![string is double -strict $sensitivity] || $sensitivity <= 0} {
+        run::fail "code $code has no positive sensitivity"
+    }
+    if {[catch {
+        set table [measure::table noise_$code.txt]
+        set densities [lmap value [measure::column $table onoise_spectrum] {expr {$value * $value}}]
+        measure::integrate [measure::column $table frequency] $densities
+    } power]} {
+        run::fail "code $code: $power"
+    }
+    set noise [expr {1e3 * sqrt($power) / $sensitivity}]
+    puts "noise: code $code output_uv [format %.4g [expr {1e6 * sqrt($power)}]] noise_mk [format %.4g $noise]"
+    lappend noises $noise
+}
+run::figure noise_mk [tcl::mathfunc::max {*}$noises]

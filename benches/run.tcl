@@ -1,0 +1,158 @@
+source [file join [file dirname [file normalize [info script]]] units.tcl]
+
+namespace eval run {
+    variable benches [file dirname [file normalize [info script]]]
+    variable bench [file rootname [file tail $::argv0]]
+    variable errors {(?in)^\s*(error|fatal)\b|no such (device|variable|vector)|simulation\(s\) aborted|timestep too small|could not find|cannot compute|is not available}
+    variable units {}
+}
+
+proc run::fail {message} {
+    variable bench
+    puts stderr "$bench bench: $message"
+    exit 1
+}
+
+proc run::slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc run::spill {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Composes the deck with signoff's header and netlist in SIGNOFF_DIR, runs
+# ngspice there and returns what it printed. An ngspice error, a missing
+# end of run or a failed run ends the bench.
+proc run::deck {arguments} {
+    variable benches
+    variable errors
+    variable units
+    global env
+
+    if {[llength $arguments] != 2} {
+        fail "usage: tclsh [file join benches [file tail $::argv0]] DECK CELL"
+    }
+    lassign $arguments deck cell
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            fail "$name is not set; signoff runs this bench as a command"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+    set header [slurp $env(SIGNOFF_HEADER)]
+
+    # units of the netlist under test
+    if {[catch {units::find $env(SIGNOFF_NETLIST) $cell xdut} units]} {
+        fail $units
+    }
+
+    # control scripts beside the deck, with this netlist's unit names
+    foreach script [glob -directory $benches *.sp] {
+        file copy -force $script $folder
+    }
+    spill [file join $folder pa_aging_units.sp] "* written by benches/[file tail $::argv0] from $env(SIGNOFF_NETLIST)\n[units::lists {*}$units]\n"
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    spill [file join $folder .spiceinit] "[slurp $kit]\nset num_threads=1\n"
+
+    # The header's parameters stand, so the deck's own lines for them are dropped.
+    set given {}
+    foreach {-> name} [regexp -all -inline -line {^\.param\s+(\w+)\s*=} $header] {
+        lappend given [string tolower $name]
+    }
+    set lines [split [string trimright [slurp $deck]] \n]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.param\s+(\w+)\s*=} $line -> name] && [string tolower $name] in $given} {
+            continue
+        }
+        lappend body $line
+    }
+    set text [join [list [lindex $lines 0] $header ".include $env(SIGNOFF_NETLIST)" {*}$body] \n]
+    set composed [file join $folder [file tail $deck]]
+    spill $composed "$text\n"
+
+    # run
+    set env(PDK) ihp-sg13g2
+    cd $folder
+    set status [catch {exec ngspice -b $composed 2>@1} output]
+    spill [file join $folder ngspice.log] "$output\n"
+    puts $output
+    if {$status} {
+        fail "ngspice failed on $composed"
+    }
+    if {[regexp $errors $output line]} {
+        fail "ngspice reported '[string trim $line]' on $composed"
+    }
+    if {![regexp -line {^ops = } $output]} {
+        fail "ngspice ended before the bench printed its operation count"
+    }
+    return $output
+}
+
+# A value that the deck echoed as "bench: name value" for the script.
+proc run::echoed {output name} {
+    variable bench
+    if {![regexp -line "^$bench: $name (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+        fail "the deck printed no '$bench: $name' value"
+    }
+    return $value
+}
+
+# codes that the deck measured, from its "bench: code N" lines
+proc run::codes {output} {
+    variable bench
+    set codes {}
+    foreach {-> code} [regexp -all -inline -line "^$bench: code (\\S+)(?: |\$)" $output] {
+        if {$code ni $codes} {
+            lappend codes $code
+        }
+    }
+    if {![llength $codes]} {
+        fail "the deck measured no code"
+    }
+    return $codes
+}
+
+# A code that did not balance leaves its figures out, so the bench fails.
+proc run::refuse_failures {output} {
+    variable bench
+    if {[regexp -line "^$bench failed: .*\$" $output line]} {
+        fail "the deck printed '$line'"
+    }
+}
+
+# supply, VOUT and sensitivity at the balance of a code, as the deck echoed them
+proc run::point {output code} {
+    variable bench
+    set pattern "^$bench: code $code supply (\\S+) final (\\S+) sensitivity (\\S+)\$"
+    if {![regexp -line $pattern $output -> supply final sensitivity]} {
+        fail "the deck printed no balance point for code $code"
+    }
+    foreach value [list $supply $final $sensitivity] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "code $code has a balance point of $supply V, $final V and $sensitivity V/K, which are not all positive"
+        }
+    }
+    return [list $supply $final $sensitivity]
+}
+
+# one VCE column for each npn13G2 unit of the netlist, as unit_vce.sp names them
+proc run::vce_columns {} {
+    variable units
+    set names {}
+    set index 0
+    foreach unit [concat {*}$units] {
+        lappend names vce_[incr index]
+    }
+    return $names
+}
+
+proc run::figure {name value} {
+    puts "$name = [format %.6g $value]"
+}

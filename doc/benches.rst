@@ -1,0 +1,95 @@
+Testbenches
+===========
+
+Every testbench of the front end runs on the cell dtmon_pa_aging_front, with the DAC stood in by a current sink on BLEED. signoff runs each as a command, ``tclsh benches/NAME.tcl benches/NAME.sp dtmon_pa_aging_front``, once for each corner and sample, on the netlist that it extracted from the layout. ``make`` runs the long forms, ``-D form=_long``, nominally at every corner, and ``make crossings`` runs the short forms at the crossings of the corner ranges.
+
+Structure
+---------
+
+benches/run.tcl is shared by every bench script. It finds the npn13G2 units of Q1 and Q2 in the netlist under test by their collector nets (benches/units.tcl), copies the control scripts beside the deck, composes the deck from signoff's header, the netlist and the deck's own lines, and runs ngspice on one thread. A deck's own ``.param`` lines for parameters that the header gives are dropped, so that a corner or an ``at`` run sets VDD and IBIAS. The bench fails when ngspice exits with an error, prints an error or a failed analysis, or ends before it prints its operation count, and when a code that the bench needs did not balance.
+
+The decks share one circuit, benches/front_circuit.sp. It holds the bench constants, the simulator options, the cell, 10 pF on VOUT, an ideal IBIAS source and the DAC stand-in. The stand-in sinks code x I_LSB from BLEED. Its current falls off as BLEED nears VSS, as a DAC unit's current does when its drain reaches its source, so that it cannot drag the Q2 collector below VSS while the supply ramps. I_LSB scales with IBIAS in a run that moves IBIAS, because the DAC is mirrored from it.
+
+Each bench finds T_bal at its codes with the search of the dc bench (benches/balance.sp), leaves the transducers at that temperature difference, measures the sensitivity of VOUT there from two operating points 5 mK either side, and then runs its analysis. The analysis writes its waveform or spectrum with ngspice's ``wrdata``, and the bench script reads the file and computes the figures with the procedures of benches/measure.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Short form
+     - Long form
+     - Figures
+   * - dc
+     - T_bal at codes 0, the zero code and 1023, the sensitivity and supply current, VCE over a 3 K sweep, and the code for +10 K with and without a 1 K common shift
+     - the same with transfer curves 5 K either side of balance
+     - offset_k, sens_v_per_k, s_bjt_na_per_k, headroom_k, idd_ua, vce_max_v, ctr_db
+   * - ac
+     - VOUT after a one-LSB step of the bleed current at the zero code, from half an LSB above balance to half an LSB below, bandwidth 0.35 / t_r from the 10 % to 90 % rise time
+     - the same at codes 0, the zero code and 1023, each with an ac analysis of VOUT against a small current at BLEED
+     - bw_khz, and small_signal_khz lines in the long form
+   * - noise
+     - output noise spectrum at balance from 1 Hz to 10 kHz, 20 points a decade, at codes 0 and 1023, referred to the input by the sensitivity, the worse of the two
+     - codes 0, the zero code and 1023, 50 points a decade
+     - noise_mk
+   * - startup
+     - VDD ramps from 0 V to its corner value in 10 us at the zero code, 1.2 ms run
+     - codes 0, the zero code and 1023
+     - settle_us, vce_max_v
+   * - supply_step
+     - VDD steps down by 0.2 V at 20 us and back at 1220 us, 1 us edges, at the zero code, 2.42 ms run
+     - codes 0, the zero code and 1023
+     - settle_us, vce_max_v
+
+The transient benches integrate by Gear's method. With the trapezoidal rule the ramp at slow_hot stopped at 0.53 V of supply on "timestep too small" in an npn13G2 unit of the extracted netlist.
+
+Measurements
+------------
+
+The settling time runs from the start of the event until the last time VOUT enters the band of 0.01 K about its final value, times the sensitivity at balance. The entry is interpolated between the last sample outside the band and the next. The event is VDD reaching 90 % of its final value in the startup bench, and the start of each edge in the supply-step bench, whose figure is the slower of the two edges. The final value is VOUT of an operating point at the final conditions, not the last sample, so a transient that ends in another state never settles. A waveform that is not inside the band for the last tenth of its window has not settled, and the bench fails.
+
+The largest VCE is taken over every unit of both transducers and every sample of the transient, from each unit's own junction voltages, VBE - VBC. Each unit has its own column in the data file, and a missing column fails the bench.
+
+The rise time is taken between 10 % and 90 % of the step from the value at the step to the last value. A falling step, or one whose last tenth is not flat within 1 % of its height, fails the bench.
+
+The noise is integrated over frequency as a power law between each pair of points of the spectrum, which is exact for a flat and for a 1/f density on any grid. The bench prints ngspice's own integrated total beside it.
+
+DAC noise estimate
+------------------
+
+The noise bench counts the DAC by an estimate until the DAC is built. The DAC's units are taken to be in weak inversion, each with the white drain noise 2qI, so that the units at a code give 2q I_DAC. The reference diode and the mirror that feeds it each give 2q I_REF at the gate line, which reaches BLEED scaled by (I_DAC / I_REF)^2. With I_REF at full scale, 1023 x I_LSB, and no filter on the gate line, the density at BLEED is
+
+    S_DAC = 2q I_DAC (1 + 2 I_DAC / I_REF)
+
+which is three times 2q I_FS at code 1023 and zero at code 0. benches/dac_noise.sp injects it as the thermal noise of a resistor held at 27 C, copied into BLEED by a unity current mirror. The estimate leaves out the flicker noise of the DAC and the noise that the DAC and the tail share through IBIAS. The second partly cancels in a real DAC, because both currents follow the bias diode, while the bench's tail noise has no such partner.
+
+Second methods
+--------------
+
+Bandwidth. The long form of the ac bench runs an ac analysis of VOUT against a small current at BLEED at every code that it steps, and prints the -3 dB frequency beside the figure from the rise time. On the extracted front end at tt, in ``make bench-long`` of the commit that added this note, the two agreed as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - From the rise time
+     - From the ac analysis
+   * - 0
+     - BW_RISE_0 kHz
+     - BW_AC_0 kHz
+   * - 181
+     - BW_RISE_Z kHz
+     - BW_AC_Z kHz
+   * - 1023
+     - BW_RISE_1023 kHz
+     - BW_AC_1023 kHz
+
+A test runs the same comparison on the schematic and requires agreement within 20 %.
+
+Noise. The plan's hand estimate counts, for each side, the shot noise Vt x sqrt(2q / I_Q) and 4kT R_E, and sums the two sides. benches/noise_pair.sp runs the pair alone (the 24 units, both R_E and an ideal tail, with collectors and bases held by sources), measures its S_BJT with a 0.1 K step on Q1 and its noise in kelvin over 1 Hz to 10 kHz. ``make noise-pair`` prints, at tt, I_Q = 6.99 uA and V_R = 49.8 mV, so R_E = 7.12 kOhm, and S_BJT = 133.5 nA/K, from which |dVBE/dT| = S_BJT (Vt + V_R) / I_Q = 1.445 mV/K. The hand estimate is then
+
+    shot, each side:   25.87 mV x sqrt(2q / 6.99 uA)          = 5.54 nV/rtHz
+    4kT R_E, each side: sqrt(4 k 300 K x 7.12 kOhm)           = 10.87 nV/rtHz
+    pair:               sqrt(2 x (5.54^2 + 10.87^2)) nV/rtHz  = 17.25 nV/rtHz
+    over 10 kHz:        17.25 nV/rtHz x 100 rtHz / 1.445 mV/K = 1.19 mK
+
+against 1.22 mK from the pair deck, 2 % apart. A test repeats this comparison at tt within 10 %. The noise bench on the extracted front end gave NOISE_TT mK at tt in the signoff run of the same commit, so the pair accounts for PAIR_SHARE % of the noise power. ngspice's per-device summary of the schematic at slow_hot and code 0 puts most of the rest in the load mirrors: the flicker noise of M1a, M1b, M2a, M2b, M3a and M3b, then their white drain noise, then R_X and the bias diode.

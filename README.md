@@ -1,6 +1,6 @@
 # dtmon
 
-dtmon is a differential thermal monitor for IHP SG13G2. Two npn13G2 transducers form a degenerated differential pair with a PMOS mirror load, and a 10-bit current DAC bleeds current into the Q2 collector until the output crosses its quiescent level. The code that balances the pair reads the temperature difference that a nearby circuit under test causes between Q1 and Q2. A Tcl sizing tool sizes the block from a configuration, a Tcl netlister writes its schematic, and a Magic Tcl tiler lays it out. The pa-aging configuration is the binding one, and lna-bias shows that the same tool serves a second specification.
+dtmon is a differential thermal monitor for IHP SG13G2. Two npn13G2 transducers form a degenerated differential pair with a PMOS mirror load, a unity-gain follower buffers the output, and a 10-bit current DAC bleeds current into the Q2 collector until the output crosses its quiescent level. The code that balances the pair reads the temperature difference that a nearby circuit under test causes between Q1 and Q2. A Tcl sizing tool sizes the block from a configuration, a Tcl netlister writes its schematic, and a Magic Tcl tiler lays it out. The pa-aging configuration is the binding one, and lna-bias shows that the same tool serves a second specification.
 
 The plan is in the architecture document of the project, and this repository follows its folder layout.
 
@@ -8,11 +8,12 @@ The plan is in the architecture document of the project, and this repository fol
 
 | Command | What it does |
 |---|---|
-| `make` | writes the pa-aging core's netlist, lays it out in Magic and runs the long form of the dc testbench |
+| `make` | writes the pa-aging front end's netlist, lays it out in Magic and runs the long form of every testbench |
 | `make test` | what CI runs: netlist, layout, the pytest suite, and `signoff run signoff/pa_aging.toml` |
-| `make crossings` | the dc testbench at the corner crossings that the specification's ranges allow, run once outside CI |
+| `make crossings` | every testbench at the corner crossings that the specification's ranges allow, run once outside CI |
+| `make noise-pair` | the noise of the transducer pair alone, for the comparison with the hand estimate in doc/benches.rst |
 
-Both run from the repository root and write only under build/.
+All run from the repository root and write only under build/
 
 ## Tools
 
@@ -27,5 +28,5 @@ The project needs the sign-off command `signoff`, together with Magic, Netgen, K
 | layout | Magic Tcl leaf cells and the tiler |
 | benches | ngspice testbenches |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| doc | design review, CI budget and bench notes |
+| doc | front-end and testbench notes, design review and CI budget |
 | tests | pytest suite, with test inputs in tests/cases |
