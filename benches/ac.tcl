@@ -1,8 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] run.tcl]
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set output [run::deck $argv]
-run::refuse_failures $output
 set start [run::echoed $output step_at]
 
 set widths {}

@@ -1,8 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] run.tcl]
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set output [run::deck $argv]
-run::refuse_failures $output
 
 set noises {}
 foreach code [run::codes $output] {

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] units.tcl]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval run {
     variable benches [file dirname [file normalize [info script]]]
@@ -28,7 +29,7 @@ proc run::spill {path text} {
 
 # Composes the deck with signoff's header and netlist in SIGNOFF_DIR, runs
 # ngspice there and returns what it printed. An ngspice error, a missing
-# end of run or a failed run ends the bench.
+# end of run, a failed run or a code that did not balance ends the bench.
 proc run::deck {arguments} {
     variable benches
     variable errors
@@ -92,6 +93,7 @@ proc run::deck {arguments} {
     if {![regexp -line {^ops = } $output]} {
         fail "ngspice ended before the bench printed its operation count"
     }
+    refuse_failures $output
     return $output
 }
 

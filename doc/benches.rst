@@ -45,7 +45,7 @@ The transient benches integrate by Gear's method. With the trapezoidal rule the 
 Measurements
 ------------
 
-The settling time runs from the start of the event until the last time VOUT enters the band of 0.01 K about its final value, times the sensitivity at balance. The entry is interpolated between the last sample outside the band and the next. The event is VDD reaching 90 % of its final value in the startup bench, and the start of each edge in the supply-step bench, whose figure is the slower of the two edges. The final value is VOUT of an operating point at the final conditions, not the last sample, so a transient that ends in another state never settles. A waveform that is not inside the band for the last tenth of its window has not settled, and the bench fails.
+The settling time runs from the start of the event until VOUT enters, for the last time, a band about its final value whose half-width is 0.01 K times the sensitivity at balance. The entry is interpolated between the last sample outside the band and the next. The event is VDD reaching 90 % of its final value in the startup bench, and the start of each edge in the supply-step bench, whose figure is the slower of the two edges. The final value is VOUT of an operating point at the final conditions, not the last sample, so a transient that ends in another state never settles. A waveform that is not inside the band for the last tenth of its window has not settled, and the bench fails.
 
 The largest VCE is taken over every unit of both transducers and every sample of the transient, from each unit's own junction voltages, VBE - VBC. Each unit has its own column in the data file, and a missing column fails the bench.
 
@@ -60,12 +60,12 @@ The noise bench counts the DAC by an estimate until the DAC is built. The DAC's 
 
     S_DAC = 2q I_DAC (1 + 2 I_DAC / I_REF)
 
-which is three times 2q I_FS at code 1023 and zero at code 0. benches/dac_noise.sp injects it as the thermal noise of a resistor held at 27 C, copied into BLEED by a unity current mirror. The estimate leaves out the flicker noise of the DAC and the noise that the DAC and the tail share through IBIAS. The second partly cancels in a real DAC, because both currents follow the bias diode, while the bench's tail noise has no such partner.
+which is three times 2q I_FS at code 1023 and zero at code 0. benches/dac_noise.sp injects it as the thermal noise current of a resistor held at 27 C, copied into BLEED by a current-controlled current source of unit gain. The estimate leaves out the flicker noise of the DAC and the noise that the DAC and the tail share through IBIAS. The second partly cancels in a real DAC, because both currents follow the bias diode, while the bench's tail noise has no such partner.
 
 Second methods
 --------------
 
-Bandwidth. The long form of the ac bench runs an ac analysis of VOUT against a small current at BLEED at every code that it steps, and prints the -3 dB frequency beside the figure from the rise time. On the extracted front end at tt, in ``make bench-long`` of the commit that added this note, the two agreed as below.
+Bandwidth. The long form of the ac bench runs an ac analysis of VOUT against a small current at BLEED at every code that it steps, and prints the -3 dB frequency beside the figure from the rise time. On the extracted front end at tt, in ``make`` (the long forms) on the commit that added these testbenches, the two agreed within 2.5 %, and within 3.5 % at the other two corners.
 
 .. list-table::
    :header-rows: 1
@@ -74,22 +74,40 @@ Bandwidth. The long form of the ac bench runs an ac analysis of VOUT against a s
      - From the rise time
      - From the ac analysis
    * - 0
-     - BW_RISE_0 kHz
-     - BW_AC_0 kHz
+     - 35.1 kHz
+     - 34.4 kHz
    * - 181
-     - BW_RISE_Z kHz
-     - BW_AC_Z kHz
+     - 36.0 kHz
+     - 35.2 kHz
    * - 1023
-     - BW_RISE_1023 kHz
-     - BW_AC_1023 kHz
+     - 40.0 kHz
+     - 39.1 kHz
 
 A test runs the same comparison on the schematic and requires agreement within 20 %.
 
-Noise. The plan's hand estimate counts, for each side, the shot noise Vt x sqrt(2q / I_Q) and 4kT R_E, and sums the two sides. benches/noise_pair.sp runs the pair alone (the 24 units, both R_E and an ideal tail, with collectors and bases held by sources), measures its S_BJT with a 0.1 K step on Q1 and its noise in kelvin over 1 Hz to 10 kHz. ``make noise-pair`` prints, at tt, I_Q = 6.99 uA and V_R = 49.8 mV, so R_E = 7.12 kOhm, and S_BJT = 133.5 nA/K, from which |dVBE/dT| = S_BJT (Vt + V_R) / I_Q = 1.445 mV/K. The hand estimate is then
+Noise. The plan's hand estimate counts, for each side, the shot noise Vt x sqrt(2q / I_Q) and 4kT R_E, and sums the two sides. benches/noise_pair.sp runs the pair alone (the 24 units, both R_E and an ideal tail, with collectors and bases held by sources), measures its S_BJT with a 0.1 K step on Q1 and its noise in kelvin over 1 Hz to 10 kHz. ``make noise-pair`` prints, at tt, I_Q = 6.99 uA and V_R = 49.8 mV, so R_E = 7.12 kOhm. A single npn13G2 unit at I_Q / 12 gives |dVBE/dT| = 1.458 mV/K (CI budget note, Thermal transconductance). The hand estimate is then
 
-    shot, each side:   25.87 mV x sqrt(2q / 6.99 uA)          = 5.54 nV/rtHz
+    shot, each side:    25.87 mV x sqrt(2q / 6.99 uA)         = 5.54 nV/rtHz
     4kT R_E, each side: sqrt(4 k 300 K x 7.12 kOhm)           = 10.87 nV/rtHz
     pair:               sqrt(2 x (5.54^2 + 10.87^2)) nV/rtHz  = 17.25 nV/rtHz
-    over 10 kHz:        17.25 nV/rtHz x 100 rtHz / 1.445 mV/K = 1.19 mK
+    over 10 kHz:        17.25 nV/rtHz x 100 rtHz / 1.458 mV/K = 1.18 mK
 
-against 1.22 mK from the pair deck, 2 % apart. A test repeats this comparison at tt within 10 %. The noise bench on the extracted front end gave NOISE_TT mK at tt in the signoff run of the same commit, so the pair accounts for PAIR_SHARE % of the noise power. ngspice's per-device summary of the schematic at slow_hot and code 0 puts most of the rest in the load mirrors: the flicker noise of M1a, M1b, M2a, M2b, M3a and M3b, then their white drain noise, then R_X and the bias diode.
+against 1.22 mK from the pair deck, 3 % apart. A test repeats this comparison at tt within 10 %, with |dVBE/dT| taken from the pair's own S_BJT. The noise bench on the extracted front end gave 2.35 mK at tt in the signoff run of ``.ci/run`` on that commit, so the pair accounts for 27 % of the noise power. A noise analysis of the schematic at tt at the zero code with ngspice's per-device summary, run once for this note, divided the output noise power as below. Only the individual noise sources were summed, because the per-device totals that the summary also prints for the PSP transistors and the rppd resistors are not the sums of their sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share of the noise power
+   * - flicker noise of M1a, M1b, M2a, M2b, M3a and M3b
+     - 43 %
+   * - white drain noise of the same six devices
+     - 25 %
+   * - R_E1 and R_E2
+     - 22 %
+   * - the 24 npn13G2 units
+     - 6 %
+   * - bias diode, R_X, offset sink and follower
+     - 4 %
+
+The pair's 28 % in this table agrees with the 27 % above.

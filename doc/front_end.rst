@@ -1,12 +1,16 @@
-Sensor core
-===========
+Front end
+=========
 
-The core cell dtmon_pa_aging_core holds the transducer pair, its load mirrors and its bias. The netlister (cells/netlist.tcl) writes its schematic and the tiler (layout/tiler.tcl) lays it out, both from config/pa_aging.sizing.tcl. The DAC attaches at BLEED and the output follower at OUT in later cells.
+The cell dtmon_pa_aging_front holds the sensor core and the output follower: the transducer pair, its load mirrors, its bias, the base reference, the offset sink, and the follower that drives VOUT. The netlister (cells/netlist.tcl) writes its schematic and the tiler (layout/tiler.tcl) lays it out, both from config/pa_aging.sizing.tcl. The DAC attaches at BLEED in a later cell.
 
 Circuit
 -------
 
-Q1 and Q2 are each 12 npn13G2 units (Nx = 1), built as three quads a side. The emitters of each side join and reach the tail sink through one rppd resistor, R_E1 or R_E2. Each collector sits on a diode-connected PMOS, M1a or M2a. M1b copies the Q1 branch to OUT, and M2b copies the Q2 branch into the NMOS mirror M3a and M3b, which sinks it from OUT. A stack of 15 NMOS devices on the bias gate line sinks the pre-offset current I_OS from the Q1 collector, so that code 0 balances below 0 K. The base node VB is one PMOS source-gate voltage and a drop V_X below VDD, from a replica PMOS and six rppd segments fed by one bias sink, so that VCE is V_X + VBE whatever the supply.
+Q1 and Q2 are each 12 npn13G2 units (Nx = 1), built as three quads a side. The emitters of each side join and reach the tail sink through one rppd resistor, R_E1 or R_E2. Each collector sits on a diode-connected PMOS, M1a or M2a. M1b copies the Q1 branch to the core output OUT, and M2b copies the Q2 branch into the NMOS mirror M3a and M3b, which sinks it from OUT. A stack of five NMOS devices on the bias gate line sinks the pre-offset current I_OS, about 400 nA, from the Q1 collector, so that code 0 balances below 0 K.
+
+The base node VB hangs from both collectors through equal resistor chains, R_XA from C1 and R_XB from BLEED, and one bias unit sinks 2 uA from it. Each chain carries 1 uA and drops V_X, about 0.3 V, so that VB sits V_X below the collectors and VCE is V_X + VBE at any supply. The two chain currents are equal at balance, and each is mirrored with its own branch, so they cancel at OUT.
+
+The follower is a five-transistor OTA with an NMOS input pair, connected for unity gain. Its non-inverting input MF1 takes OUT on the diode side of its PMOS load, and MF2 closes the loop from VOUT. One bias unit sets its tail to 2 uA. It drives 10 pF. In a dc sweep of the follower alone at the three corners, run once for this note, VOUT stayed within 0.3 V of its input from 0 V to VDD, so that VOUT shows on which side of VDD/2 the core is even where OUT is far from balance.
 
 .. list-table::
    :header-rows: 1
@@ -18,23 +22,29 @@ Q1 and Q2 are each 12 npn13G2 units (Nx = 1), built as three quads a side. The e
      - transducer quads, four npn13G2 units each
      - Nx = 1
    * - xre1_1, xre2_1
-     - emitter degeneration R_E
-     - rppd 0.5 um x 48 um
-   * - xm1a, xm1b, xm2a, xm2b, xmrep
-     - load mirrors and base replica
-     - sg13_hv_pmos 8 um / 10 um
+     - emitter degeneration R_E, about 7.1 kOhm
+     - rppd 1.5 um x 41.1 um
+   * - xm1a, xm1b, xm2a, xm2b
+     - load mirrors
+     - sg13_hv_pmos 23 um / 40 um
    * - xm3a, xm3b
      - output-side NMOS mirror
-     - sg13_hv_nmos 4 um / 20 um
-   * - xmbias, xmtail1, xmtail2, xmx1
-     - bias diode, tail sink (2 x IBIAS) and base-reference sink
+     - sg13_hv_nmos 20 um / 40 um
+   * - xmbias, xmtail1 to xmtail7, xmx1, xmft1
+     - bias diode, tail sink (7 x IBIAS), base sink (IBIAS) and follower tail (IBIAS)
      - sg13_hv_nmos 2 um / 4 um
-   * - xmos1 to xmos15
+   * - xmos1 to xmos5
      - offset sink, in series
      - sg13_hv_nmos 2 um / 4 um
-   * - xrx1 to xrx6
-     - base-reference drop V_X, in series
+   * - xrxa1 to xrxa12, xrxb1 to xrxb12
+     - base-reference drops V_X, in series
      - rppd 0.5 um x 48 um
+   * - xmf1, xmf2
+     - follower input pair
+     - sg13_hv_nmos 2 um / 1 um
+   * - xmf3, xmf4
+     - follower load
+     - sg13_hv_pmos 2 um / 2 um
 
 Every unit and every segment is its own instance.
 
@@ -59,19 +69,21 @@ Ports
    * - BLEED
      - input
      - the Q2 collector, where the DAC sinks its current
-   * - OUT
+   * - VOUT
      - output
-     - the high-impedance core output, which crosses VDD/2 at balance
+     - the buffered core output, which crosses VDD/2 at balance and drives 10 pF
 
 Layout
 ------
 
-The cell is 88.0 um by 165.8 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the resistor column, the bias row with the tail and the NMOS mirror, the offset-sink rows and the PMOS row. Each mirror pair, and R_E1 with R_E2, lies side by side at one height, so that a gradient from the hot edge to the cold edge heats both devices of a pair alike. Each quad is a 2 x 2 group of units inside a ring of 12 dummy units and a closed substrate guard ring.
+The cell is 107.6 um by 235.8 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the resistor row, the bias row, the row of M3a and M3b, the offset-sink row, the follower's NMOS row, the row of M2a and M2b, and the row of M1b and M1a with the follower's load. Each mirror pair, and R_E1 with R_E2, lies side by side at one height. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
+
+The kit's Magic generator loops without end on a MOS finger whose width and length both exceed 28 um, so the tiler refuses such a device instead of hanging.
 
 Figures
 -------
 
-The figures below come from `signoff run signoff/pa_aging.toml` on the extracted core, with the DAC stood in by an ideal sink of code x I_LSB on BLEED (I_LSB = 0.71 nA) and OUT loaded by 30 fF.
+The figures below come from ``signoff run signoff/pa_aging.toml`` in the ``.ci/run`` of the commit that added the ac, noise, start-up and supply-step testbenches, on the extracted front end, with the DAC stood in by a sink of code x I_LSB on BLEED (I_LSB = 2.2 nA) and VOUT loaded by 10 pF. The testbench note describes the benches.
 
 .. list-table::
    :header-rows: 1
@@ -81,80 +93,120 @@ The figures below come from `signoff run signoff/pa_aging.toml` on the extracted
      - slow_hot
      - fast_cold
    * - T_bal at the zero code (K)
-     - 0.033
-     - 0.011
-     - 0.038
+     - 0.002
+     - -0.010
+     - 0.000
    * - headroom (K)
-     - 3.18
-     - 3.66
-     - 2.68
-   * - sensitivity at balance (V/K)
-     - 5.33
-     - 4.61
-     - 6.07
+     - 3.02
+     - 3.51
+     - 2.47
+   * - sensitivity of VOUT at balance (V/K)
+     - 6.51
+     - 5.10
+     - 7.87
    * - S_BJT, large signal (nA/K)
-     - 41.5
-     - 36.4
-     - 47.0
+     - 131.8
+     - 113.6
+     - 148.8
    * - supply current with IBIAS (uA)
-     - 13.8
-     - 13.8
-     - 13.9
-   * - largest VCE (V)
-     - 0.93
-     - 0.81
-     - 0.99
+     - 41.0
+     - 37.8
+     - 41.5
+   * - largest VCE, dc (V)
+     - 0.97
+     - 0.87
+     - 1.03
+   * - bandwidth (kHz)
+     - 36.0
+     - 36.8
+     - 35.1
+   * - noise, worse of codes 0 and 1023 (mK)
+     - 2.35
+     - 2.83
+     - 1.96
+   * - start-up settling (us)
+     - 11.5
+     - 11.7
+     - 8.5
+   * - largest VCE during start-up (V)
+     - 0.96
+     - 0.86
+     - 1.02
+   * - supply-step settling (us)
+     - 4.2
+     - 13.7
+     - 0.0
+   * - largest VCE during the supply step (V)
+     - 0.95
+     - 0.85
+     - 1.01
    * - common temperature rejection (dB)
-     - 47.0
-     - 55.4
-     - 46.4
+     - 48.3
+     - 64.6
+     - 48.0
 
-Over 40 mismatch samples the three-sigma offset at tt is 2.47 K, the least headroom is 1.85 K at tt and 1.13 K at fast_cold, and the least headroom at the ends of the IBIAS tolerance (1.8 uA and 2.2 uA) is 1.74 K, at fast_cold with 1.8 uA.
+Over 40 mismatch samples the three-sigma offset at tt is 2.26 K, and the least headroom is 1.25 K at tt and 1.27 K at fast_cold. At the ends of the IBIAS tolerance (1.8 uA and 2.2 uA) the least headroom is 1.53 K, at fast_cold with 1.8 uA. A supply step settles at once where VOUT stays within the band throughout, as at fast_cold.
 
-`make crossings` runs the dc bench nominally at the crossings that the corner ranges allow. All of its rows were met there, and the largest VCE, 1.063 V, came at ff with the passives at wcs, 3.6 V and -40 C.
+``make crossings`` runs every testbench nominally at the crossings that the corner ranges allow. All of its rows were met there.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - MOS
-     - HBT, R, C
-     - VDD
-     - Temperature
      - Headroom (K)
-     - Largest VCE (V)
-   * - ss_cold
-     - ss
-     - wcs
-     - 3.0 V
-     - -40 C
-     - 3.42
-     - 1.06
-   * - ff_hot
-     - ff
-     - bcs
-     - 3.0 V
-     - 125 C
-     - 3.12
-     - 0.73
-   * - ff_passives_slow
-     - ff
-     - wcs
-     - 3.6 V
-     - -40 C
-     - 3.34
-     - 1.06
-   * - ss_passives_fast
-     - ss
-     - bcs
-     - 3.0 V
-     - 125 C
-     - 3.15
-     - 0.73
+     - Largest VCE, dc (V)
+     - Supply current (uA)
+     - Bandwidth (kHz)
+     - Noise (mK)
+     - Start-up settling (us)
+     - Supply-step settling (us)
+     - Largest VCE, transients (V)
+   * - ss at -40 C, 3.0 V
+     - 3.31
+     - 1.090
+     - 37.1
+     - 38.3
+     - 2.28
+     - 8.8
+     - 14.6
+     - 1.081
+   * - ff at 125 C, 3.0 V, passives bcs
+     - 2.94
+     - 0.787
+     - 40.9
+     - 39.3
+     - 2.57
+     - 7.1
+     - 10.4
+     - 0.775
+   * - ff at -40 C, 3.6 V, passives wcs
+     - 3.21
+     - 1.100
+     - 41.4
+     - 35.1
+     - 2.27
+     - 9.8
+     - 0.0
+     - 1.090
+   * - ss at 125 C, 3.0 V, passives bcs
+     - 2.98
+     - 0.784
+     - 39.6
+     - 38.2
+     - 2.51
+     - 11.2
+     - 12.8
+     - 0.773
 
-The plan started from 8 units a side with PMOS mirrors of 4 um / 5 um and NMOS mirrors of 2 um / 10 um. With those sizes the extracted core gave a three-sigma offset of 3.68 K at tt, and one of the 40 samples at fast_cold, run again from its signoff deck, balanced code 1023 at 9.67 K, below the 10 K that balance_headroom_cold asks for. Twelve units a side and mirrors of four times the gate area at the same W/L brought the three-sigma offset at tt to the 2.47 K above.
+Design changes
+--------------
 
-Testbench
----------
+The core of the previous issue had I_Q = 2 uA a side, mirrors of 8 um / 10 um (PMOS) and 4 um / 20 um (NMOS), and a base reference of its own, a diode-connected PMOS replica with a resistor drop fed by one bias unit. With the follower and the new testbenches it failed two rows, and the front end above is the result.
 
-The dc testbench is run by signoff as a command, tclsh benches/dc.tcl. The extracted netlist renumbers the npn13G2 units, so the command finds each unit of Q1 and Q2 by its collector net, writes their names beside the deck, and runs ngspice on benches/dc.sp. The deck sets T(Q1) - T(Q2) as +dT/2 on every Q1 unit and -dT/2 on every Q2 unit through each unit's dtemp. The balance search steps outward from its guess, doubling the step up to 20 K, until OUT changes side, and then closes by regula falsi with the Illinois modification, within 1 uV of VDD/2 or 30 iterations. A code whose search fails prints a line that starts with "balance failed" and none of the figures that rest on it, so the rows that need them fail. The search uses operating points and vector arithmetic and no measure, so the bench lists nothing in may_fail. The long form, benches/dc_long.sp, adds transfer curves of 5 K either side of balance at codes 0, the zero code and 1023, and runs under `make` as `signoff sim signoff/pa_aging.toml dc -D dc_form=dc_long`.
+Noise. The noise bench on the old core with the follower, extracted, gave 7.1 mK at slow_hot against the specification's 3.3 mK. On the schematic at tt at the zero code, ngspice's per-device noise summary put 86 % of the output noise power in the six mirror devices, 72 % as their flicker noise. A mirror's flicker current grows with its current and falls with the square of its length, while the signal grows with I_Q, so the tail went from 2 to 7 units (I_Q = 7 uA), the mirrors to 40 um length, and R_E to about 7.1 kOhm, which keeps V_R near 50 mV. The mirror widths keep every device in saturation at slow_hot. The supply current rose from 17.8 uA (the old core with the follower) to about 41 uA against 60 uA, and the bandwidth stayed above 35 kHz.
+
+Start-up. With the replica reference, the long form of the startup bench at code 0 gave a VCE of 1.66 V on a Q2 unit on the schematic at tt, against the specification's 1.5 V. While the supply ramps the replica carries its current before the pair conducts, and with no bleed current nothing holds M2a on, so BLEED rises to the supply less a subthreshold VSG while the emitters are still at VSS. A keeper sink on each collector helped with the old mirrors but not with the 40 um mirrors, whose VSG moves more with current. Hanging VB from the collectors themselves keeps both load diodes on through the ramp and bounds VCE by V_X + VBE plus the tail's drop. The long form now measures 1.02 V or less at codes 0, the zero code and 1023 at all three corners.
+
+Output node. In a trial with M3a and M3b drawn 12 um / 80 um, a sweep of the schematic at fast_cold found the core output jumping by 1.1 V within 0.3 mK near the balance of code 1023, and the noise bench read a sensitivity of 114 V/K there. An I-V sweep showed a negative output conductance of the hv NMOS at -40 C between VDS of about 0.5 V and 1.0 V for long channels at a few uA, which folds the core's transfer curve when OUT falls into that range. 20 um / 40 um at the design current has no such region at any corner, and it was chosen for that reason.
+
+The offset sink and the stand-in's I_LSB were scaled with S_BJT, so that the nominal step at slow_hot stays near the 0.0195 K of the earlier core. The DAC's sizing point sets I_LSB and the zero code in its own issue.
