@@ -4,10 +4,7 @@ set output [run::deck $argv]
 
 set noises {}
 foreach code [run::codes $output] {
-    if {![regexp -line "^noise: code $code sensitivity (\\S+) " $output -> sensitivity]
-        || ![string is double -strict $sensitivity] || $sensitivity <= 0} {
-        run::fail "code $code has no positive sensitivity"
-    }
+    lassign [run::point $output $code] supply final sensitivity
     if {[catch {
         set table [measure::table noise_$code.txt]
         set densities [lmap value [measure::column $table onoise_spectrum] {expr {$value * $value}}]

@@ -21,7 +21,8 @@ alter rdacnoise = $&dac_resistance
 * The analysis leaves its integrated totals as the current plot and its spectrum as the one before.
 noise v(vout) vdacnoise dec $&noise_points 1 10k
 let ops = ops + 1
-echo "noise: code $&bench_code sensitivity $&bench_sens ngspice_total $&onoise_total dac_density $&dac_density"
+echo "noise: code $&bench_code supply $&bench_supply final $&bench_out sensitivity $&bench_sens"
+echo "noise: code $&bench_code ngspice_total $&onoise_total dac_density $&dac_density"
 setplot previous
 wrdata noise_{$&bench_code}.txt onoise_spectrum
 destroy all

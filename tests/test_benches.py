@@ -85,7 +85,7 @@ def test_noise_integral_agrees_with_the_total_that_ngspice_integrates(noise):
     result, figures = noise
     once(result, figures, "noise_mk")
     ours = dict(re.findall(r"(?m)^noise: code (\d+) output_uv (\S+) ", result.stdout))
-    theirs = dict(re.findall(r"(?m)^noise: code (\d+) sensitivity \S+ ngspice_total (\S+) ", result.stdout))
+    theirs = dict(re.findall(r"(?m)^noise: code (\d+) ngspice_total (\S+) ", result.stdout))
     assert ours.keys() == theirs.keys() and ours
     for code in ours:
         assert float(ours[code]) * 1e-6 == pytest.approx(float(theirs[code]), rel=0.01)
