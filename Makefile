@@ -10,17 +10,21 @@ CONFIG ?= pa_aging
 BUILD := build/$(CONFIG)
 SIZING := config/$(CONFIG).sizing.tcl
 FRONT := dtmon_$(CONFIG)_front
+DAC := dtmon_$(CONFIG)_dac
 
-.PHONY: all netlist layout bench-long crossings noise-pair pytest signoff test clean
+.PHONY: all netlist layout bench-long crossings noise-pair reference-noise unit-mismatch carry-mismatch pytest signoff test clean
 
 all: netlist layout bench-long
 
-netlist: $(BUILD)/$(FRONT).spice
+netlist: $(BUILD)/$(FRONT).spice $(BUILD)/$(DAC).spice
 
 $(BUILD)/$(FRONT).spice: $(SIZING) cells/netlist.tcl cells/sizing.tcl cells/dtmon_quad.spice
 	tclsh cells/netlist.tcl $(SIZING) $@
 
-layout: $(BUILD)/$(FRONT).gds $(BUILD)/dtmon_quad.gds
+$(BUILD)/$(DAC).spice: $(SIZING) cells/dac.tcl cells/netlist.tcl cells/sizing.tcl
+	tclsh cells/dac.tcl $(SIZING) $@
+
+layout: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(BUILD)/dtmon_quad.gds
 
 $(BUILD)/dtmon_quad.gds: layout/quad.tcl
 	mkdir -p $(BUILD)
@@ -30,7 +34,7 @@ $(BUILD)/dtmon_quad.gds: layout/quad.tcl
 	  || { tail -n 20 quad.log; exit 1; }
 	test -s $@
 
-$(BUILD)/$(FRONT).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dtmon_quad.spice $(wildcard layout/*.tcl layout/*.py)
+$(BUILD)/$(FRONT).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dtmon_quad.spice layout/tiler.tcl layout/draw.tcl layout/quad.tcl layout/extblock.py
 	mkdir -p $(BUILD)
 	rm -f $@
 	cd $(BUILD) && SIZING=$(CURDIR)/$(SIZING) OUT=$(CURDIR)/$@ \
@@ -38,7 +42,15 @@ $(BUILD)/$(FRONT).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dtmon_
 	  || { tail -n 20 magic.log; exit 1; }
 	test -s $@
 
-BENCHES := dc ac noise startup supply_step
+$(BUILD)/$(DAC).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dac.tcl layout/draw.tcl $(wildcard layout/dac*.tcl)
+	mkdir -p $(BUILD)
+	rm -f $@
+	cd $(BUILD) && SIZING=$(CURDIR)/$(SIZING) OUT=$(CURDIR)/$@ \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac.tcl > dac.log 2>&1 \
+	  || { tail -n 20 dac.log; exit 1; }
+	test -s $@
+
+BENCHES := dc ac noise startup supply_step dnl
 
 # long forms, nominal at every corner; their logs stay under build/signoff
 bench-long: netlist layout
@@ -66,6 +78,35 @@ noise-pair:
 	    tail -n +2 benches/noise_pair.sp; } > $(BUILD)/noise_pair/$$1.sp; \
 	  (cd $(BUILD)/noise_pair && ngspice -b $$1.sp > $$1.log 2>&1) || exit 1; \
 	  echo "$$1 $$4 C: `grep '^pair:' $(BUILD)/noise_pair/$$1.log | tr '\n' ' '`"; \
+	done
+
+# the extracted DAC's carry errors over mismatch at slow_hot, where the step row binds
+SAMPLES ?= 40
+carry-mismatch: netlist layout
+	signoff sim -j 2 signoff/$(CONFIG).toml dnl --corner slow_hot --samples $(SAMPLES)
+
+# spread of one DAC unit's current over 200 units, three seeds, once outside CI
+UNIT_W = $(shell sed -n 's/^set dac_unit_w //p' $(SIZING))
+UNIT_L = $(shell sed -n 's/^set dac_unit_l //p' $(SIZING))
+REFERENCE_UNITS = $(shell sed -n 's/^set dac_ref_units //p' $(SIZING))
+unit-mismatch:
+	for corner in tt slow_hot fast_cold; do for seed in 1 2 3; do \
+	  tclsh benches/unit_mismatch.tcl $(BUILD)/unit_mismatch $(UNIT_W) $(UNIT_L) $(REFERENCE_UNITS) $$corner $$seed || exit 1; \
+	done; done
+
+# noise of the DAC's units and reference at code 1023, once outside CI
+reference-noise:
+	mkdir -p $(BUILD)/reference_noise
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/reference_noise/
+	for corner in "mos_tt 27 3.3" "mos_ss 125 3.0" "mos_ff -40 3.6"; do \
+	  set -- $$corner; mkdir -p $(BUILD)/reference_noise/$$1; \
+	  cp $(BUILD)/reference_noise/.spiceinit $(BUILD)/reference_noise/$$1/; \
+	  { head -n 1 benches/reference_noise.sp; \
+	    echo ".lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib $$1"; \
+	    echo ".temp $$2"; echo ".param vdd=$$3"; \
+	    tail -n +2 benches/reference_noise.sp; } > $(BUILD)/reference_noise/$$1/deck.sp; \
+	  (cd $(BUILD)/reference_noise/$$1 && ngspice -b deck.sp > deck.log 2>&1) || exit 1; \
+	  echo "$$1 $$2 C: `grep '^reference_noise:' $(BUILD)/reference_noise/$$1/deck.log` `tclsh benches/reference_noise.tcl $(BUILD)/reference_noise/$$1/reference_noise.txt`" || exit 1; \
 	done
 
 pytest: netlist

@@ -1,7 +1,10 @@
 * figures, each printed only when the balance points that it rests on were found
+.include bench_run.sp
 if dc_found_zero
 echo "offset_k = $&dc_t_zero"
+if mismatch_sample eq 0
 echo "sens_v_per_k = $&dc_sens"
+end
 else
 echo "dc: offset_k and sens_v_per_k not measured, the zero code did not balance"
 end
@@ -19,19 +22,26 @@ let dc_headroom = (-dc_t_0 lt dc_t_1023 - dc_span) ? -dc_t_0 : dc_t_1023 - dc_sp
 let dc_idd = 1e6 * ((dc_idd_0 gt dc_idd_1023) ? dc_idd_0 : dc_idd_1023)
 let dc_vce = (dc_vce_0 gt dc_vce_1023) ? dc_vce_0 : dc_vce_1023
 echo "headroom_k = $&dc_headroom"
+if mismatch_sample eq 0
 echo "idd_ua = $&dc_idd"
 echo "vce_max_v = $&dc_vce"
+end
 else
 echo "dc: headroom_k, idd_ua and vce_max_v not measured, code 0 or code 1023 did not balance"
 end
 
+* A mismatch sample needs only offset_k and headroom_k, whose rows alone take samples.
+if mismatch_sample
+echo "dc: mismatch sample, sens_v_per_k, idd_ua, vce_max_v and ctr_db not measured"
+end
 let dc_shift = 0
 if dc_found_target and dc_found_common
 let dc_shift = abs(dc_t_common - dc_t_target)
 end
-if dc_shift gt 0
+if mismatch_sample eq 0 and dc_shift gt 0
 let dc_ctr = 20 * log10(dc_common / dc_shift)
 echo "ctr_db = $&dc_ctr"
-else
+end
+if mismatch_sample eq 0 and dc_shift eq 0
 echo "dc: ctr_db not measured, the code for $&dc_span K did not balance both without and with the common shift, or T_bal did not move"
 end

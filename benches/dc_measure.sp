@@ -1,5 +1,6 @@
 * dc figures of the front end, shared by the short and the long form
 .include pa_aging_units.sp
+.include bench_run.sp
 .include search.sp
 
 * figure settings
@@ -29,7 +30,7 @@ let dc_t_zero = balance_t
 
 * sensitivity at the zero code
 let dc_sens = 0
-if dc_found_zero
+if dc_found_zero and mismatch_sample eq 0
 let point_code = zero_code
 let point_common = 0
 let point_dt = dc_t_zero + sens_step
@@ -55,7 +56,7 @@ let dc_vce_1023 = balance_vce
 * transfer sweep ends at codes 0 and 1023
 * Each side's VCE moves one way with T(Q1) - T(Q2), so the largest VCE of a sweep lies at one of its ends.
 let point_common = 0
-if dc_found_0
+if dc_found_0 and mismatch_sample eq 0
 let point_code = 0
 let point_dt = dc_t_0 - dc_sweep
 .include dc_point.sp
@@ -64,7 +65,7 @@ let point_dt = dc_t_0 + dc_sweep
 .include dc_point.sp
 let dc_vce_0 = (point_vce gt dc_vce_0) ? point_vce : dc_vce_0
 end
-if dc_found_1023
+if dc_found_1023 and mismatch_sample eq 0
 let point_code = 1023
 let point_dt = dc_t_1023 - dc_sweep
 .include dc_point.sp
@@ -78,7 +79,7 @@ end
 .include dc_target.sp
 let dc_found_target = 0
 let dc_found_common = 0
-if dc_target_valid
+if dc_target_valid and mismatch_sample eq 0
 let balance_code = dc_target
 let balance_common = 0
 let balance_guess = dc_t_zero + (dc_target - zero_code) * dc_step

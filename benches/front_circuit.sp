@@ -2,19 +2,21 @@
 
 * bench constants, equal to those of config/pa_aging.sizing.tcl
 .param ibias_nominal=2e-6
-.param ilsb=2.2e-9
-.param zero_code=181
+.param ilsb=1.89394e-9
+.param zero_code=106
+.param dac_ref_units=528
 
 * The DAC is mirrored from IBIAS, so its stand-in scales with IBIAS when a run moves it.
 .param ilsb_scaled={ilsb * ibias / ibias_nominal}
 .csparam ilsb={ilsb_scaled}
 .csparam zero_code={zero_code}
+.csparam dac_ref_units={dac_ref_units}
 
 * The balance search takes the specification's step as its first estimate of how far T_bal moves per code.
 .csparam step_guess=0.02
 
-* The direct Newton start of an operating point fails here, and in some samples it leaves a singular matrix at the inner nodes of an npn13G2 dummy, whose terminals are all on VSS, so that gmin stepping fails too. Each of the three settings below cured some failing runs of the extracted core and not others, and together they converged in every run tried. The 1 TOhm shunt on every node moves the balance by well under 0.1 mK at the core output.
-.option rshunt=1e12 noopiter gmin=1e-13
+* The bench drops the npn13G2 dummies, whose terminals all lie on VSS, from the netlist (benches/run.tcl). The direct Newton start of an operating point fails here, so it is skipped (noopiter). With gmin at 1e-13 one sample of 40 at tt still failed its gmin stepping on the extracted 48-unit front end, and 1e-12 cured it without failing others. The 1 TOhm shunt on every node moves the balance by well under 0.1 mK at the core output.
+.option rshunt=1e12 noopiter gmin=1e-12
 
 * Transients integrate by Gear's method. With the trapezoidal rule the supply ramp at slow_hot stopped at 0.53 V on "timestep too small" in an npn13G2 unit of the extracted netlist.
 .option method=gear

@@ -11,7 +11,7 @@ if bench_found
 
 * The DAC estimate is 2q I_DAC for its units plus 2q I_REF twice for the reference diode and the mirror that feeds it, scaled by (I_DAC / I_REF)^2, with I_REF at full scale and no filter on the gate line.
 let dac_current = bench_code * ilsb
-let dac_density = 2 * echarge * dac_current * (1 + 2 * dac_current / (1023 * ilsb))
+let dac_density = 2 * echarge * dac_current * (1 + 2 * dac_current / (dac_ref_units * ilsb))
 let dac_resistance = 1e30
 if dac_density gt 0
 let dac_resistance = 4 * boltz * (27 + kelvin) / dac_density

@@ -1,7 +1,7 @@
 noise of the transducer pair alone, against the hand estimate
 
 * bench constants, equal to those of config/pa_aging.sizing.tcl
-.param units_per_side=12
+.param units_per_side=48
 .param tail_units=7
 .param ibias=2e-6
 .param re_w=1.5u
@@ -15,9 +15,27 @@ vc2 c2 0 2.3
 xq1_1 c1 vb e1 0 dtmon_quad
 xq1_2 c1 vb e1 0 dtmon_quad
 xq1_3 c1 vb e1 0 dtmon_quad
+xq1_4 c1 vb e1 0 dtmon_quad
+xq1_5 c1 vb e1 0 dtmon_quad
+xq1_6 c1 vb e1 0 dtmon_quad
+xq1_7 c1 vb e1 0 dtmon_quad
+xq1_8 c1 vb e1 0 dtmon_quad
+xq1_9 c1 vb e1 0 dtmon_quad
+xq1_10 c1 vb e1 0 dtmon_quad
+xq1_11 c1 vb e1 0 dtmon_quad
+xq1_12 c1 vb e1 0 dtmon_quad
 xq2_1 c2 vb e2 0 dtmon_quad
 xq2_2 c2 vb e2 0 dtmon_quad
 xq2_3 c2 vb e2 0 dtmon_quad
+xq2_4 c2 vb e2 0 dtmon_quad
+xq2_5 c2 vb e2 0 dtmon_quad
+xq2_6 c2 vb e2 0 dtmon_quad
+xq2_7 c2 vb e2 0 dtmon_quad
+xq2_8 c2 vb e2 0 dtmon_quad
+xq2_9 c2 vb e2 0 dtmon_quad
+xq2_10 c2 vb e2 0 dtmon_quad
+xq2_11 c2 vb e2 0 dtmon_quad
+xq2_12 c2 vb e2 0 dtmon_quad
 xre1 e1 tail 0 rppd w={re_w} l={re_l}
 xre2 e2 tail 0 rppd w={re_w} l={re_l}
 itail tail 0 {tail_units * ibias}
@@ -42,13 +60,13 @@ echo "pair: degeneration_v $&degeneration"
 
 * thermal transconductance from a 0.1 K step on every Q1 unit
 let before = v(diff)
-foreach unit q.xq1_1.xu1.qnpn13g2 q.xq1_1.xu2.qnpn13g2 q.xq1_1.xu3.qnpn13g2 q.xq1_1.xu4.qnpn13g2 q.xq1_2.xu1.qnpn13g2 q.xq1_2.xu2.qnpn13g2 q.xq1_2.xu3.qnpn13g2 q.xq1_2.xu4.qnpn13g2 q.xq1_3.xu1.qnpn13g2 q.xq1_3.xu2.qnpn13g2 q.xq1_3.xu3.qnpn13g2 q.xq1_3.xu4.qnpn13g2
+foreach unit q.xq1_1.xu1.qnpn13g2 q.xq1_1.xu2.qnpn13g2 q.xq1_1.xu3.qnpn13g2 q.xq1_1.xu4.qnpn13g2 q.xq1_2.xu1.qnpn13g2 q.xq1_2.xu2.qnpn13g2 q.xq1_2.xu3.qnpn13g2 q.xq1_2.xu4.qnpn13g2 q.xq1_3.xu1.qnpn13g2 q.xq1_3.xu2.qnpn13g2 q.xq1_3.xu3.qnpn13g2 q.xq1_3.xu4.qnpn13g2 q.xq1_4.xu1.qnpn13g2 q.xq1_4.xu2.qnpn13g2 q.xq1_4.xu3.qnpn13g2 q.xq1_4.xu4.qnpn13g2 q.xq1_5.xu1.qnpn13g2 q.xq1_5.xu2.qnpn13g2 q.xq1_5.xu3.qnpn13g2 q.xq1_5.xu4.qnpn13g2 q.xq1_6.xu1.qnpn13g2 q.xq1_6.xu2.qnpn13g2 q.xq1_6.xu3.qnpn13g2 q.xq1_6.xu4.qnpn13g2 q.xq1_7.xu1.qnpn13g2 q.xq1_7.xu2.qnpn13g2 q.xq1_7.xu3.qnpn13g2 q.xq1_7.xu4.qnpn13g2 q.xq1_8.xu1.qnpn13g2 q.xq1_8.xu2.qnpn13g2 q.xq1_8.xu3.qnpn13g2 q.xq1_8.xu4.qnpn13g2 q.xq1_9.xu1.qnpn13g2 q.xq1_9.xu2.qnpn13g2 q.xq1_9.xu3.qnpn13g2 q.xq1_9.xu4.qnpn13g2 q.xq1_10.xu1.qnpn13g2 q.xq1_10.xu2.qnpn13g2 q.xq1_10.xu3.qnpn13g2 q.xq1_10.xu4.qnpn13g2 q.xq1_11.xu1.qnpn13g2 q.xq1_11.xu2.qnpn13g2 q.xq1_11.xu3.qnpn13g2 q.xq1_11.xu4.qnpn13g2 q.xq1_12.xu1.qnpn13g2 q.xq1_12.xu2.qnpn13g2 q.xq1_12.xu3.qnpn13g2 q.xq1_12.xu4.qnpn13g2
 alter $unit dtemp = 0.1
 end
 op
 let slope = (v(diff) - before) / 0.1
 echo "pair: s_bjt_a_per_k $&slope"
-foreach unit q.xq1_1.xu1.qnpn13g2 q.xq1_1.xu2.qnpn13g2 q.xq1_1.xu3.qnpn13g2 q.xq1_1.xu4.qnpn13g2 q.xq1_2.xu1.qnpn13g2 q.xq1_2.xu2.qnpn13g2 q.xq1_2.xu3.qnpn13g2 q.xq1_2.xu4.qnpn13g2 q.xq1_3.xu1.qnpn13g2 q.xq1_3.xu2.qnpn13g2 q.xq1_3.xu3.qnpn13g2 q.xq1_3.xu4.qnpn13g2
+foreach unit q.xq1_1.xu1.qnpn13g2 q.xq1_1.xu2.qnpn13g2 q.xq1_1.xu3.qnpn13g2 q.xq1_1.xu4.qnpn13g2 q.xq1_2.xu1.qnpn13g2 q.xq1_2.xu2.qnpn13g2 q.xq1_2.xu3.qnpn13g2 q.xq1_2.xu4.qnpn13g2 q.xq1_3.xu1.qnpn13g2 q.xq1_3.xu2.qnpn13g2 q.xq1_3.xu3.qnpn13g2 q.xq1_3.xu4.qnpn13g2 q.xq1_4.xu1.qnpn13g2 q.xq1_4.xu2.qnpn13g2 q.xq1_4.xu3.qnpn13g2 q.xq1_4.xu4.qnpn13g2 q.xq1_5.xu1.qnpn13g2 q.xq1_5.xu2.qnpn13g2 q.xq1_5.xu3.qnpn13g2 q.xq1_5.xu4.qnpn13g2 q.xq1_6.xu1.qnpn13g2 q.xq1_6.xu2.qnpn13g2 q.xq1_6.xu3.qnpn13g2 q.xq1_6.xu4.qnpn13g2 q.xq1_7.xu1.qnpn13g2 q.xq1_7.xu2.qnpn13g2 q.xq1_7.xu3.qnpn13g2 q.xq1_7.xu4.qnpn13g2 q.xq1_8.xu1.qnpn13g2 q.xq1_8.xu2.qnpn13g2 q.xq1_8.xu3.qnpn13g2 q.xq1_8.xu4.qnpn13g2 q.xq1_9.xu1.qnpn13g2 q.xq1_9.xu2.qnpn13g2 q.xq1_9.xu3.qnpn13g2 q.xq1_9.xu4.qnpn13g2 q.xq1_10.xu1.qnpn13g2 q.xq1_10.xu2.qnpn13g2 q.xq1_10.xu3.qnpn13g2 q.xq1_10.xu4.qnpn13g2 q.xq1_11.xu1.qnpn13g2 q.xq1_11.xu2.qnpn13g2 q.xq1_11.xu3.qnpn13g2 q.xq1_11.xu4.qnpn13g2 q.xq1_12.xu1.qnpn13g2 q.xq1_12.xu2.qnpn13g2 q.xq1_12.xu3.qnpn13g2 q.xq1_12.xu4.qnpn13g2
 alter $unit dtemp = 0
 end
 

@@ -30,7 +30,9 @@ proc run::spill {path text} {
 # Composes the deck with signoff's header and netlist in SIGNOFF_DIR, runs
 # ngspice there and returns what it printed. An ngspice error, a missing
 # end of run, a failed run or a code that did not balance ends the bench.
-proc run::deck {arguments} {
+# Options: netlist, a netlist to include in place of SIGNOFF_NETLIST, and
+# units 0 for a cell without transducer units.
+proc run::deck {arguments {options {}}} {
     variable benches
     variable errors
     variable units
@@ -47,9 +49,11 @@ proc run::deck {arguments} {
     }
     set folder $env(SIGNOFF_DIR)
     set header [slurp $env(SIGNOFF_HEADER)]
+    set options [dict merge [dict create netlist $env(SIGNOFF_NETLIST) units 1] $options]
 
     # units of the netlist under test
-    if {[catch {units::find $env(SIGNOFF_NETLIST) $cell xdut} units]} {
+    set units {{} {}}
+    if {[dict get $options units] && [catch {units::find $env(SIGNOFF_NETLIST) $cell xdut} units]} {
         fail $units
     }
 
@@ -58,6 +62,9 @@ proc run::deck {arguments} {
         file copy -force $script $folder
     }
     spill [file join $folder pa_aging_units.sp] "* written by benches/[file tail $::argv0] from $env(SIGNOFF_NETLIST)\n[units::lists {*}$units]\n"
+    # signoff names a mismatch run in the header's first line, "* CORNER sample N"
+    set sample [regexp {^\*\s*\S+\s+sample\s+[0-9]+} [lindex [split $header \n] 0]]
+    spill [file join $folder bench_run.sp] "* written by benches/[file tail $::argv0] from signoff's header\nlet mismatch_sample = $sample\n"
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     spill [file join $folder .spiceinit] "[slurp $kit]\nset num_threads=1\n"
 
@@ -74,7 +81,9 @@ proc run::deck {arguments} {
         }
         lappend body $line
     }
-    set text [join [list [lindex $lines 0] $header ".include $env(SIGNOFF_NETLIST)" {*}$body] \n]
+    set live [file join $folder live_[file tail [dict get $options netlist]]]
+    spill $live [live [slurp [dict get $options netlist]]]
+    set text [join [list [lindex $lines 0] $header ".include $live" {*}$body] \n]
     set composed [file join $folder [file tail $deck]]
     spill $composed "$text\n"
 
@@ -95,6 +104,27 @@ proc run::deck {arguments} {
     }
     refuse_failures $output
     return $output
+}
+
+# The netlist without the dummies whose terminals all lie on one net. They
+# carry no current, and the transducers' ring of npn13G2 dummies took more
+# than half the time of an operating point of the extracted front end.
+proc run::live {text} {
+    set lines {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set nodes {}
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {![string match *=* $word]} {
+                lappend nodes [units::net [string tolower $word]]
+            }
+        }
+        if {[string match {[xX]*} $line] && [llength $nodes] >= 3
+                && [llength [lsort -unique [lrange $nodes 0 end-1]]] == 1} {
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
 }
 
 # A value that the deck echoed as "bench: name value" for the script.

@@ -109,20 +109,30 @@ proc leaf {name} {
     return [string trimright $text]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh cells/netlist.tcl SIZING OUTPUT"
+# Writes the netlist of one cell for a netlister run as a script: usage
+# cells/SCRIPT SIZING OUTPUT, with the cell named by the sizing file's key.
+proc write_cell {script arguments key compose} {
+    if {[llength $arguments] != 2} {
+        puts stderr "usage: tclsh cells/$script SIZING OUTPUT"
         exit 2
     }
-    lassign $argv sizing_path output
+    lassign $arguments sizing_path output
     if {[catch {sizing::read $sizing_path} values]} {
         puts stderr $values
         exit 1
     }
-    set text "* [dict get $values front_cell], written by cells/netlist.tcl from $sizing_path\n"
-    append text [leaf dtmon_quad] \n\n [front_netlist $values] \n
+    set text "* [dict get $values $key], written by cells/$script from $sizing_path\n"
+    append text [{*}$compose $values] \n
     file mkdir [file dirname $output]
     set handle [open $output w]
     puts -nonewline $handle $text
     close $handle
+}
+
+proc front_text {values} {
+    return "[leaf dtmon_quad]\n\n[front_netlist $values]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    write_cell netlist.tcl $argv front_cell front_text
 }

@@ -5,9 +5,16 @@ namespace eval sizing {
         mirror_nmos_w mirror_nmos_l re_w re_l re_segments rx_w rx_l rx_segments
         ilsb zero_code follower_tail_units follower_input_w follower_input_l
         follower_load_w follower_load_l
+        dac_cell dac_bits dac_binary_bits dac_segments dac_segment_units
+        dac_unit_w dac_unit_l dac_ref_units dac_ref_diodes iref ios
+        dac_mirror_w dac_mirror_l dac_switch_w dac_switch_l
+        logic_nmos_w logic_nmos_l logic_pmos_w logic_pmos_l
+        dump_units dump_pmos_w
     }
     variable counts {units_per_side units_per_quad tail_units offset_stack
-        base_units re_segments rx_segments zero_code follower_tail_units}
+        base_units re_segments rx_segments zero_code follower_tail_units
+        dac_bits dac_binary_bits dac_segments dac_segment_units dac_ref_units
+        dac_ref_diodes dump_units}
 }
 
 # Reads a sizing file in a safe interpreter and returns its values as a dict.
@@ -56,7 +63,7 @@ proc sizing::read {path} {
             }
             continue
         }
-        if {$name in {config front_cell}} {
+        if {$name in {config front_cell dac_cell}} {
             if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
                 error "sizing: $name '$value' in '$path' is not a cell or configuration name"
             }
@@ -76,5 +83,41 @@ proc sizing::read {path} {
     if {[dict get $values units_per_side] % 4 != 0} {
         error "sizing: units_per_side [dict get $values units_per_side] in '$path' is not a multiple of four"
     }
+    dac_check $path $values
     return $values
+}
+
+# The DAC's counts must describe one segmented 10-bit array, and the
+# currents written beside them must follow from the counts.
+proc sizing::dac_check {path values} {
+    dict with values {}
+    if {$dac_bits != 10} {
+        error "sizing: dac_bits is $dac_bits in '$path', and the DAC is 10-bit"
+    }
+    if {$dac_binary_bits < 1 || $dac_binary_bits > 9} {
+        error "sizing: dac_binary_bits $dac_binary_bits in '$path' is outside 1 to 9"
+    }
+    set segment_units [expr {1 << $dac_binary_bits}]
+    if {$dac_segment_units != $segment_units} {
+        error "sizing: dac_segment_units is $dac_segment_units in '$path', and $dac_binary_bits binary bits need segments of $segment_units units"
+    }
+    set total [expr {$dac_segments * $dac_segment_units + $segment_units - 1}]
+    if {$total != (1 << $dac_bits) - 1} {
+        error "sizing: dac_segments $dac_segments of $dac_segment_units units and $dac_binary_bits binary bits in '$path' give $total units, not [expr {(1 << $dac_bits) - 1}]"
+    }
+    if {$dac_ref_units % 4 != 0} {
+        error "sizing: dac_ref_units $dac_ref_units in '$path' is not a multiple of four, which the array's symmetric placement needs"
+    }
+    foreach {name value} [list iref [expr {$ibias / $dac_ref_diodes}] \
+            ilsb [expr {$ibias / $dac_ref_diodes / $dac_ref_units}] \
+            ios [expr {$ibias / $offset_stack}]] {
+        set given [set $name]
+        if {abs($given - $value) > 1e-3 * $value} {
+            error "sizing: $name [format %g $given] in '$path' does not follow from the counts, which give [format %g $value]"
+        }
+    }
+    set code [expr {round($ios / $ilsb)}]
+    if {$zero_code != $code} {
+        error "sizing: zero_code $zero_code in '$path' is not ios / ilsb rounded, $code"
+    }
 }

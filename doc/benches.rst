@@ -1,12 +1,12 @@
 Testbenches
 ===========
 
-Every testbench of the front end runs on the cell dtmon_pa_aging_front, with the DAC stood in by a current sink on BLEED. signoff runs each as a command, ``tclsh benches/NAME.tcl benches/NAME.sp dtmon_pa_aging_front``, once for each corner and sample, on the netlist that it extracted from the layout. ``make`` runs the long forms, ``-D form=_long``, nominally at every corner, and ``make crossings`` runs the short forms at the crossings of the corner ranges.
+Every testbench of this note runs on the cell dtmon_pa_aging_front, with the DAC stood in by a current sink on BLEED. signoff runs each as a command, ``tclsh benches/NAME.tcl benches/NAME.sp dtmon_pa_aging_front``, once for each corner and sample, on the netlist that it extracted from the layout. ``make`` runs the long forms, ``-D form=_long``, nominally at every corner, and ``make crossings`` runs the short forms at the crossings of the corner ranges. The dnl testbench of the DAC is described in the DAC note.
 
 Structure
 ---------
 
-benches/run.tcl is shared by every bench script. It finds the npn13G2 units of Q1 and Q2 in the netlist under test by their collector nets (benches/units.tcl), copies the control scripts beside the deck, composes the deck from signoff's header, the netlist and the deck's own lines, and runs ngspice on one thread. A deck's own ``.param`` lines for parameters that the header gives are dropped, so that a corner or an ``at`` run sets VDD and IBIAS. The bench fails when ngspice exits with an error, prints an error or a failed analysis, or ends before it prints its operation count, and when a code that the bench needs did not balance.
+benches/run.tcl is shared by every bench script. It finds the npn13G2 units of Q1 and Q2 in the netlist under test by their collector nets (benches/units.tcl), copies the control scripts beside the deck, composes the deck from signoff's header, the netlist and the deck's own lines, and runs ngspice on one thread. A deck's own ``.param`` lines for parameters that the header gives are dropped, so that a corner or an ``at`` run sets VDD and IBIAS. The included netlist leaves out every device whose terminals all lie on one net, which are the shorted dummies. They carry no current, and the ring of npn13G2 dummies took more than half the time of an operating point of the extracted 48-unit front end. The kit draws each instance's mismatch in the order in which the deck is read, so leaving the dummies out changes which values the remaining devices of a sample receive, and a sample of the bench is not the sample of the same seed with the dummies in. The bench fails when ngspice exits with an error, prints an error or a failed analysis, or ends before it prints its operation count, and when a code that the bench needs did not balance.
 
 The decks share one circuit, benches/front_circuit.sp. It holds the bench constants, the simulator options, the cell, 10 pF on VOUT, an ideal IBIAS source and the DAC stand-in. The stand-in sinks code x I_LSB from BLEED. Its current falls off as BLEED nears VSS, as a DAC unit's current does when its drain reaches its source, so that it cannot drag the Q2 collector below VSS while the supply ramps. I_LSB scales with IBIAS in a run that moves IBIAS, because the DAC is mirrored from it.
 
@@ -56,11 +56,11 @@ The noise is integrated over frequency as a power law between each pair of point
 DAC noise estimate
 ------------------
 
-The noise bench counts the DAC by an estimate until the DAC is built. The DAC's units are taken to be in weak inversion, each with the white drain noise 2qI, so that the units at a code give 2q I_DAC. The reference diode and the mirror that feeds it each give 2q I_REF at the gate line, which reaches BLEED scaled by (I_DAC / I_REF)^2. With I_REF at full scale, 1023 x I_LSB, and no filter on the gate line, the density at BLEED is
+The noise bench counts the DAC by an estimate, because the front end is benched with a stand-in. The DAC's units are taken to be in weak inversion, each with the white drain noise 2qI, so that the units at a code give 2q I_DAC. The reference diode and the mirror that feeds it each give 2q I_REF at the gate line, which reaches BLEED scaled by (I_DAC / I_REF)^2. With I_REF the current of the reference diode, dac_ref_units x I_LSB, the density at BLEED is
 
     S_DAC = 2q I_DAC (1 + 2 I_DAC / I_REF)
 
-which is three times 2q I_FS at code 1023 and zero at code 0. benches/dac_noise.sp injects it as the thermal noise current of a resistor held at 27 C, copied into BLEED by a current-controlled current source of unit gain. The estimate leaves out the flicker noise of the DAC and the noise that the DAC and the tail share through IBIAS. The second partly cancels in a real DAC, because both currents follow the bias diode, while the bench's tail noise has no such partner.
+which is zero at code 0. benches/dac_noise.sp injects it as the thermal noise current of a resistor held at 27 C, copied into BLEED by a current-controlled current source of unit gain. The estimate is white. The DAC note compares it with a noise analysis of the DAC's units and reference, flicker noise included.
 
 Second methods
 --------------

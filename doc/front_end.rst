@@ -1,12 +1,12 @@
 Front end
 =========
 
-The cell dtmon_pa_aging_front holds the sensor core and the output follower: the transducer pair, its load mirrors, its bias, the base reference, the offset sink, and the follower that drives VOUT. The netlister (cells/netlist.tcl) writes its schematic and the tiler (layout/tiler.tcl) lays it out, both from config/pa_aging.sizing.tcl. The DAC attaches at BLEED in a later cell.
+The cell dtmon_pa_aging_front holds the sensor core and the output follower: the transducer pair, its load mirrors, its bias, the base reference, the offset sink, and the follower that drives VOUT. The netlister (cells/netlist.tcl) writes its schematic and the tiler (layout/tiler.tcl) lays it out, both from config/pa_aging.sizing.tcl. The DAC, in a cell of its own described in the DAC note, attaches at BLEED.
 
 Circuit
 -------
 
-Q1 and Q2 are each 12 npn13G2 units (Nx = 1), built as three quads a side. The emitters of each side join and reach the tail sink through one rppd resistor, R_E1 or R_E2. Each collector sits on a diode-connected PMOS, M1a or M2a. M1b copies the Q1 branch to the core output OUT, and M2b copies the Q2 branch into the NMOS mirror M3a and M3b, which sinks it from OUT. A stack of five NMOS devices on the bias gate line sinks the pre-offset current I_OS, about 400 nA, from the Q1 collector, so that code 0 balances below 0 K.
+Q1 and Q2 are each 48 npn13G2 units (Nx = 1), built as twelve quads a side. The emitters of each side join and reach the tail sink through one rppd resistor, R_E1 or R_E2. Each collector sits on a diode-connected PMOS, M1a or M2a. M1b copies the Q1 branch to the core output OUT, and M2b copies the Q2 branch into the NMOS mirror M3a and M3b, which sinks it from OUT. A stack of ten bias units on the bias gate line sinks the pre-offset current I_OS, about 185 nA against the 200 nA of IBIAS / 10, from the Q1 collector, so that code 0 balances below 0 K.
 
 The base node VB hangs from both collectors through equal resistor chains, R_XA from C1 and R_XB from BLEED, and one bias unit sinks 2 uA from it. Each chain carries 1 uA and drops V_X, about 0.3 V, so that VB sits V_X below the collectors and VCE is V_X + VBE at any supply. The two chain currents are equal at balance, and each is mirrored with its own branch, so they cancel at OUT.
 
@@ -18,7 +18,7 @@ The follower is a five-transistor OTA with an NMOS input pair, connected for uni
    * - Devices
      - Function
      - Size
-   * - xq1_1 to xq1_3, xq2_1 to xq2_3
+   * - xq1_1 to xq1_12, xq2_1 to xq2_12
      - transducer quads, four npn13G2 units each
      - Nx = 1
    * - xre1_1, xre2_1
@@ -32,10 +32,10 @@ The follower is a five-transistor OTA with an NMOS input pair, connected for uni
      - sg13_hv_nmos 20 um / 40 um
    * - xmbias, xmtail1 to xmtail7, xmx1, xmft1
      - bias diode, tail sink (7 x IBIAS), base sink (IBIAS) and follower tail (IBIAS)
-     - sg13_hv_nmos 2 um / 4 um
-   * - xmos1 to xmos5
+     - sg13_hv_nmos 8 um / 16 um
+   * - xmos1 to xmos10
      - offset sink, in series
-     - sg13_hv_nmos 2 um / 4 um
+     - sg13_hv_nmos 8 um / 16 um
    * - xrxa1 to xrxa12, xrxb1 to xrxb12
      - base-reference drops V_X, in series
      - rppd 0.5 um x 48 um
@@ -76,7 +76,9 @@ Ports
 Layout
 ------
 
-The cell is 107.6 um by 235.8 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the resistor row, the bias row, the row of M3a and M3b, the offset-sink row, the follower's NMOS row, the row of M2a and M2b, and the row of M1b and M1a with the follower's load. Each mirror pair, and R_E1 with R_E2, lies side by side at one height. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
+The cell is 321.4 um by 235.8 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the resistor row, the bias row, the row of M3a and M3b, the offset-sink row, the follower's NMOS row, the row of M2a and M2b, and the row of M1b and M1a with the follower's load. Each mirror pair, and R_E1 with R_E2, lies side by side at one height. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
+
+The extracted emitter wiring of Q1 has about 135 Ohm against 92 Ohm on Q2's side in the 48-unit layout. A run of the extracted netlist at tt with the Q1 path set to 92 Ohm moved the offset by about 4.4 mK per ohm, so the difference accounts for most of the extracted front end's nominal offset near +0.1 K, which the schematic does not have. The two emitter paths are to be matched when the core's matched pairs become common-centroid groups.
 
 The kit's Magic generator loops without end on a MOS finger whose width and length both exceed 28 um, so the tiler refuses such a device instead of hanging.
 

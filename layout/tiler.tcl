@@ -1,8 +1,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells netlist.tcl]
 source [file join $root layout quad.tcl]
+source [file join $root layout draw.tcl]
+
+set draw::program tiler
 
 namespace eval tiler {
+    namespace path ::draw
     variable wire 0.3
     variable pitch 0.8
     variable gap 1.0
@@ -12,137 +16,10 @@ namespace eval tiler {
     variable tap_reach 1.5
     variable well_surround 0.62
     variable tap_span 15.0
-    variable widest 28.0
     variable offset_row 8
 
-    variable layers {metal1 metal2 metal3}
-    variable vias {via1 via2}
     variable parts
     variable rows {}
-}
-
-proc tiler::fail {message} {
-    puts stderr "tiler: $message"
-    exit 1
-}
-
-proc tiler::snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc tiler::rect {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# The centre is snapped first: a 0.2 um cut square that straddles the grid
-# comes out 0.195 um wide, and Magic then writes no cut in it.
-proc tiler::square {layer x y half} {
-    set x [snap $x]
-    set y [snap $y]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Stacked vias from one metal level up to another.  The pads are 0.4 um
-# square, because a lone 0.3 um pad is below the minimum metal area.
-proc tiler::via {x y from to} {
-    variable layers
-    variable vias
-    for {set level $from} {$level <= $to} {incr level} {
-        square [lindex $layers [expr {$level - 1}]] $x $y 0.2
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        square [lindex $vias [expr {$level - 1}]] $x $y 0.1
-    }
-}
-
-# horizontal or vertical wire between two points, covering both ends
-proc tiler::strap {layer x1 y1 x2 y2} {
-    variable wire
-    set half [expr {$wire / 2.0}]
-    lassign [lmap value [list $x1 $y1 $x2 $y2] {snap $value}] x1 y1 x2 y2
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# instances of the schematic as name -> {model nets w l}, sizes in um
-proc tiler::instances {text} {
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {![string match x* $line]} {
-            continue
-        }
-        set nets {}
-        set w 0
-        set l 0
-        foreach token [lrange $line 1 end] {
-            if {[regexp {^(w|l)=([0-9.eE+-]+)u$} $token -> key value]} {
-                set $key $value
-            } elseif {[string match *=* $token]} {
-                fail "cannot read '$token' of [lindex $line 0]"
-            } else {
-                lappend nets $token
-            }
-        }
-        dict set result [lindex $line 0] [list [lindex $nets end] [lrange $nets 0 end-1] $w $l]
-    }
-    return $result
-}
-
-proc tiler::extent {name} {
-    select cell $name
-    set values [box values]
-    select clear
-    return $values
-}
-
-# label centres of a cell, relative to its lower-left corner
-proc tiler::labels {def names} {
-    set here [cellname list window]
-    load $def
-    select top cell
-    lassign [box values] left bottom
-    set result [dict create]
-    foreach name $names {
-        box $left $bottom $left $bottom
-        findlabel $name
-        lassign [box values] x1 y1 x2 y2
-        if {$x1 == $left && $y1 == $bottom} {
-            fail "cell $def has no label $name"
-        }
-        dict set result $name [list [expr {($x1 + $x2) / 2.0 - $left}] [expr {($y1 + $y2) / 2.0 - $bottom}]]
-    }
-    select clear
-    load $here
-    return $result
-}
-
-proc tiler::generate {name model w l x lift} {
-    variable widest
-    box $x $lift $x $lift
-    switch -- $model {
-        sg13_hv_nmos - sg13_hv_pmos {
-            # The kit's generator loops without end on a finger whose width
-            # and length both pass this.
-            if {min($w, $l) > $widest} {
-                fail "$name is $w um wide and $l um long, and the kit's generator draws no finger with both over $widest um"
-            }
-            magic::gencell sg13g2::$model $name w $w l $l nf 1 m 1 guard 0 botc 0
-            set pins {D G S}
-        }
-        rppd {
-            magic::gencell sg13g2::rppd $name w $w l $l m 1 nx 1 guard 0 bar 0
-            set pins {R1 R2}
-        }
-        default {
-            fail "no generator for $name ($model)"
-        }
-    }
-    select cell $name
-    move to $x $lift
-    select clear
-    return [labels [instance list celldef $name] $pins]
 }
 
 # Turns a resistor upside down, so that a series chain keeps its joints on
@@ -273,26 +150,6 @@ proc tiler::named {pattern} {
     return [lsort -dictionary [dict keys $parts $pattern]]
 }
 
-# left-edge track assignment for one channel; intervals are {net xmin xmax}
-proc tiler::assign {intervals} {
-    variable pitch
-    set ends {}
-    set result [dict create]
-    foreach interval [lsort -real -index 1 $intervals] {
-        lassign $interval net xmin xmax
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + $pitch > $xmin} {
-            incr track
-        }
-        if {$track == [llength $ends]} {
-            lappend ends $xmax
-        } else {
-            lset ends $track $xmax
-        }
-        dict set result $net $track
-    }
-    return [list [llength $ends] $result]
-}
 
 proc tiler::route {} {
     variable rows
@@ -343,7 +200,7 @@ proc tiler::route {} {
             dict set spans $key $net [list $xmin $xmax]
             lappend intervals [list $net $xmin $xmax]
         }
-        lassign [assign $intervals] count tracks
+        lassign [assign $intervals $pitch] count tracks
         dict set assigned $key $tracks
         dict set heights $key [expr {$count ? 2 * $margin + $count * $pitch : 0.0}]
     }
@@ -493,16 +350,11 @@ proc tiler::ports {names spots} {
 }
 
 # sizing and schematic
-foreach name {SIZING OUT PYTHON_EXE} {
-    if {![info exists env($name)]} {
-        tiler::fail "set $name in the environment"
-    }
+if {![info exists env(PYTHON_EXE)]} {
+    draw::fail "set PYTHON_EXE in the environment"
 }
-if {[catch {sizing::read $env(SIZING)} values]} {
-    puts stderr $values
-    exit 1
-}
-set tiler::parts [tiler::instances [front_netlist $values]]
+set values [draw::sizing]
+set tiler::parts [draw::instances [front_netlist $values]]
 set cell [dict get $values front_cell]
 
 # fixed seed, so that a rebuild gives the same cell names
@@ -550,7 +402,7 @@ foreach name [dict keys $tiler::parts] {
     }
 }
 if {[llength $missing]} {
-    tiler::fail "the floorplan leaves out [join $missing {, }]"
+    draw::fail "the floorplan leaves out [join $missing {, }]"
 }
 
 lassign [tiler::route] bases spots
@@ -564,7 +416,7 @@ gds write $env(OUT)
 
 # Magic writes rppd without EXTBlock, which the kit's rules need to see it
 if {[catch {exec $env(PYTHON_EXE) [file join $root layout extblock.py] $env(OUT)} message]} {
-    tiler::fail "adding EXTBlock: $message"
+    draw::fail "adding EXTBlock: $message"
 }
 puts $message
 quit -noprompt

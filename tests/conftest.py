@@ -50,6 +50,16 @@ BAD_SIZINGS = {
     "units_not_four": (r"^set units_per_side .*$", "set units_per_side 6"),
     "quad_of_two": (r"^set units_per_quad .*$", "set units_per_quad 2"),
     "nokit": (r"^set kit .*$", "set kit nokit"),
+    "dac_lacking": (r"^set dac_unit_l .*\n", ""),
+    "dac_text": (r"^set dac_unit_w .*$", "set dac_unit_w four"),
+    "dac_fraction": (r"^set dac_segments .*$", "set dac_segments 254.5"),
+    "dac_sum": (r"^set dac_segments .*$", "set dac_segments 254"),
+    "dac_binary_zero": (r"^set dac_binary_bits .*$", "set dac_binary_bits 0"),
+    "dac_binary_ten": (r"^set dac_binary_bits .*$", "set dac_binary_bits 10"),
+    "dac_segment_size": (r"^set dac_segment_units .*$", "set dac_segment_units 8"),
+    "dac_reference_odd": (r"^set dac_ref_units .*$", "set dac_ref_units 562"),
+    "dac_lsb": (r"^set ilsb .*$", "set ilsb 2e-09"),
+    "dac_zero_code": (r"^set zero_code (\d+)$", "set zero_code 1\\1"),
 }
 
 

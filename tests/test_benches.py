@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import pytest
 
@@ -19,10 +20,10 @@ def front(tmp_path_factory):
     return output
 
 
-def header(folder):
+def header(folder, title="* tt"):
     path = folder / "header.spice"
     path.write_text("\n".join([
-        "* tt", f".lib {MODELS}/cornerMOShv.lib mos_tt", f".lib {MODELS}/cornerRES.lib res_typ",
+        title, f".lib {MODELS}/cornerMOShv.lib mos_tt", f".lib {MODELS}/cornerRES.lib res_typ",
         f".lib {MODELS}/cornerCAP.lib cap_typ", f".lib {MODELS}/cornerHBT.lib hbt_typ",
         ".temp 27", ".param vdd=3.3", ""]))
     return path
@@ -152,7 +153,7 @@ def test_pair_deck_constants_equal_the_sizing_file():
     assert params["re_w"] == f"{sizing['re_w']}u" and params["re_l"] == f"{sizing['re_l']}u"
     for side in ("q1", "q2"):
         assert len(re.findall(rf"(?m)^x{side}_\d+ .* dtmon_quad$", text)) * 4 == int(sizing["units_per_side"])
-    assert len(re.findall(r"q\.xq1_\d\.xu\d\.qnpn13g2", text)) == 2 * int(sizing["units_per_side"])
+    assert len(re.findall(r"q\.xq1_\d+\.xu\d\.qnpn13g2", text)) == 2 * int(sizing["units_per_side"])
 
 
 def test_pair_noise_matches_the_hand_estimate(tmp_path):
@@ -168,3 +169,34 @@ def test_pair_noise_matches_the_hand_estimate(tmp_path):
     dvbe = slope * (thermal + drop) / current
     hand = 1e3 * (2 * side * 9999) ** 0.5 / dvbe
     assert float(printed["noise_mk"]) == pytest.approx(hand, rel=0.1)
+
+
+def test_live_netlist_drops_only_devices_shorted_to_one_net(tmp_path):
+    netlist = "\n".join([
+        ".subckt cell VDD VSS C",
+        "X0 VSS__label1xt0 VSS VSS__label1xt3 VSS npn13g2 le=0.9u we=0.07u",
+        "X1 C VSS VSS VSS npn13g2 le=0.9u we=0.07u",
+        "X2 VSS VSS",
+        "+ VSS VSS sg13_hv_nmos w=1u l=56u",
+        "X3 VSS VSS VSS VDD sg13_hv_pmos w=1u l=1u",
+        "C0 VSS VSS__label1xt0 1f",
+        ".ends cell",
+    ])
+    script = (f"source {{{BENCHES / 'run.tcl'}}}\n"
+              f"puts [run::live {{{netlist}}}]\n")
+    result = subprocess.run([tool("tclsh")], input=script, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    kept = [line.split()[0] for line in result.stdout.splitlines() if line.strip()]
+    assert kept == [".subckt", "X1", "X3", "C0", ".ends"]
+
+
+@pytest.mark.parametrize("title, sample", [("* tt", 0), ("* tt sample 3", 1), ("* fast_cold sample 40", 1)])
+def test_runner_tells_a_mismatch_sample_from_the_header(tmp_path, front, title, sample):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    header(folder, title)
+    result = run([tool("tclsh"), str(BENCHES / "dc.tcl"), str(BENCHES / "dc.sp"), CELL], timeout=600,
+                 env={"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(front), "SIGNOFF_DIR": str(folder)})
+    assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
+    assert f"let mismatch_sample = {sample}" in (folder / "bench_run.sp").read_text()
+    assert ("vce_max_v = " in result.stdout) == (sample == 0)

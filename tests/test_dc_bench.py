@@ -115,7 +115,8 @@ def sizing_value(folder, name):
 
 def test_bench_constants_equal_the_sizing_file(tmp_path):
     text = (BENCHES / "front_circuit.sp").read_text()
-    for name, sized in (("ibias_nominal", "ibias"), ("ilsb", "ilsb"), ("zero_code", "zero_code")):
+    for name, sized in (("ibias_nominal", "ibias"), ("ilsb", "ilsb"), ("zero_code", "zero_code"),
+                        ("dac_ref_units", "dac_ref_units")):
         given = re.findall(rf"(?m)^\.param {name}=(\S+)$", text)
         assert len(given) == 1, f"front_circuit.sp sets {name} {len(given)} times"
         assert float(given[0]) == sizing_value(tmp_path, sized)
@@ -331,7 +332,7 @@ def test_missing_netlist_fails(tmp_path, kit):
 
 
 def test_garbled_unit_name_fails(tmp_path, kit, core):
-    lines = [*units(), "set q1_units = ( $q1_units q.xdut.xq1_9.xu1.qnpn13g2 )", *SEARCH, *point(0, 0)]
+    lines = [*units(), "set q1_units = ( $q1_units q.xdut.xq1_99.xu1.qnpn13g2 )", *SEARCH, *point(0, 0)]
     result = simulate(tmp_path, kit, bench_circuit() + control(*lines), core)
     assert result.failed
 
@@ -342,3 +343,13 @@ def test_missing_bench_constant_fails(tmp_path, kit, core):
     result = simulate(tmp_path, kit, short_form(), core)
     assert result.failed
     assert not set(FIGURES) & set(result.values)
+
+
+def test_mismatch_sample_measures_only_the_sampled_figures(tmp_path, kit, core):
+    (tmp_path / "bench_run.sp").write_text("let mismatch_sample = 1\n")
+    result = simulate(tmp_path, kit, short_form(), core)
+    assert result.value("offset_k") == result.balances()[1][2]
+    assert result.value("headroom_k") > 0
+    assert not {"sens_v_per_k", "idd_ua", "vce_max_v", "ctr_db"} & set(result.values)
+    assert len(result.balances()) == 3
+    assert result.lines("dc: mismatch sample")

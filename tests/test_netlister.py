@@ -117,3 +117,42 @@ def test_units_just_past_a_multiple_of_four_are_refused(tmp_path):
         sizing.write_text(re.sub(r"(?m)^set units_per_side .*$", f"set units_per_side {units}", SIZING.read_text()))
         result = netlist(sizing, tmp_path / f"units{units}.spice")
         assert (result.returncode == 0) is accepted, result.stderr
+
+
+def dac_netlist(sizing, output):
+    return run([tool("tclsh"), str(ROOT / "cells" / "dac.tcl"), str(sizing), str(output)])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "cannot read sizing file"),
+    ("dac_lacking", "lacks dac_unit_l"),
+    ("dac_text", "dac_unit_w 'four'"),
+    ("dac_fraction", "dac_segments '254.5' in"),
+    ("dac_sum", "give 1019 units, not 1023"),
+    ("dac_binary_zero", "dac_binary_bits '0' in"),
+    ("dac_binary_ten", "dac_binary_bits 10 in"),
+    ("dac_segment_size", "dac_segment_units is 8"),
+    ("dac_reference_odd", "dac_ref_units 562"),
+    ("dac_lsb", "ilsb 2e-09"),
+    ("dac_zero_code", "is not ios / ilsb rounded"),
+])
+def test_dac_netlister_refuses_a_bad_sizing_file(tmp_path, case, message):
+    output = tmp_path / "dac.spice"
+    result = dac_netlist(bad_sizing(tmp_path, case), output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_dac_units_are_separate_instances_that_add_up(tmp_path):
+    output = tmp_path / "dac.spice"
+    result = dac_netlist(SIZING, output)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert not re.search(r"\bm\s*=", text, re.I)
+    units = re.findall(r"(?m)^xm(u\d+_\d+|b\d_\d+) (D\d+|DB\d) GDAC VSS VSS sg13_hv_nmos", text)
+    assert len(units) == 1023
+    reference = re.findall(r"(?m)^xmref\d+ GDAC GDAC VSS VSS sg13_hv_nmos", text)
+    assert len(reference) == sized("dac_ref_units")
+    assert len(re.findall(r"(?m)^xmsl\d+ BLEED ON(\d+) D\1 VSS", text)) == sized("dac_segments")
+    assert len(re.findall(r"(?m)^xmsd\d+ DUMP OFF(\d+) D\1 VSS", text)) == sized("dac_segments")

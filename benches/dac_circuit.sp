@@ -1,0 +1,29 @@
+* circuit of every testbench of the DAC; each deck sets vdd and ibias and draws its own supply
+
+* bench constants, equal to those of config/pa_aging.sizing.tcl
+.param ibias_nominal=2e-6
+.param tail_units=7
+
+* The Q2 collector carries half the tail current at balance.
+.param collector_current={tail_units * ibias / 2}
+
+* The operating point of about 4,500 devices takes gmin stepping, and KLU
+* cut its time to a fifth of the sparse solver's. The 1 TOhm shunt on every
+* node ties the decoder's series nodes, which float in an off stack, and
+* moves a segment's weight by under 1e-3 of an LSB.
+.option klu rshunt=1e12
+
+xdut vdd 0 ibias bleed dump code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 dtmon_pa_aging_dac
+
+* The IBIAS pin of the DAC is a gate line. Its diode, drawn here, belongs to the front end, with the front end's bias unit size.
+ibias vdd ibias {ibias}
+xbias ibias ibias 0 0 sg13_hv_nmos w=8u l=16u
+
+* BLEED and the dump node are held at the Q2 collector voltage, taken from a diode of M2a's size at the collector current.
+icollector collector 0 {collector_current}
+xcollector collector collector vdd vdd sg13_hv_pmos w=23u l=40u
+ebleed bleed 0 collector 0 1
+edump dump 0 collector 0 1
+
+* code inputs, each VDD times its select source
+.include dac_code_inputs.sp

@@ -1,0 +1,92 @@
+source [file join [file dirname [file normalize [info script]]] run.tcl]
+source [file join [file dirname [file normalize [info script]]] probes.tcl]
+source [file join [file dirname [file normalize [info script]]] weights.tcl]
+
+lassign $argv deck cell
+foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        run::fail "$name is not set; signoff runs this bench as a command"
+    }
+}
+
+# netlist with a probe on every switch
+set kept {^(gdac|bleed|dump|pref|ibias|d[0-9]+|db[0-9]+)$}
+if {[catch {probes::insert [probes::reduce [run::slurp $env(SIGNOFF_NETLIST)] $kept] $cell} result]} {
+    run::fail $result
+}
+lassign $result text probes
+set probed [file join $env(SIGNOFF_DIR) dac_probed.spice]
+run::spill $probed "$text\n"
+
+# The probe currents go to a file of their own, because ngspice's warnings
+# on stderr can land inside a line of its output.
+set currents_path [file join $env(SIGNOFF_DIR) probe_currents.txt]
+set carries [file join $env(SIGNOFF_DIR) carry_currents.txt]
+file delete $currents_path $carries
+set lines {}
+set redirect >
+foreach probe $probes {
+    lassign $probe source group side
+    lappend lines "let probe = i(v.xdut.$source)" "echo \"$group $side \$&probe\" $redirect [file tail $currents_path]"
+    set redirect >>
+}
+run::spill [file join $env(SIGNOFF_DIR) dnl_probes.sp] "[join $lines \n]\n"
+
+set output [run::deck $argv [dict create netlist $probed units 0]]
+
+# weights, each the sum of its two switch currents
+if {![file readable $currents_path]} {
+    run::fail "the deck wrote no probe currents"
+}
+set printed [run::slurp $currents_path]
+set currents [dict create]
+set bleed 0.0
+foreach probe $probes {
+    lassign $probe source group side
+    if {![regexp -line "^$group $side (\\S+)\$" $printed -> current] || ![string is double -strict $current]} {
+        run::fail "the deck wrote no current for the $side switch of $group"
+    }
+    if {![dict exists $currents $group]} {
+        dict set currents $group 0.0
+    }
+    dict set currents $group [expr {[dict get $currents $group] + abs($current)}]
+    if {$side eq "bleed"} {
+        set bleed [expr {$bleed + abs($current)}]
+    }
+}
+set measured [run::echoed $output "code 511 bleed"]
+if {abs($bleed - $measured) > 1e-3 * abs($measured)} {
+    run::fail "the BLEED switches carry [format %.6g $bleed] A in all, and BLEED [format %.6g $measured] A"
+}
+
+set path [file join $env(SIGNOFF_DIR) weights.txt]
+if {[catch {
+    weights::write $path $currents
+    weights::figures [weights::read $path]
+} figures]} {
+    run::fail $figures
+}
+
+# carry check of the long form
+if {[file exists $carries]} {
+    set bleeds [dict create]
+    foreach {-> code current} [regexp -all -inline -line {^code (\d+)\n\s*dnl_bleed = (\S+)$} [run::slurp $carries]] {
+        dict set bleeds $code $current
+    }
+    set levels [weights::levels [weights::read $path]]
+    foreach carry {255 511 767} {
+        set high [expr {$carry + 1}]
+        if {![dict exists $bleeds $carry] || ![dict exists $bleeds $high]} {
+            run::fail "the long form wrote no DAC current at code $carry or $high"
+        }
+        set composed [expr {([lindex $levels $high] - [lindex $levels $carry]) / [dict get $figures lsb]}]
+        set simulated [expr {([dict get $bleeds $high] - [dict get $bleeds $carry]) / [dict get $figures lsb]}]
+        puts "dnl: carry $carry to $high composed [format %.5f $composed] LSB simulated [format %.5f $simulated] LSB"
+    }
+}
+
+puts "dnl: lsb_na [format %.5g [expr {1e9 * [dict get $figures lsb]}]]"
+foreach name {dnl_min inl_max carry_max} {
+    puts "dnl: $name at code [dict get $figures ${name}_code]"
+    run::figure ${name}_lsb [dict get $figures ${name}_lsb]
+}

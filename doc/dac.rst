@@ -1,0 +1,224 @@
+Bleed DAC
+=========
+
+The cell dtmon_pa_aging_dac is the 10-bit current DAC that bleeds current from the Q2 collector until the core balances. The netlister cells/dac.tcl writes its schematic and the tiler layout/dac.tcl lays it out, both from config/pa_aging.sizing.tcl. The front end's note describes the core that it feeds.
+
+Circuit
+-------
+
+Every current of the DAC comes from one unit, an sg13_hv_nmos sink of 1 um by 56 um that runs in weak inversion at about 1.87 nA. All units share the gate line GDAC. The line's diode is built of 536 of the same units and carries I_REF, so each unit carries I_REF / 536.
+
+The two least significant bits are binary, with one and two units. The eight upper bits drive 255 unary segments of four units each. A segment or bit steers its current to BLEED or to the dump node DUMP through a pair of NMOS switches, so that no unit ever turns off and every unit sees the same drain voltage whatever the code. A PMOS diode of M2a's length, fed by one bias unit and by the dumped current, holds DUMP near the Q2 collector voltage.
+
+The segments are decoded by rows and columns. CODE[9:6] give 15 row lines and CODE[5:2] 15 column lines, each a thermometer line that is high when the bits' value reaches its index. Segment k sits in row r and column c of a 16 by 16 grid, with k - 1 = 16 r + c, and its local gate turns it on when row line r + 1 is high, or when row line r and column line c + 1 are both high. Segments therefore switch on in order of k as the code rises. The local gate is a static CMOS AOI21 with an inverter, and the decoders are trees of NAND and NOR gates with inverters, all drawn from sg13_hv devices. Every code input passes two inverters before it reaches a switch or a decoder.
+
+I_REF is half of IBIAS. A bias unit on the IBIAS line sinks IBIAS from a PMOS diode of two devices, and one more device of the same size copies half of that current into the units' diode. The ratio is set by parallel devices, because a series stack on the bias line came out 3.6 % away from one half at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Function
+     - Size
+   * - xmref1 to xmref536
+     - diode of the gate line GDAC
+     - sg13_hv_nmos 1 um / 56 um
+   * - xmu1_1 to xmu255_4, xmb0_1, xmb1_1, xmb1_2
+     - units of the segments and of the binary bits
+     - sg13_hv_nmos 1 um / 56 um
+   * - xmsl1 to xmsl255, xmsd1 to xmsd255, xmbl0, xmbl1, xmbd0, xmbd1
+     - switch pairs to BLEED and to DUMP
+     - sg13_hv_nmos 1 um / 0.5 um
+   * - xmg1a* to xmg255b*
+     - local gate and inverter of each segment
+     - sg13_hv_nmos 1 um / 0.5 um, sg13_hv_pmos 2 um / 0.5 um
+   * - xmrow*, xmcol*, xmci*, xmbi*
+     - thermometer decoders and code buffers
+     - as the local gates
+   * - xmrn, xmrp1, xmrp2, xmrpout
+     - reference, IBIAS / 2 into the units' diode
+     - sg13_hv_nmos 8 um / 16 um, sg13_hv_pmos 8 um / 40 um
+   * - xmdump, xmdb1
+     - dump-node replica and its bias sink
+     - sg13_hv_pmos 8 um / 40 um, sg13_hv_nmos 8 um / 16 um
+
+Every unit is its own instance, and no instance carries a multiplier.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 3.0 V to 3.6 V
+   * - VSS
+     - ground
+     - also the substrate
+   * - IBIAS
+     - input
+     - the gate line of the bias diode, which lies in the front end
+   * - BLEED
+     - output
+     - the Q2 collector, from which the selected units sink their current
+   * - DUMP
+     - output
+     - the dump node, held by the replica inside the cell and brought out so that a testbench can hold it
+   * - CODE9 to CODE0
+     - input
+     - the code, static 3.3 V CMOS levels, CODE9 the MSB
+
+Sizing point
+------------
+
+The step must fit the window of the plan (architecture document, Step and range). Its upper end is the largest step at slow_hot with IBIAS 10 % high, which must stay below 0.02 K with room for the largest positive carry error of 40 mismatch samples. Its lower end is the span at fast_cold, which must hold 10 K plus the spread of the offsets of 40 fast_cold samples, so that every sample balances from 0 K to +10 K. The figures below come from ``signoff sim signoff/pa_aging.toml dc`` on the extracted front end at the sizing point, with the DAC stood in by code x I_LSB, and from the dnl bench on the DAC's schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - large-signal S_BJT, codes 0 to the zero code, at tt, slow_hot and fast_cold
+     - 143.5 nA/K, 125.3 nA/K, 161.9 nA/K
+   * - mean step at slow_hot with IBIAS 2.2 uA, codes 0 to 106 and 106 to 1023
+     - 16.46 mK, 16.91 mK
+   * - DAC's own LSB over the design value, tt, slow_hot and fast_cold
+     - 1.009, 1.006, 1.015
+   * - span at fast_cold, code 0 to 1023
+     - 11.98 K
+   * - offset sigma over 40 samples, tt and fast_cold
+     - 0.36 K, 0.30 K
+
+The step grows towards the top codes at slow_hot. The pair's transfer bends there, and a study of the schematic found the top segment's step about 5 % above the bottom one at slow_hot, against under 0.5 % at the other corners. The largest nominal step with IBIAS 10 % high is therefore near 17.3 mK at the design LSB and 17.4 mK with the DAC's own, which leaves a positive carry margin of about 0.15 LSB at the top carries and 0.2 LSB at the bottom.
+
+The carry error is sized against that margin. At a major carry one segment of four units replaces the three units of the binary bits, so the carry error has a sigma of sqrt(7) times a unit's. ``make unit-mismatch`` measures a unit's spread over 200 units with three seeds. For the unit of 1 um by 86 um it gives 1.17 % to 1.22 % at slow_hot, so the carry sigma is about 0.032 LSB, and the top carries' margin lies 4.7 sigma away and the bottom ones' 6.3 sigma away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Setting
+   * - transducer units a side
+     - 48, in 12 quads
+   * - binary bits B
+     - 2
+   * - DAC unit
+     - sg13_hv_nmos 1 um / 86 um
+   * - reference diode
+     - 528 units
+   * - I_REF
+     - IBIAS / 2, 1 uA
+   * - I_LSB
+     - I_REF / 528, 1.894 nA
+   * - I_OS
+     - IBIAS / 10, 200 nA, from a stack of ten bias units
+   * - zero code
+     - I_OS / I_LSB rounded, 106
+   * - bias unit
+     - sg13_hv_nmos 8 um / 16 um
+
+The stack of ten bias units sinks about 8 % less than IBIAS / 10, so T_bal at the zero code sits near +0.2 K. The zero code keeps the plan's definition from the design values, and the offset only moves the window, whose two sides the headroom rows measure.
+
+Alternatives
+~~~~~~~~~~~~
+
+The plan's levers were used in its order. Each was judged on the schematic first, in runs of the dc bench with 40 and 200 mismatch samples at the unit counts below and in the unit deck of ``make unit-mismatch`` at the sizes below, and the chosen point was then measured on the extracted front end as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Alternative
+     - Figures
+     - Outcome
+   * - 12 units a side, as the front end landed
+     - offset sigma 0.72 K at tt and 0.59 K at fast_cold over 200 samples
+     - the span must hold about 1 K more than at 48 units, which leaves no carry margin that a unit of practical size meets
+   * - 24 units a side
+     - offset sigma 0.56 K at tt over 200 samples
+     - not enough on its own
+   * - 48 units a side
+     - offset sigma 0.375 K at tt and 0.31 K at fast_cold over 200 samples
+     - chosen. The front end grows from 107.6 um to 321.4 um wide
+   * - unit shape at 56 um2, 1/56, 2/28, 4/14 and 0.5/50 um
+     - sigma at slow_hot 1.52 %, 1.77 %, 1.86 % and 2.08 % (first seed)
+     - narrow and long, as the plan found, short of 0.5 um width, where the kit's width draw adds its own spread
+   * - B = 2 with the 1/56 unit
+     - carry sigma about 0.041 LSB, so the top carries' 0.15 LSB lie 3.6 sigma away
+     - too close once the step's growth at the top codes was found
+   * - B = 2 with the 1/86 unit
+     - carry sigma about 0.032 LSB, 4.7 sigma at the top carries
+     - chosen
+   * - B = 1 with the 1/56 unit
+     - carry sigma sqrt(3) times a unit's, about 0.027 LSB
+     - not chosen. 511 segments of two units need twice the switches and local gates, and a group of two cannot share the array's spread along both axes
+   * - B = 3
+     - carry sigma sqrt(15) times a unit's, so a unit near 160 um2 for the same margin
+     - not chosen
+   * - DAC reference that follows R_E or S_BJT
+     - would remove most of the 1.29 spread of S_BJT over the corners
+     - not drawn. The levers above reached the margin without a second reference circuit
+
+Noise of the reference
+~~~~~~~~~~~~~~~~~~~~~~
+
+At code 1023 the DAC's current reaches the reading in full, and so does the noise of its reference, scaled by I_FS / I_REF. ``make reference-noise`` runs a noise analysis of the units and the reference alone at code 1023 with BLEED held at the Q2 collector voltage. In a first version of that deck, with 1/56 units, 560 of them in the diode and the landed front end's bias unit of 2 um / 4 um, the flicker noise of the bias diode and of the reference's NMOS made the DAC's own noise 3.56 mK at slow_hot, more than the whole noise budget. With bias units of 8 um / 16 um, which keep the ratio and take sixteen times the area, it fell to 1.46 mK, and the density at 10 kHz then agreed within 3 % with the hand estimate of the white noise, 2q I_FS (1 + I_FS / I_REF). With the 1/86 unit the density at 10 kHz is 20 % below that estimate, because the larger gate capacitance of the line starts to filter the diode's noise there. The reference diode of 528 units sets I_FS / I_REF near 1.9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rms current, 1 Hz to 10 kHz
+     - In kelvin at the corner's S_BJT
+   * - tt
+     - 169 pA
+     - 1.18 mK
+   * - slow_hot
+     - 172 pA
+     - 1.37 mK
+   * - fast_cold
+     - 161 pA
+     - 0.99 mK
+
+The noise bench of the front end stands the DAC in by the white estimate of the testbench note, 2q I_DAC (1 + 2 I_DAC / I_REF). At code 1023 that gives 174 pA at slow_hot, within 2 % of the analysis above, so the noise row measured with the stand-in carries the DAC's noise at about its simulated size. The DAC's noise in the closed loop is measured with the whole block.
+
+Layout
+------
+
+The tiler layout/dac.tcl lays the cell out from the sizing file and the schematic. Every leaf is drawn by the project's Magic Tcl in layout/dac_leaves.tcl, and the kit's device generator is not called.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Contents
+   * - unit, diode
+     - one unit sink, with VSS and GDAC rails that abut, its drain brought out for the segment's track or tied to GDAC
+   * - dummy
+     - a unit with gate, drain and source on VSS, which rings the array and fills its spare slots
+   * - switch pair
+     - the two NMOS switches of a segment or bit, to BLEED and to DUMP
+   * - inverter, NAND, NOR, AOI
+     - static CMOS gates that abut in the logic rows
+   * - bias block
+     - the reference mirror and the dump replica
+
+The array lies along x, and y will point from the hot edge to the cold edge once the block is assembled, so the array is kept short along y. At the sizing point it holds 17 columns by 93 rows of units inside a ring of dummies, 19 by 95 slots and about 1655 um by 285 um. The cell is 1829.9 um by 463.4 um.
+
+Every group is made of point-symmetric pairs of slots about the array's centre, so every group's mean position is the centre. Bit 0 takes the centre slot and bit 1 the pair nearest the array's spread. Each segment starts from the free pair farthest from the array's spread and takes the partner that brings its mean squares of x and y nearest the array's. The reference diode takes the remaining pairs, so it covers the whole array, and the most outlying spare pairs stay dummies. The tiler prints the largest deviation of a segment's mean square from the array's. With 17 columns, two pairs cannot balance a slot beyond about 0.82 of the half-width, and at the sizing point the deviation is 31.2 % in x and 31.1 % in y. The reference diode's is +16.0 % and +8.5 %. A shorter unit gives more columns and a smaller deviation (21.9 % and 21.1 % for a 4 um by 14 um unit), at the cost of matching. The gradient bench of the whole block measures what the deviation costs under the CUT's field.
+
+Each unit's drain leaves on a metal2 track of its own up its column to a channel above the array, which holds one metal3 track for each group. Each switch pair's segment node comes down on metal4 to its group's track. Two logic rows lie above the channel, with the decoders at the right end of the upper row, and the supply spines, the BLEED and DUMP straps and the code pins lie at the right edge. Every pin and every net that the dnl bench looks for by name (GDAC, D1 to D255, DB0, DB1 and every switch gate) is labelled on metal.
+
+dnl testbench
+-------------
+
+signoff runs ``tclsh benches/dnl.tcl benches/dnl.sp dtmon_pa_aging_dac`` for each corner and sample on the extracted DAC. The bench holds BLEED and DUMP at the Q2 collector voltage, taken from a PMOS diode of M2a's size at half the tail current, feeds IBIAS through a bias diode of the front end's size, and sets code 511. Every unit conducts at every code, so one operating point gives the current of every segment and bit. The bench puts a 0 V source in series with the segment side of every switch, found in the netlist by the nets of its terminals, and each weight is the sum of its two switches' currents. The BLEED switches' currents must add up to the current into BLEED within 0.1 %, or the bench fails.
+
+The weights go to a file, which benches/weights.tcl reads back and refuses if a segment or bit is missing, repeated, not positive or not a number. It composes every code from 0 to 1023 in a loop, with the segments switched on in order, and takes the DNL and INL against the end-point LSB. The figures are dnl_min_lsb, the worst DNL, inl_max_lsb, the largest INL, and carry_max_lsb, the largest positive step error, each with its code.
+
+Only an operating point is run, so the bench drops the capacitors of the extracted netlist and merges every net into one node except those that carry a unit's current or set its gate (GDAC, BLEED, DUMP, PREF, IBIAS and the segment and bit nodes). VSS, VDD and the decoder's nets lose their resistance. On the first extracted DAC, at tt, the full netlist took 347 s and gave a DNL of -0.004267 LSB, an INL of 0.018749 LSB and a largest carry of 0.002099 LSB, and the reduced one took 43 s and gave -0.004265, 0.018748 and 0.002098 LSB, with every weight 0.12 % higher. The operating point uses KLU and a 1 TOhm shunt on every node, which ties the decoder's series nodes that float in an off stack.
+
+The long form, ``-D form=_long``, also simulates the DAC current into BLEED at both codes of three carries for the comparison below.

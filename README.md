@@ -8,10 +8,13 @@ The plan is in the architecture document of the project, and this repository fol
 
 | Command | What it does |
 |---|---|
-| `make` | writes the pa-aging front end's netlist, lays it out in Magic and runs the long form of every testbench |
+| `make` | writes the netlists of the pa-aging front end and DAC, lays both out in Magic and runs the long form of every testbench |
 | `make test` | what CI runs: netlist, layout, the pytest suite, and `signoff run signoff/pa_aging.toml` |
 | `make crossings` | every testbench at the corner crossings that the specification's ranges allow, run once outside CI |
 | `make noise-pair` | the noise of the transducer pair alone, for the comparison with the hand estimate in doc/benches.rst |
+| `make reference-noise` | the noise of the DAC's units and reference at code 1023, for the DAC note |
+| `make unit-mismatch` | the current spread of one DAC unit over 200 units at the three corners, for the DAC note |
+| `make carry-mismatch` | the dnl testbench on the extracted DAC over `SAMPLES` mismatch samples at slow_hot (40 by default) |
 
 All run from the repository root and write only under build/
 
@@ -28,5 +31,5 @@ The project needs the sign-off command `signoff`, together with Magic, Netgen, K
 | layout | Magic Tcl leaf cells and the tiler |
 | benches | ngspice testbenches |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| doc | front-end and testbench notes, design review and CI budget |
+| doc | front-end, DAC and testbench notes, design review and CI budget |
 | tests | pytest suite, with test inputs in tests/cases |
