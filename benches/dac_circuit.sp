@@ -13,7 +13,9 @@
 * moves a segment's weight by under 1e-3 of an LSB.
 .option klu rshunt=1e12
 
-xdut vdd 0 ibias bleed dump code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 dtmon_pa_aging_dac
+* the DAC's own supply current flows through vsupply
+vsupply vdd dacvdd 0
+xdut dacvdd 0 ibias bleed dump code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 dtmon_pa_aging_dac
 
 * The IBIAS pin of the DAC is a gate line. Its diode, drawn here, belongs to the front end, with the front end's bias unit size.
 ibias vdd ibias {ibias}

@@ -10,7 +10,16 @@ foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 
 # netlist with a probe on every switch
-set kept {^(gdac|bleed|dump|pref|ibias|d[0-9]+|db[0-9]+)$}
+# A mismatch sample merges the gate line GDAC as well. With its mesh of
+# wire resistance a fast_cold sample took 118 s against 36 s merged, nearly
+# all of it in KLU's factorisations, and the nominal corners measure what
+# the line's resistance does to the weights.
+if {[info exists env(SIGNOFF_HEADER)] && [file readable $env(SIGNOFF_HEADER)]
+        && [run::sample [run::slurp $env(SIGNOFF_HEADER)]]} {
+    set kept {^(bleed|dump|pref|ibias|d[0-9]+|db[0-9]+)$}
+} else {
+    set kept {^(gdac|bleed|dump|pref|ibias|d[0-9]+|db[0-9]+)$}
+}
 if {[catch {probes::insert [probes::reduce [run::slurp $env(SIGNOFF_NETLIST)] $kept] $cell} result]} {
     run::fail $result
 }

@@ -62,8 +62,7 @@ proc run::deck {arguments {options {}}} {
         file copy -force $script $folder
     }
     spill [file join $folder pa_aging_units.sp] "* written by benches/[file tail $::argv0] from $env(SIGNOFF_NETLIST)\n[units::lists {*}$units]\n"
-    # signoff names a mismatch run in the header's first line, "* CORNER sample N"
-    set sample [regexp {^\*\s*\S+\s+sample\s+[0-9]+} [lindex [split $header \n] 0]]
+    set sample [sample $header]
     spill [file join $folder bench_run.sp] "* written by benches/[file tail $::argv0] from signoff's header\nlet mismatch_sample = $sample\n"
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     spill [file join $folder .spiceinit] "[slurp $kit]\nset num_threads=1\n"
@@ -125,6 +124,11 @@ proc run::live {text} {
         lappend lines $line
     }
     return [join $lines \n]
+}
+
+# signoff names a mismatch run in the header's first line, "* CORNER sample N"
+proc run::sample {header} {
+    return [regexp {^\*\s*\S+\s+sample\s+[0-9]+} [lindex [split $header \n] 0]]
 }
 
 # A value that the deck echoed as "bench: name value" for the script.

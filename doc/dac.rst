@@ -219,6 +219,45 @@ signoff runs ``tclsh benches/dnl.tcl benches/dnl.sp dtmon_pa_aging_dac`` for eac
 
 The weights go to a file, which benches/weights.tcl reads back and refuses if a segment or bit is missing, repeated, not positive or not a number. It composes every code from 0 to 1023 in a loop, with the segments switched on in order, and takes the DNL and INL against the end-point LSB. The figures are dnl_min_lsb, the worst DNL, inl_max_lsb, the largest INL, and carry_max_lsb, the largest positive step error, each with its code.
 
-Only an operating point is run, so the bench drops the capacitors of the extracted netlist and merges every net into one node except those that carry a unit's current or set its gate (GDAC, BLEED, DUMP, PREF, IBIAS and the segment and bit nodes). VSS, VDD and the decoder's nets lose their resistance. On the first extracted DAC, at tt, the full netlist took 347 s and gave a DNL of -0.004267 LSB, an INL of 0.018749 LSB and a largest carry of 0.002099 LSB, and the reduced one took 43 s and gave -0.004265, 0.018748 and 0.002098 LSB, with every weight 0.12 % higher. The operating point uses KLU and a 1 TOhm shunt on every node, which ties the decoder's series nodes that float in an off stack.
+Only an operating point is run, so the bench drops the capacitors of the extracted netlist and merges every net into one node except those that carry a unit's current or set its gate (GDAC, BLEED, DUMP, PREF, IBIAS and the segment and bit nodes). VSS, VDD and the decoder's nets lose their resistance. On the first extracted DAC, at tt, the full netlist took 347 s and gave a DNL of -0.004267 LSB, an INL of 0.018749 LSB and a largest carry of 0.002099 LSB, and the reduced one took 43 s and gave -0.004265, 0.018748 and 0.002098 LSB, with every weight 0.12 % higher. A mismatch sample merges the gate line GDAC too. With the line's mesh of wire resistance kept, a fast_cold sample of the DAC at the sizing point took 118 s, nearly all of it in KLU's factorisations, against 36 s with the line merged. In that sample the worst DNL moved from -0.06709 LSB to -0.06694 LSB and the largest carry from 0.09804 LSB to 0.09801 LSB. The nominal corners keep the line's resistance, so dnl_extracted measures what it does to the weights, and the samples measure the units' random part. The operating point uses KLU and a 1 TOhm shunt on every node, which ties the decoder's series nodes that float in an off stack.
 
 The long form, ``-D form=_long``, also simulates the DAC current into BLEED at both codes of three carries for the comparison below.
+
+Second method
+-------------
+
+The composed step at a carry rests on the weights, the order in which the decoder turns the segments on and the bookkeeping of the composition. The long form checks all three at the carries from 255 to 256, 511 to 512 (the MSB carry) and 767 to 768. It simulates the DAC current into BLEED at both codes of each carry at transistor level on the same extracted netlist and prints the step beside the composed one. The currents are written with 12 digits, because ngspice's echo prints six, which resolves a step only to about 0.005 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry
+     - tt, composed
+     - tt, simulated
+     - slow_hot, composed
+     - slow_hot, simulated
+     - fast_cold, composed
+     - fast_cold, simulated
+   * - 255 to 256
+     - 0.99588 LSB
+     - 0.99588 LSB
+     - 0.99692 LSB
+     - 0.99692 LSB
+     - 0.99487 LSB
+     - 0.99488 LSB
+   * - 511 to 512
+     - 0.99594 LSB
+     - 0.99594 LSB
+     - 0.99697 LSB
+     - 0.99697 LSB
+     - 0.99494 LSB
+     - 0.99495 LSB
+   * - 767 to 768
+     - 0.99678 LSB
+     - 0.99679 LSB
+     - 0.99759 LSB
+     - 0.99759 LSB
+     - 0.99599 LSB
+     - 0.99600 LSB
+
+The figures come from ``signoff sim signoff/pa_aging.toml dnl -D form=_long --samples 0`` on the DAC extracted at this sizing point. The two methods agree within 1e-5 LSB. A weight counted twice or with its sign reversed, or a decoder that turned on one segment too many or too few at a carry, would move one of them by at least one LSB, five orders of magnitude more. A test runs the same comparison on the schematic within 0.002 LSB.

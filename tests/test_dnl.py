@@ -174,8 +174,14 @@ def dnl_bench(folder, netlist, pdk_root, deck="dnl.sp"):
     return result, figures
 
 
-def test_dnl_bench_on_the_schematic(tmp_path, dac, pdk_root):
-    result, figures = dnl_bench(tmp_path / "run", dac, pdk_root)
+# The long form prints every figure of the short one, so one run serves both tests.
+@pytest.fixture(scope="module")
+def long_form(tmp_path_factory, dac):
+    return dnl_bench(tmp_path_factory.mktemp("long"), dac, PDK_ROOT, "dnl_long.sp")
+
+
+def test_dnl_bench_on_the_schematic(long_form):
+    result, figures = long_form
     assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
     assert -0.05 < figures["dnl_min_lsb"] <= 0
     assert 0 <= figures["carry_max_lsb"] < 0.05
@@ -267,8 +273,8 @@ def test_unit_mismatch_refuses_bad_arguments(tmp_path, arguments, message):
     assert message in result.stderr
 
 
-def test_long_form_carries_match_the_composed_steps(tmp_path, dac, pdk_root):
-    result, figures = dnl_bench(tmp_path / "run", dac, pdk_root, "dnl_long.sp")
+def test_long_form_carries_match_the_composed_steps(long_form):
+    result, figures = long_form
     assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
     carries = re.findall(r"(?m)^dnl: carry (\d+) to \d+ composed (\S+) LSB simulated (\S+) LSB$", result.stdout)
     assert [carry for carry, _, _ in carries] == ["255", "511", "767"]

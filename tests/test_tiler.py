@@ -26,6 +26,7 @@ def test_tiler_writes_the_core(tmp_path, pdk_root):
     ("garbled", "not a flat list of set commands"),
     ("units_not_four", "units_per_side 6 in"),
     ("nokit", "kit 'nokit'"),
+    ("dac_sum", "give 1019 units, not 1023"),
 ])
 def test_tiler_refuses_a_bad_sizing_file(tmp_path, pdk_root, case, message):
     result, output = tile(tmp_path, bad_sizing(tmp_path, case), pdk_root)
