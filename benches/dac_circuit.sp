@@ -7,15 +7,16 @@
 * The Q2 collector carries half the tail current at balance.
 .param collector_current={tail_units * ibias / 2}
 
+* The supply also feeds IBIAS and the collector diode, so the DAC's own supply current is the rest.
+.csparam bench_supply={ibias + collector_current}
+
 * The operating point of about 4,500 devices takes gmin stepping, and KLU
 * cut its time to a fifth of the sparse solver's. The 1 TOhm shunt on every
 * node ties the decoder's series nodes, which float in an off stack, and
 * moves a segment's weight by under 1e-3 of an LSB.
 .option klu rshunt=1e12
 
-* the DAC's own supply current flows through vsupply
-vsupply vdd dacvdd 0
-xdut dacvdd 0 ibias bleed dump code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 dtmon_pa_aging_dac
+xdut vdd 0 ibias bleed dump code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 dtmon_pa_aging_dac
 
 * The IBIAS pin of the DAC is a gate line. Its diode, drawn here, belongs to the front end, with the front end's bias unit size.
 ibias vdd ibias {ibias}

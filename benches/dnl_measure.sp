@@ -10,6 +10,6 @@ op
 let ops = ops + 1
 let dnl_bleed = -i(ebleed)
 echo "dnl: code 511 bleed $&dnl_bleed"
-let dnl_supply = 1e6 * i(vsupply)
+let dnl_supply = 1e6 * (-i(vdd) - bench_supply)
 echo "dnl: code 511 supply_ua $&dnl_supply"
 .include dnl_probes.sp
