@@ -92,7 +92,7 @@ Noise. The plan's hand estimate counts, for each side, the shot noise Vt x sqrt(
     pair:               sqrt(2 x (5.54^2 + 10.87^2)) nV/rtHz  = 17.25 nV/rtHz
     over 10 kHz:        17.25 nV/rtHz x 100 rtHz / 1.458 mV/K = 1.18 mK
 
-against 1.22 mK from the pair deck, 3 % apart. A test repeats this comparison at tt within 10 %, with |dVBE/dT| taken from the pair's own S_BJT. The noise bench on the extracted front end gave 2.35 mK at tt in the signoff run of ``.ci/run`` on that commit, so the pair accounts for 27 % of the noise power. A noise analysis of the schematic at tt at the zero code with ngspice's per-device summary, run once for this note, divided the output noise power as below. Only the individual noise sources were summed, because the per-device totals that the summary also prints for the PSP transistors and the rppd resistors are not the sums of their sources.
+against 1.22 mK from the pair deck, 3 % apart. These figures are from the 12-unit front end. The pair deck now holds the 48 units a side of the DAC's sizing point, and a test repeats the comparison at tt within 10 %, with |dVBE/dT| taken from the pair's own S_BJT. The noise bench on the extracted front end gave 2.35 mK at tt in the signoff run of ``.ci/run`` on that commit, so the pair accounts for 27 % of the noise power. A noise analysis of the schematic at tt at the zero code with ngspice's per-device summary, run once for this note, divided the output noise power as below. Only the individual noise sources were summed, because the per-device totals that the summary also prints for the PSP transistors and the rppd resistors are not the sums of their sources.
 
 .. list-table::
    :header-rows: 1

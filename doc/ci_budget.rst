@@ -6,7 +6,7 @@ CI must end within 60 minutes on a two-core machine. This note holds the measure
 Operating point
 ---------------
 
-An operating point was timed with ngspice 45 on one thread, at tt, on the netlist that signoff extracted from the layout and on the schematic netlist. One run held a single operating point and another held 21, each with a different bleed current, so that the difference gives the cost of one more point. The core was timed in the previous issue with 12 units a side, before the follower joined it. The front end was timed with the sizes of the front-end note (parasitics "rc", 749 resistors and 585 capacitors).
+An operating point was timed with ngspice 45 on one thread, at tt, on the netlist that signoff extracted from the layout and on the schematic netlist. One run held a single operating point and another held several, so that the difference gives the cost of one more point. The core was timed with 12 units a side before the follower joined it, and the front end with the sizes of the front-end note before it grew to 48 units a side (parasitics "rc", 749 resistors and 585 capacitors). The DAC was timed at its sizing point on the netlist that the dnl testbench simulates, with its capacitors dropped and VSS, VDD and the decoder's nets merged (DAC note, dnl testbench). Its runs shared the machine with a CI run on two other cores, so they are good to about 20 %.
 
 .. list-table::
    :header-rows: 1
@@ -26,47 +26,59 @@ An operating point was timed with ngspice 45 on one thread, at tt, on the netlis
    * - extracted front end
      - 0.73 s
      - 0.184 s
+   * - DAC schematic
+     - 25.2 s
+     - 9.5 s
+   * - extracted DAC, nominal corner, gate line kept
+     - 30.0 s
+     - 19.5 s
+   * - extracted DAC, fast_cold mismatch sample, gate line merged
+     - 18.2 s
+     - 26 s
 
-The extracted netlist is several times slower per point than its schematic, which is the cost of its wire resistance.
+The DAC's points are slow for three reasons. Reading about 4,500 kit devices takes most of the first 15 s to 20 s, each point needs 130 to 240 Newton iterations of gmin stepping, and each iteration evaluates every device. The dnl testbench therefore takes all its weights from a single point per run, and the plan's measures for the dac bench stand.
 
 Testbenches
 -----------
 
-The processor time of each testbench in the signoff run of ``.ci/run`` on the commit that added the ac, noise, start-up and supply-step benches is below, taken from the times at which each run wrote its deck and its log.
+The time of each testbench in the signoff run of ``.ci/run`` on the commit that added the DAC is below, the sum over its runs of the time from writing a run's deck to writing its log. Two runs went on at a time on the two cores, so the sums add up to about twice the spec check's wall time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Processor time
+     - Time
    * - dc (nominal, both IBIAS ends, 40 samples at tt and at fast_cold)
      - 89
-     - 1,100 s
+     - 1,584 s
+   * - dnl (nominal, 40 samples at fast_cold)
+     - 43
+     - 1,669 s
    * - ac
      - 3
-     - 15 s
+     - 42 s
    * - noise
      - 3
-     - 29 s
+     - 73 s
    * - startup
      - 3
-     - 18 s
+     - 34 s
    * - supply_step
      - 3
-     - 28 s
+     - 46 s
 
-The dc bench's mismatch samples take more than nine tenths of the spec check. The four new benches add about 90 s of processor time.
+The dnl bench's 43 runs take about 39 s each, nearly all of it in reading the netlist and in one operating point, and they are the larger half of the spec check. The dc bench's mismatch samples measure only the figures whose rows take samples (offset_k and headroom_k), and its runs drop the npn13G2 dummies of the transducers, without which a run of the 48-unit front end took about 2.4 times as long.
 
 Estimate for the whole block
 ----------------------------
 
-The DAC adds about 1,000 unit sinks, 270 switches and a decoder of a few hundred transistors, so the extracted block will hold roughly 40 times the devices of the core and a similar multiple of wiring. ngspice's sparse solver grows a little faster than the node count, so an extracted operating point of the whole block is estimated at 5 s to 10 s. At that cost a closed-loop search of every major carry at three corners alone would exceed the 25 minutes that the plan gives the pa_aging run. The plan's measures stand as the only way to stay within it. The dc, ac, noise, start-up and supply-step benches run on the core and follower with the DAC stood in by a current source, the dnl bench takes unit weights from operating points of the extracted DAC alone, and the dac bench searches only the codes that its rows need, each starting from the previous balance point.
+The DAC holds about 4,500 devices, where the plan counted about 2,000, because every unit of the 528-unit reference diode is its own instance and every segment has its own local gate. At about 20 s for each operating point of the DAC alone, a closed-loop search on the whole extracted block at the eight codes of the dac bench, some 50 points, would take about 17 minutes of processor time for each of its nine nominal and IBIAS runs. That does not fit in the 60 minutes on two cores. Before the dac bench is built, either the block's operating point must become several times cheaper, for instance by starting each point from the previous solution, or the closed loop must be limited to fewer runs, with the rest composed from DAC weights and the core's measured S_BJT as the mismatch runs already are.
 
 Steps measured so far
 ---------------------
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone of the commit that added the new benches, with an empty HOME, took 15 minutes 8 seconds.
+``taskset -c 0,1 bash .ci/run`` on a clean clone of the commit that added the DAC, with an empty HOME, took 50 minutes 8 seconds and ended in SIGNOFF OPEN. The previous issue's run took 15 minutes 8 seconds.
 
 .. list-table::
    :header-rows: 1
@@ -76,22 +88,22 @@ Steps measured so far
      - Measured on 2 cores
    * - size, netlist and lay out both configurations
      - 5 min
-     - pa_aging netlist and layout, 3 s
+     - pa_aging netlists and layouts, 16 s
    * - pytest, layout check, kit KLayout LVS
      - 8 min
-     - pytest, 36 s (layout check and KLayout LVS not built)
+     - pytest, 289 s (layout check and KLayout LVS not built)
    * - signoff run pa_aging, with faults
      - 25 min
-     - 14 min 24 s, of which the spec check took 612 s and the two faults 251 s
+     - about 45 min: drc 95 s, lvs 62 s, pex 166 s, the spec check 1,905 s and the three faults 790 s
    * - signoff run lna_bias
      - 17 min
      - not built
 
-.ci/run prints the wall time of each of its steps, and those lines are the figures to compare with this table in later runs.
+The pa_aging run is over the plan's 25 minutes by about 20, and the whole of CI is within the 60-minute limit by about 10. The 48-unit front end doubled the dc bench's time and the DAC added the dnl bench, whose 40 mismatch samples are the larger part. The lna_bias run and the dac and gradient benches of the whole block do not fit in what is left, so the next issue has to make the operating point of the extracted DAC and block several times cheaper before it adds them. .ci/run prints the wall time of each of its steps, and those lines are the figures to compare with this table in later runs.
 
 Thermal transconductance
 ------------------------
 
 The dc bench prints s_bjt_na_per_k, the large-signal S_BJT of the pair, from the balance points of code 0 and the zero code, zero_code x I_LSB / (T_bal(zero code) - T_bal(0)). On the extracted front end at tt, in the signoff run of ``.ci/run`` on the commit that added the new benches, it gave 131.76 nA/K.
 
-The hand value is I_Q x abs(dVBE/dT) / (Vt + V_R). A single npn13G2 unit at 0.5825 uA, the current of one of the twelve units of a side, gave dVBE/dT = -1.458 mV/K in an ngspice operating-point run with a 0.1 K dtemp step (hbt_typ, 27 C). ``make noise-pair`` gave I_Q = 6.99 uA and V_R = 49.8 mV at tt, and Vt is 25.87 mV at 27 C. The hand value is then 134.7 nA/K, 2.2 % above the bench's figure. The same run of the pair alone, with an ideal tail, gave 133.5 nA/K.
+The hand value is I_Q x abs(dVBE/dT) / (Vt + V_R). A single npn13G2 unit at 0.5825 uA, the current of one of the twelve units of a side, gave dVBE/dT = -1.458 mV/K in an ngspice operating-point run with a 0.1 K dtemp step (hbt_typ, 27 C). ``make noise-pair`` gave I_Q = 6.99 uA and V_R = 49.8 mV at tt, and Vt is 25.87 mV at 27 C. The hand value is then 134.7 nA/K, 2.2 % above the bench's figure. The same run of the pair alone, with an ideal tail, gave 133.5 nA/K. These figures are from the 12-unit front end. At the 48-unit sizing point the bench gives 143.5 nA/K at tt, and the hand comparison was not repeated there.

@@ -97,6 +97,8 @@ The step grows towards the top codes at slow_hot. The pair's transfer bends ther
 
 The carry error is sized against that margin. At a major carry one segment of four units replaces the three units of the binary bits, so the carry error has a sigma of sqrt(7) times a unit's. ``make unit-mismatch`` measures a unit's spread over 200 units with three seeds. For the unit of 1 um by 86 um it gives 1.17 % to 1.22 % at slow_hot, so the carry sigma is about 0.032 LSB, and the top carries' margin lies 4.7 sigma away and the bottom ones' 6.3 sigma away.
 
+``make carry-mismatch`` checks this on the extracted DAC. Over the 10,200 major carries of its 40 slow_hot samples the carry error had a sigma of 0.0306 LSB and a mean of +0.0013 LSB, and the largest was 0.1365 LSB, at code 388. Combining each sample's carry errors with the front end's measured step at slow_hot and IBIAS 2.2 uA, rising linearly from 16.46 mK at the bottom codes to about 17.3 mK at the top, and with the DAC's own LSB, puts the largest step of the 40 samples at 0.0192 K, at code 936. That is an estimate from a model of the step; the dac_step_mismatch row is measured by the dac bench of the whole block.
+
 .. list-table::
    :header-rows: 1
 
@@ -261,3 +263,40 @@ The composed step at a carry rests on the weights, the order in which the decode
      - 0.99600 LSB
 
 The figures come from ``signoff sim signoff/pa_aging.toml dnl -D form=_long --samples 0`` on the DAC extracted at this sizing point. The two methods agree within 1e-5 LSB. A weight counted twice or with its sign reversed, or a decoder that turned on one segment too many or too few at a carry, would move one of them by at least one LSB, five orders of magnitude more. A test runs the same comparison on the schematic within 0.002 LSB.
+
+Figures
+-------
+
+The figures below come from the dnl testbench on the DAC extracted at the sizing point, in ``signoff sim signoff/pa_aging_crossings.toml dnl --samples 0``, which runs the three corners of the specification and the four crossings. The three corners gave the same figures in the signoff run of ``.ci/run``. The supply current is the DAC's own at code 511 with BLEED and DUMP held, which the bench prints beside its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - worst DNL (LSB)
+     - -0.0042
+     - -0.0031
+     - -0.0052
+   * - largest INL (LSB)
+     - 0.020
+     - 0.014
+     - 0.025
+   * - largest positive step error (LSB)
+     - 0.0020
+     - 0.0015
+     - 0.0026
+   * - LSB (nA)
+     - 1.910
+     - 1.903
+     - 1.920
+   * - supply current at code 511 (uA)
+     - 5.49
+     - 5.49
+     - 5.50
+
+At the crossings the worst DNL was -0.0034 LSB (ss at -40 C), -0.0035 LSB (ff at 125 C) and, with passives at the far extreme, the figures of fast_cold and slow_hot, because the DAC has no passive device. Nominally every major carry step is short of one LSB by 0.3 % to 0.5 %, on the schematic as well as after extraction, which was not traced further. The wire resistance that the extraction adds raises the largest INL from 0.003 LSB on the schematic to 0.014 LSB to 0.025 LSB.
+
+Over the 40 samples of dnl_mismatch at fast_cold, in the signoff run of ``.ci/run``, the worst DNL was -0.142 LSB, in sample 16, and the best sample's worst was -0.030 LSB.

@@ -85,7 +85,7 @@ The kit's Magic generator loops without end on a MOS finger whose width and leng
 Figures
 -------
 
-The figures below come from ``signoff run signoff/pa_aging.toml`` in the ``.ci/run`` of the commit that added the ac, noise, start-up and supply-step testbenches, on the extracted front end, with the DAC stood in by a sink of code x I_LSB on BLEED (I_LSB = 2.2 nA) and VOUT loaded by 10 pF. The testbench note describes the benches.
+The figures below come from ``signoff run signoff/pa_aging.toml`` in the ``.ci/run`` of the commit that added the DAC, on the extracted 48-unit front end, with the DAC stood in by a sink of code x I_LSB on BLEED (I_LSB = 1.894 nA, zero code 106) and VOUT loaded by 10 pF. The testbench note describes the benches.
 
 .. list-table::
    :header-rows: 1
@@ -95,61 +95,61 @@ The figures below come from ``signoff run signoff/pa_aging.toml`` in the ``.ci/r
      - slow_hot
      - fast_cold
    * - T_bal at the zero code (K)
-     - 0.002
-     - -0.010
-     - 0.000
+     - 0.181
+     - 0.156
+     - 0.196
    * - headroom (K)
-     - 3.02
-     - 3.51
-     - 2.47
+     - 1.22
+     - 1.45
+     - 0.93
    * - sensitivity of VOUT at balance (V/K)
-     - 6.51
-     - 5.10
-     - 7.87
+     - 7.22
+     - 5.50
+     - 8.77
    * - S_BJT, large signal (nA/K)
-     - 131.8
-     - 113.6
-     - 148.8
+     - 143.5
+     - 125.3
+     - 161.9
    * - supply current with IBIAS (uA)
-     - 41.0
-     - 37.8
-     - 41.5
+     - 40.3
+     - 38.6
+     - 40.4
    * - largest VCE, dc (V)
-     - 0.97
-     - 0.87
-     - 1.03
+     - 0.93
+     - 0.82
+     - 1.00
    * - bandwidth (kHz)
-     - 36.0
-     - 36.8
-     - 35.1
+     - 35.0
+     - 37.3
+     - 34.2
    * - noise, worse of codes 0 and 1023 (mK)
-     - 2.35
-     - 2.83
-     - 1.96
+     - 2.10
+     - 2.53
+     - 1.76
    * - start-up settling (us)
-     - 11.5
+     - 9.4
      - 11.7
-     - 8.5
+     - 6.0
    * - largest VCE during start-up (V)
-     - 0.96
-     - 0.86
-     - 1.02
+     - 0.94
+     - 0.83
+     - 1.00
    * - supply-step settling (us)
-     - 4.2
-     - 13.7
-     - 0.0
+     - 2.1
+     - 13.9
+     - 1.5
    * - largest VCE during the supply step (V)
-     - 0.95
-     - 0.85
-     - 1.01
+     - 0.92
+     - 0.82
+     - 0.99
    * - common temperature rejection (dB)
-     - 48.3
-     - 64.6
-     - 48.0
+     - 47.9
+     - 55.0
+     - 47.2
 
-Over 40 mismatch samples the three-sigma offset at tt is 2.26 K, and the least headroom is 1.25 K at tt and 1.27 K at fast_cold. At the ends of the IBIAS tolerance (1.8 uA and 2.2 uA) the least headroom is 1.53 K, at fast_cold with 1.8 uA. A supply step settles at once where VOUT stays within the band throughout, as at fast_cold.
+Over 40 mismatch samples at tt the offset has a mean of +0.23 K and a three-sigma spread of 1.09 K, and the least headroom is 0.40 K at tt and 0.37 K at fast_cold. At the ends of the IBIAS tolerance (1.8 uA and 2.2 uA) the least headroom is 0.12 K, at fast_cold with 1.8 uA. The supply current leaves out the DAC's own, about 5.5 uA (DAC note), so the block will draw about 46 uA against 60 uA.
 
-``make crossings`` runs every testbench nominally at the crossings that the corner ranges allow. All of its rows were met there.
+``make crossings`` runs every testbench nominally at the crossings that the corner ranges allow. The figures below come from its runs at this sizing point, ``signoff sim signoff/pa_aging_crossings.toml BENCH --samples 0`` for each bench of the front end. All of its rows were met there.
 
 .. list-table::
    :header-rows: 1
@@ -164,41 +164,41 @@ Over 40 mismatch samples the three-sigma offset at tt is 2.26 K, and the least h
      - Supply-step settling (us)
      - Largest VCE, transients (V)
    * - ss at -40 C, 3.0 V
-     - 3.31
-     - 1.090
-     - 37.1
-     - 38.3
-     - 2.28
-     - 8.8
-     - 14.6
-     - 1.081
+     - 1.35
+     - 1.065
+     - 37.7
+     - 38.7
+     - 2.03
+     - 8.6
+     - 15.5
+     - 1.071
    * - ff at 125 C, 3.0 V, passives bcs
-     - 2.94
-     - 0.787
-     - 40.9
-     - 39.3
-     - 2.57
-     - 7.1
-     - 10.4
-     - 0.775
+     - 1.19
+     - 0.739
+     - 40.3
+     - 38.6
+     - 2.26
+     - 5.6
+     - 4.9
+     - 0.740
    * - ff at -40 C, 3.6 V, passives wcs
-     - 3.21
-     - 1.100
-     - 41.4
-     - 35.1
-     - 2.27
-     - 9.8
-     - 0.0
-     - 1.090
+     - 1.28
+     - 1.068
+     - 40.4
+     - 34.4
+     - 2.02
+     - 3.7
+     - 1.8
+     - 1.080
    * - ss at 125 C, 3.0 V, passives bcs
-     - 2.98
-     - 0.784
-     - 39.6
-     - 38.2
-     - 2.51
-     - 11.2
-     - 12.8
-     - 0.773
+     - 1.21
+     - 0.738
+     - 39.8
+     - 38.1
+     - 2.27
+     - 9.7
+     - 12.5
+     - 0.739
 
 Design changes
 --------------
@@ -211,4 +211,4 @@ Start-up. With the replica reference, the long form of the startup bench at code
 
 Output node. In a trial with M3a and M3b drawn 12 um / 80 um, a sweep of the schematic at fast_cold found the core output jumping by 1.1 V within 0.3 mK near the balance of code 1023, and the noise bench read a sensitivity of 114 V/K there. An I-V sweep showed a negative output conductance of the hv NMOS at -40 C between VDS of about 0.5 V and 1.0 V for long channels at a few uA, which folds the core's transfer curve when OUT falls into that range. 20 um / 40 um at the design current has no such region at any corner, and it was chosen for that reason.
 
-The offset sink and the stand-in's I_LSB were scaled with S_BJT, so that the nominal step at slow_hot stays near the 0.0195 K of the earlier core. The DAC's sizing point sets I_LSB and the zero code in its own issue.
+The offset sink and the stand-in's I_LSB were scaled with S_BJT, so that the nominal step at slow_hot stays near the 0.0195 K of the earlier core. The DAC's sizing point (DAC note) has since set 48 units a side, bias units of 8 um / 16 um, I_OS of IBIAS / 10, I_LSB of 1.894 nA and the zero code 106, and the tables above are for that point.
