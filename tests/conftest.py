@@ -63,6 +63,19 @@ BAD_SIZINGS = {
 }
 
 
+# DAC values that every reader of the sizing file refuses, with the words
+# that its error must hold
+DAC_REFUSALS = [
+    ("missing", "cannot read sizing file"),
+    ("dac_lacking", "lacks dac_unit_l"),
+    ("dac_text", "dac_unit_w 'four'"),
+    ("dac_fraction", "dac_segments '254.5' in"),
+    ("dac_sum", "give 1019 units, not 1023"),
+    ("dac_binary_zero", "dac_binary_bits '0' in"),
+    ("dac_binary_ten", "dac_binary_bits 10 in"),
+]
+
+
 def bad_sizing(folder, name):
     path = folder / f"{name}.sizing.tcl"
     change = BAD_SIZINGS[name]

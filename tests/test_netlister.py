@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, SIZING, bad_sizing, run, sized, tool
+from conftest import DAC_REFUSALS, ROOT, SIZING, bad_sizing, run, sized, tool
 
 
 def netlist(sizing, output):
@@ -123,14 +123,7 @@ def dac_netlist(sizing, output):
     return run([tool("tclsh"), str(ROOT / "cells" / "dac.tcl"), str(sizing), str(output)])
 
 
-@pytest.mark.parametrize("case, message", [
-    ("missing", "cannot read sizing file"),
-    ("dac_lacking", "lacks dac_unit_l"),
-    ("dac_text", "dac_unit_w 'four'"),
-    ("dac_fraction", "dac_segments '254.5' in"),
-    ("dac_sum", "give 1019 units, not 1023"),
-    ("dac_binary_zero", "dac_binary_bits '0' in"),
-    ("dac_binary_ten", "dac_binary_bits 10 in"),
+@pytest.mark.parametrize("case, message", DAC_REFUSALS + [
     ("dac_segment_size", "dac_segment_units is 8"),
     ("dac_reference_odd", "dac_ref_units 562"),
     ("dac_lsb", "ilsb 2e-09"),
