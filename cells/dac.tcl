@@ -89,8 +89,7 @@ proc dac::lines {values} {
     set column_bits [expr {$dac_bits - $binary - $row_bits}]
 
     # A PMOS diode of dac_ref_diodes devices copies one of them into the
-    # units' diode. Parallel devices set the ratio, because a series stack
-    # on the bias line came out 3.6 % off at tt.
+    # units' diode, so that parallel devices set the ratio.
     set lines [list "* reference, IBIAS / dac_ref_diodes into the diode of the units"]
     lappend lines [nmos mrn PREF IBIAS VSS $bias]
     for {set index 1} {$index <= $dac_ref_diodes} {incr index} {

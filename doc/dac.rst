@@ -12,7 +12,7 @@ The two least significant bits are binary, with one and two units. The eight upp
 
 The segments are decoded by rows and columns. CODE[9:6] give 15 row lines and CODE[5:2] 15 column lines, each a thermometer line that is high when the bits' value reaches its index. Segment k sits in row r and column c of a 16 by 16 grid, with k - 1 = 16 r + c, and its local gate turns it on when row line r + 1 is high, or when row line r and column line c + 1 are both high. Segments therefore switch on in order of k as the code rises. The local gate is a static CMOS AOI21 with an inverter, and the decoders are trees of NAND and NOR gates with inverters, all drawn from sg13_hv devices. Every code input passes two inverters before it reaches a switch or a decoder.
 
-I_REF is half of IBIAS. A bias unit on the IBIAS line sinks IBIAS from a PMOS diode of two devices, and one more device of the same size copies half of that current into the units' diode. The ratio is set by parallel devices, because a series stack on the bias line came out 3.6 % away from one half at tt.
+I_REF is half of IBIAS. A bias unit on the IBIAS line sinks IBIAS from a PMOS diode of two devices, and one more device of the same size copies half of that current into the units' diode. The ratio is set by parallel devices. With the front end's earlier bias unit of 2 um / 4 um, the DAC's LSB on the schematic at tt came out 3.7 % above I_REF / n_ref with a series stack of two bias units for I_REF and 3.1 % above with the parallel PMOS, and most of the error was the short bias unit's channel-length modulation. With the bias unit of 8 um / 16 um it is 0.9 % above.
 
 .. list-table::
    :header-rows: 1
