@@ -11,10 +11,11 @@
 .csparam bench_supply={ibias + collector_current}
 
 * The operating point of about 4,500 devices takes gmin stepping, and KLU
-* cut its time to a fifth of the sparse solver's. The 1 TOhm shunt on every
-* node ties the decoder's series nodes, which float in an off stack, and
-* moves a segment's weight by under 1e-3 of an LSB.
-.option klu rshunt=1e12
+* cut its time to a fifth of the sparse solver's. The direct Newton start
+* fails on the whole DAC after 100 iterations, so it is skipped (noopiter).
+* The 1 TOhm shunt on every node ties the decoder's series nodes, which
+* float in an off stack, and moves a segment's weight by under 1e-3 of an LSB.
+.option klu rshunt=1e12 noopiter
 
 xdut vdd 0 ibias bleed dump code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 dtmon_pa_aging_dac
 

@@ -20,7 +20,14 @@ if {[info exists env(SIGNOFF_HEADER)] && [file readable $env(SIGNOFF_HEADER)]
 } else {
     set kept {^(gdac|bleed|dump|pref|ibias|d[0-9]+|db[0-9]+)$}
 }
-if {[catch {probes::insert [probes::reduce [run::slurp $env(SIGNOFF_NETLIST)] $kept] $cell} result]} {
+# The short form weighs the segments at one code, so it drops the decoder
+# and ties the switch gates for code 511. The long form steps the code, so
+# it keeps the decoder.
+set netlist [probes::reduce [run::slurp $env(SIGNOFF_NETLIST)] $kept]
+if {[file tail [lindex $argv 0]] ne "dnl_long.sp" && [catch {probes::strip $netlist 511} netlist]} {
+    run::fail $netlist
+}
+if {[catch {probes::insert $netlist $cell} result]} {
     run::fail $result
 }
 lassign $result text probes
