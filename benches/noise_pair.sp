@@ -5,7 +5,8 @@ noise of the transducer pair alone, against the hand estimate
 .param tail_units=7
 .param ibias=2e-6
 .param re_w=1.5u
-.param re_l=41.1u
+.param re_l=10.07u
+.param re_segments=4
 
 * The pair as in the front end, with an ideal tail and its collectors and bases held by sources, so that only the units and R_E make noise.
 * v(diff) is Ic1 - Ic2 in volts, through a noiseless 1 Ohm.
@@ -36,8 +37,14 @@ xq2_9 c2 vb e2 0 dtmon_quad
 xq2_10 c2 vb e2 0 dtmon_quad
 xq2_11 c2 vb e2 0 dtmon_quad
 xq2_12 c2 vb e2 0 dtmon_quad
-xre1 e1 tail 0 rppd w={re_w} l={re_l}
-xre2 e2 tail 0 rppd w={re_w} l={re_l}
+xre1_1 e1 re1_1 0 rppd w={re_w} l={re_l}
+xre1_2 re1_1 re1_2 0 rppd w={re_w} l={re_l}
+xre1_3 re1_2 re1_3 0 rppd w={re_w} l={re_l}
+xre1_4 re1_3 tail 0 rppd w={re_w} l={re_l}
+xre2_1 e2 re2_1 0 rppd w={re_w} l={re_l}
+xre2_2 re2_1 re2_2 0 rppd w={re_w} l={re_l}
+xre2_3 re2_2 re2_3 0 rppd w={re_w} l={re_l}
+xre2_4 re2_3 tail 0 rppd w={re_w} l={re_l}
 itail tail 0 {tail_units * ibias}
 fdiff1 0 diff vc1 1
 fdiff2 diff 0 vc2 1

@@ -21,6 +21,16 @@ proc chain {prefix inner from to count make} {
     return $lines
 }
 
+# Equal fingers of one device in parallel, named NAME_1 to NAME_COUNT.
+proc fingers {name drain gate source bulk count size} {
+    lassign $size model w l
+    set lines {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines [device ${name}_$index $drain $gate $source $bulk $model $w $l]
+    }
+    return $lines
+}
+
 proc nmos_segment {size name drain source} {
     lassign $size w l
     return [device $name $drain IBIAS $source VSS sg13_hv_nmos $w $l]
@@ -55,13 +65,17 @@ proc core_lines {values} {
         lappend lines "xq2_$index BLEED VB E2 VSS dtmon_quad"
     }
 
+    # Each mirror device is split into equal fingers, each its own instance,
+    # so that the tiler can lay every pair out as a common-centroid group.
     lappend lines "* load mirrors"
-    lappend lines [device m1a C1 C1 VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
-    lappend lines [device m1b OUT C1 VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
-    lappend lines [device m2a BLEED BLEED VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
-    lappend lines [device m2b N3 BLEED VDD VDD sg13_hv_pmos $pmos_w $pmos_l]
-    lappend lines [device m3a N3 N3 VSS VSS sg13_hv_nmos $mirror_nmos_w $mirror_nmos_l]
-    lappend lines [device m3b OUT N3 VSS VSS sg13_hv_nmos $mirror_nmos_w $mirror_nmos_l]
+    set pmos [list sg13_hv_pmos [expr {double($pmos_w) / $mirror_fingers}] $pmos_l]
+    set mirror_nmos [list sg13_hv_nmos [expr {double($mirror_nmos_w) / $mirror_nmos_fingers}] $mirror_nmos_l]
+    lappend lines {*}[fingers m1a C1 C1 VDD VDD $mirror_fingers $pmos]
+    lappend lines {*}[fingers m1b OUT C1 VDD VDD $mirror_fingers $pmos]
+    lappend lines {*}[fingers m2a BLEED BLEED VDD VDD $mirror_fingers $pmos]
+    lappend lines {*}[fingers m2b N3 BLEED VDD VDD $mirror_fingers $pmos]
+    lappend lines {*}[fingers m3a N3 N3 VSS VSS $mirror_nmos_fingers $mirror_nmos]
+    lappend lines {*}[fingers m3b OUT N3 VSS VSS $mirror_nmos_fingers $mirror_nmos]
 
     lappend lines "* offset sink on the Q1 collector"
     lappend lines {*}[chain mos OS C1 VSS $offset_stack [list nmos_segment $nmos]]

@@ -2,7 +2,8 @@ namespace eval sizing {
     variable required {
         config kit front_cell units_per_side units_per_quad ibias tail_units
         offset_stack base_units nmos_w nmos_l pmos_w pmos_l
-        mirror_nmos_w mirror_nmos_l re_w re_l re_segments rx_w rx_l rx_segments
+        mirror_nmos_w mirror_nmos_l mirror_fingers mirror_nmos_fingers
+        re_w re_l re_segments rx_w rx_l rx_segments
         ilsb zero_code follower_tail_units follower_input_w follower_input_l
         follower_load_w follower_load_l
         dac_cell dac_bits dac_binary_bits dac_segments dac_segment_units
@@ -13,6 +14,7 @@ namespace eval sizing {
     }
     variable counts {units_per_side units_per_quad tail_units offset_stack
         base_units re_segments rx_segments zero_code follower_tail_units
+        mirror_fingers mirror_nmos_fingers
         dac_bits dac_binary_bits dac_segments dac_segment_units dac_ref_units
         dac_ref_diodes dump_units}
 }
@@ -83,8 +85,29 @@ proc sizing::read {path} {
     if {[dict get $values units_per_side] % 4 != 0} {
         error "sizing: units_per_side [dict get $values units_per_side] in '$path' is not a multiple of four"
     }
+    group_check $path $values
     dac_check $path $values
     return $values
+}
+
+# Every matched pair is a common-centroid group over two rows, in which each
+# column holds one finger or segment of each device (A B B A over B A A B),
+# so the counts must split evenly into both rows.
+proc sizing::group_check {path values} {
+    dict with values {}
+    foreach {name width} [list mirror_fingers $pmos_w mirror_nmos_fingers $mirror_nmos_w] {
+        set count [set $name]
+        if {$count % 2 != 0} {
+            error "sizing: $name $count in '$path' is odd, and a common-centroid group of two rows needs an even count"
+        }
+        set finger [expr {double($width) / $count}]
+        if {abs($finger / 0.005 - round($finger / 0.005)) > 1e-6} {
+            error "sizing: $name $count in '$path' splits [format %g $width] um into fingers of [format %g $finger] um, which is off the kit's 5 nm grid"
+        }
+    }
+    if {$re_segments % 4 != 0} {
+        error "sizing: re_segments $re_segments in '$path' is not a multiple of four, which the interleaved resistor group needs for equal wiring on both chains"
+    }
 }
 
 # The DAC's counts must describe one segmented 10-bit array, and the

@@ -17,10 +17,12 @@ set pmos_w 23
 set pmos_l 40
 set mirror_nmos_w 20
 set mirror_nmos_l 40
+set mirror_fingers 4
+set mirror_nmos_fingers 4
 
 set re_w 1.5
-set re_l 41.1
-set re_segments 1
+set re_l 10.07
+set re_segments 4
 set rx_w 0.5
 set rx_l 48
 set rx_segments 12

@@ -17,6 +17,9 @@ namespace eval tiler {
     variable well_surround 0.62
     variable tap_span 15.0
     variable offset_row 8
+    # the narrower emitter trunk, and the via stacks at each of its ends
+    variable trunk_width 2.0
+    variable trunk_vias 3
 
     variable parts
     variable rows {}
@@ -65,6 +68,7 @@ proc tiler::row {kind names {direction up}} {
     set placed {}
     set terminals {}
     set shared ""
+    set emitter {}
     set high {}
     set low {}
     foreach name $names {
@@ -106,6 +110,9 @@ proc tiler::row {kind names {direction up}} {
             set net [lindex $nets [dict get $pin_nets $pin]]
             if {$model ne $quad::cell} {
                 lappend terminals [list $net [expr {$x1 + $px}] [expr {$y1 + $py}] $where 2]
+            } elseif {$pin eq "E"} {
+                # the emitter strap leaves at the row's right end, to a trunk of its own
+                set emitter [list $net [expr {$y1 + $py}]]
             } elseif {$shared eq ""} {
                 lappend terminals [list $net [expr {$x1 + 1.0 + $index * $pitch}] [expr {$y1 + $py}] $where 2]
             }
@@ -134,7 +141,150 @@ proc tiler::row {kind names {direction up}} {
     }
     set quads [expr {$kind eq "quad" ? [labels $quad::cell {C B E VSS}] : {}}]
     lappend rows [dict create kind $kind lift $lift placed $placed width [expr {$x - $gap}] \
-        bottom $bottom top $height capped $capped terminals $terminals quads $quads]
+        bottom $bottom top $height capped $capped terminals $terminals quads $quads \
+        shapes {} entries {}]
+    if {$emitter ne ""} {
+        lassign $emitter net ye
+        lset rows end [dict replace [lindex $rows end] entries [dict create $net [list [expr {$x - $gap}] $ye]]]
+    }
+    return [expr {[llength $rows] - 1}]
+}
+
+# The two fingers lists of a matched pair in two rows, A B B A over B A A B
+# (repeated for more fingers): every column holds one finger of each device
+# and each row half of each, so that both have the same centroid, and the
+# first and second moments along both axes agree for a multiple of four.
+proc tiler::interleave {first second} {
+    set count [llength $first]
+    if {$count != [llength $second] || $count % 2} {
+        fail "a common-centroid pair needs two equal, even counts of fingers, not [llength $first] and [llength $second]"
+    }
+    set top {}
+    set bottom {}
+    for {set column 0} {$column < $count} {incr column} {
+        set pair [list [lindex $first $column] [lindex $second $column]]
+        if {$column % 4 in {1 2}} {
+            set pair [lreverse $pair]
+        }
+        lappend top [lindex $pair 0]
+        lappend bottom [lindex $pair 1]
+    }
+    return [list $top $bottom]
+}
+
+# The degeneration resistors as one common-centroid group: the segments of
+# the first chain and of the second in two rows, A B B A over B A A B, each
+# column holding one segment of each chain.  The wiring of the second chain
+# is the mirror image of the first's about the axis between the rows, so both
+# chains have the same wire and via resistance: joints within a row run on
+# metal1 at the outer ends, joints across the rows cross in the gap, one chain
+# on metal1 and the other on metal2, alternating so that each chain has as
+# many of each.  The kit's rppd has both metals on its heads, so no wire of
+# the group needs a via of its own.  Each chain enters at the outer end of the rightmost column
+# (the emitter trunks lie right of the cell) and leaves at the outer end of
+# the leftmost; the two tail wires meet on the axis, where the one terminal
+# of the tail net lies.  right is the x of the group's right edge.
+proc tiler::resistor_group {first second right} {
+    variable parts
+    variable rows
+    variable wire
+
+    set count [llength $first]
+    if {$count != [llength $second] || $count % 4} {
+        fail "the resistor group needs two chains of a multiple of four segments, not [llength $first] and [llength $second]"
+    }
+    set column_gap 1.5
+    set row_gap 2.4
+    set lift [expr {1000.0 * ([llength $rows] + 1)}]
+
+    lassign [dict get $parts [lindex $first 0]] model nets w l
+    set pitch [expr {$w + $column_gap}]
+    set x0 [expr {$right - ($count - 1) * $pitch - $w}]
+
+    # chain index of each column: column c holds segment count - c
+    set placed {}
+    set pads [dict create]
+    set height 0.0
+    foreach level {bottom top} {
+        for {set column 0} {$column < $count} {incr column} {
+            set first_on_top [expr {$column % 4 in {0 3}}]
+            set chain [expr {($level eq "top") == $first_on_top ? "first" : "second"}]
+            set name [lindex [set $chain] [expr {$count - 1 - $column}]]
+            lassign [dict get $parts $name] model nets w l
+            if {$model ne "rppd"} {
+                fail "$name in the resistor group is a $model"
+            }
+            set x [expr {$x0 + $column * $pitch}]
+            set y [expr {$level eq "top" ? $lift + $height + $row_gap : $lift}]
+            set pins [generate $name $model $w $l $x $y]
+            if {$level eq "top"} {
+                # upside down, so that the top row is the bottom row's mirror image
+                set pins [turn $name $pins]
+            }
+            lassign [extent $name] x1 y1 x2 y2
+            set y1 [expr {$y1 - $lift}]
+            set y2 [expr {$y2 - $lift}]
+            if {$level eq "bottom"} {
+                set height [expr {max($height, $y2)}]
+            }
+            set ys {}
+            dict for {pin position} $pins {
+                lassign $position px py
+                lappend ys [expr {$y1 + $py}]
+            }
+            set ys [lsort -real $ys]
+            set px [expr {$x1 + [lindex [dict values $pins] 0 0]}]
+            # outer and inner pad of the segment: away from the axis and towards it
+            if {$level eq "bottom"} {
+                dict set pads $chain,$column [list $px [lindex $ys 0] [lindex $ys 1]]
+            } else {
+                dict set pads $chain,$column [list $px [lindex $ys 1] [lindex $ys 0]]
+            }
+            lappend placed [list $name $x1 $y1 $x2 $y2]
+        }
+    }
+    set axis [expr {$height + $row_gap / 2.0}]
+    set top [expr {2 * $height + $row_gap}]
+
+    set shapes {}
+    set entries [dict create]
+    set tail_net [lindex [dict get $parts [lindex $first end]] 1 1]
+    set left [expr {$x0 - 1.5}]
+    foreach chain {first second} {
+        set names [set $chain]
+        set entry_net [lindex [dict get $parts [lindex $names 0]] 1 0]
+        if {[lindex [dict get $parts [lindex $names end]] 1 1] ne $tail_net} {
+            fail "the two chains of the resistor group end on different nets"
+        }
+        # entry at the outer end of the rightmost column
+        lassign [dict get $pads $chain,[expr {$count - 1}]] px outer inner
+        dict set entries $entry_net [list $px $outer]
+        for {set column [expr {$count - 1}]} {$column > 0} {incr column -1} {
+            set next [expr {$column - 1}]
+            lassign [dict get $pads $chain,$column] xa outer_a inner_a
+            lassign [dict get $pads $chain,$next] xb outer_b inner_b
+            if {$column % 2} {
+                # across the rows, through the gap
+                set pair [expr {$next / 2}]
+                set layer [expr {($pair % 2 == 0) == ($chain eq "first") ? "metal1" : "metal2"}]
+                lappend shapes [list strap $layer $xa $inner_a $xa $axis] \
+                    [list strap $layer $xa $axis $xb $axis] \
+                    [list strap $layer $xb $axis $xb $inner_b]
+            } else {
+                # within the row, at the outer ends
+                lappend shapes [list strap metal1 $xa $outer_a $xb $outer_b]
+            }
+        }
+        # to the tail, from the outer end of the leftmost column to the axis
+        lassign [dict get $pads $chain,0] px outer inner
+        lappend shapes [list strap metal2 $px $outer $left $outer] \
+            [list strap metal2 $left $outer $left $axis]
+    }
+    set terminals [list [list $tail_net $left $axis up 2]]
+    lappend rows [dict create kind group lift $lift placed $placed width $right \
+        bottom -0.5 top [expr {$top + 0.5}] capped 0 terminals $terminals quads {} \
+        shapes $shapes entries $entries]
+    return [expr {[llength $rows] - 1}]
 }
 
 proc tiler::chunks {items size} {
@@ -320,6 +470,18 @@ proc tiler::finish_rows {bases} {
                 rect $contact [expr {$x1 + 0.1}] [expr {$ya + 0.1}] [expr {$width - 0.1}] [expr {$yb - 0.1}]
             }
         }
+        foreach shape [dict get $row shapes] {
+            switch -- [lindex $shape 0] {
+                via {
+                    lassign $shape - x y from to
+                    via $x [expr {$y + $base}] $from $to
+                }
+                strap {
+                    lassign $shape - layer xa ya xb yb
+                    strap $layer $xa [expr {$ya + $base}] $xb [expr {$yb + $base}]
+                }
+            }
+        }
         if {$kind eq "quad"} {
             set placed [dict get $row placed]
             for {set i 1} {$i < [llength $placed]} {incr i} {
@@ -333,6 +495,87 @@ proc tiler::finish_rows {bases} {
         }
         incr index
     }
+}
+
+# The emitter of each transducer row reaches its resistor chain on a metal3
+# trunk right of the cell.  The two trunks are of one layer with the same via
+# stacks, and each is as wide as its length asks, so that both have the same
+# resistance however far the resistor group sits from either row.
+proc tiler::emitters {bases} {
+    variable rows
+    variable trunk_width
+    variable trunk_vias
+
+    set ends [dict create]
+    set right 0.0
+    set index 0
+    foreach row $rows {
+        set base [lindex $bases $index]
+        set right [expr {max($right, [dict get $row width])}]
+        dict for {net position} [dict get $row entries] {
+            lassign $position x y
+            dict lappend ends $net [list $x [expr {$y + $base}] [dict get $row kind]]
+        }
+        incr index
+    }
+    set lengths [dict create]
+    dict for {net points} $ends {
+        if {[llength $points] != 2} {
+            fail "emitter net $net has [llength $points] ends, not a transducer row and a resistor chain"
+        }
+        dict set lengths $net [expr {abs([lindex $points 0 1] - [lindex $points 1 1])}]
+    }
+    if {[dict size $lengths] == 0} {
+        return {}
+    }
+    set shortest [tcl::mathfunc::min {*}[dict values $lengths]]
+    set widths [dict create]
+    dict for {net length} $lengths {
+        dict set widths $net [expr {[snap [expr {$trunk_width * $length / $shortest / 2.0}]] * 2.0}]
+    }
+    set widest [tcl::mathfunc::max {*}[dict values $widths]]
+    set x [snap [expr {$right + 1.5 + $widest / 2.0}]]
+    set stack [expr {($trunk_vias - 1) * 0.5}]
+    set report {}
+    dict for {net points} $ends {
+        foreach point $points {
+            lassign $point xe ye kind
+            set width [expr {$kind eq "quad" ? $quad::strap_width : 0.5}]
+            if {$kind eq "quad"} {
+                # The extraction puts all emitters of a net at one point, the
+                # place of the label that names the net; this label sets that
+                # point at the middle of each transducer row alike.
+                box [snap [expr {$xe / 2.0}]] [snap $ye] [snap [expr {$xe / 2.0}]] [snap $ye]
+                label $net c metal2
+            }
+            strap metal2 $xe $ye [expr {$x + $stack / 2.0}] $ye $width
+            for {set i 0} {$i < $trunk_vias} {incr i} {
+                via [expr {$x - $stack / 2.0 + $i * 0.5}] $ye 2 3
+            }
+        }
+        strap metal3 $x [lindex $points 0 1] $x [lindex $points 1 1] [dict get $widths $net]
+        lappend report "$net [format %.2f [dict get $lengths $net]] um x [format %.2f [dict get $widths $net]] um"
+    }
+    puts "tiler: emitter trunks at x = $x: [join $report {, }]"
+    return $x
+}
+
+# Writes the centre of every placed instance, in um in the cell, one
+# "name x y" line each, for tests and for benches that need positions.
+proc tiler::placement {bases path} {
+    variable rows
+    set lines {}
+    foreach row $rows base $bases {
+        foreach item [dict get $row placed] {
+            lassign $item name x1 y1 x2 y2
+            lappend lines [format "%s %.4f %.4f" $name [expr {($x1 + $x2) / 2.0}] \
+                [expr {$base + ($y1 + $y2) / 2.0}]]
+        }
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join [lsort -dictionary $lines] \n]
+    close $handle
 }
 
 proc tiler::ports {names spots} {
@@ -366,28 +609,50 @@ cellname create $cell
 load $cell
 box 0 0 0 0
 
-# floorplan, bottom to top: Q2 at the cold edge, Q1 at the hot edge
-set resistors {}
-set pair 0
-foreach first [tiler::named xre1_*] second [tiler::named xre2_*] {
-    if {$pair % 2} {
-        lappend resistors $second $first
+# Floorplan, bottom to top: Q2 at the cold edge, Q1 at the hot edge.  Each
+# matched pair is a common-centroid group of two rows.  A field from the hot
+# edge is steepest and most curved near Q1, where a group cancels its linear
+# part only, so the follower and the tall base-reference row lie next to Q1
+# and the mirror groups below them.  The resistor group sits near the middle,
+# so that the emitter trunks from both transducer rows are about as long.
+# The rows are made first and stacked in floorplan order.
+set made [dict create]
+dict set made q2 [tiler::row quad [tiler::named xq2_*] up]
+dict set made q1 [tiler::row quad [tiler::named xq1_*] down]
+# The base-reference chains, interleaved A B B A along their row, which lies
+# next to Q1 and so in the steepest part of a field from the hot edge.
+set chains {}
+foreach first [tiler::named xrxa*] second [tiler::named xrxb*] {
+    if {[llength $chains] % 4} {
+        lappend chains $second $first
     } else {
-        lappend resistors $first $second
+        lappend chains $first $second
     }
-    incr pair
 }
-tiler::row quad [tiler::named xq2_*] up
-tiler::row res [concat $resistors [tiler::named xrxa*] [tiler::named xrxb*]]
-tiler::row nmos [concat [tiler::named xmtail*] xmbias [tiler::named xmx*]]
-tiler::row nmos {xm3a xm3b}
+dict set made rx [tiler::row res $chains]
+dict set made bias [tiler::row nmos [concat [tiler::named xmtail*] xmbias [tiler::named xmx*]]]
+foreach {key first second tail} {m3 xm3a_* xm3b_* {} m2 xm2a_* xm2b_* {} m1 xm1a_* xm1b_* {xmf3 xmf4}} {
+    lassign [tiler::interleave [tiler::named $first] [tiler::named $second]] top bottom
+    set kind [expr {$key eq "m3" ? "nmos" : "pmos"}]
+    dict set made ${key}_bottom [tiler::row $kind $bottom down]
+    dict set made ${key}_top [tiler::row $kind [concat $top $tail] up]
+}
+set offset {}
 foreach chunk [lreverse [tiler::chunks [tiler::named xmos*] $tiler::offset_row]] {
-    tiler::row nmos $chunk
+    lappend offset [tiler::row nmos $chunk]
 }
-tiler::row nmos [concat [tiler::named xmft*] xmf1 xmf2]
-tiler::row pmos {xm2a xm2b}
-tiler::row pmos {xm1b xm1a xmf3 xmf4}
-tiler::row quad [tiler::named xq1_*] down
+dict set made follower [tiler::row nmos [concat [tiler::named xmft*] xmf1 xmf2]]
+set right 0.0
+foreach row $tiler::rows {
+    set right [expr {max($right, [dict get $row width])}]
+}
+dict set made re [tiler::resistor_group [tiler::named xre1_*] [tiler::named xre2_*] $right]
+set order [concat [dict get $made q2] [dict get $made bias] \
+    [dict get $made m3_bottom] [dict get $made m3_top] $offset \
+    [dict get $made m2_bottom] [dict get $made m2_top] [dict get $made re] \
+    [dict get $made m1_bottom] [dict get $made m1_top] [dict get $made follower] \
+    [dict get $made rx] [dict get $made q1]]
+set tiler::rows [lmap index $order {lindex $tiler::rows $index}]
 
 set placed {}
 foreach row $tiler::rows {
@@ -407,7 +672,9 @@ if {[llength $missing]} {
 
 lassign [tiler::route] bases spots
 tiler::finish_rows $bases
+tiler::emitters $bases
 tiler::ports {VDD VSS IBIAS BLEED VOUT} $spots
+tiler::placement $bases [file rootname $env(OUT)].placement
 
 select top cell
 puts "tiler: $cell [box width] x [box height] um"

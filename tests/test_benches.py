@@ -151,6 +151,9 @@ def test_pair_deck_constants_equal_the_sizing_file():
     assert int(params["tail_units"]) == int(sizing["tail_units"])
     assert float(params["ibias"]) == float(sizing["ibias"])
     assert params["re_w"] == f"{sizing['re_w']}u" and params["re_l"] == f"{sizing['re_l']}u"
+    assert int(params["re_segments"]) == int(sizing["re_segments"])
+    for side in ("1", "2"):
+        assert len(re.findall(rf"(?m)^xre{side}_\d+ .* rppd w={{re_w}} l={{re_l}}$", text)) == int(sizing["re_segments"])
     for side in ("q1", "q2"):
         assert len(re.findall(rf"(?m)^x{side}_\d+ .* dtmon_quad$", text)) * 4 == int(sizing["units_per_side"])
     assert len(re.findall(r"q\.xq1_\d+\.xu\d\.qnpn13g2", text)) == 2 * int(sizing["units_per_side"])

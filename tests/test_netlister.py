@@ -88,8 +88,63 @@ def test_sizes_follow_the_sizing_file(tmp_path):
     sizing = tmp_path / "wide.sizing.tcl"
     sizing.write_text(text)
     lines = core_lines(written(tmp_path, sizing))
-    m1b = next(line for line in lines if line.startswith("xm1b "))
-    assert m1b.endswith(f"sg13_hv_pmos w=6.5u l={sized('pmos_l'):g}u")
+    m1b = [line for line in lines if line.startswith("xm1b_")]
+    assert len(m1b) == sized("mirror_fingers")
+    finger = 6.5 / sized("mirror_fingers")
+    assert all(line.endswith(f"sg13_hv_pmos w={finger:g}u l={sized('pmos_l'):g}u") for line in m1b)
+
+
+MIRRORS = [
+    ("xm1a", ["C1", "C1", "VDD", "VDD", "sg13_hv_pmos"], "mirror_fingers", "pmos"),
+    ("xm1b", ["OUT", "C1", "VDD", "VDD", "sg13_hv_pmos"], "mirror_fingers", "pmos"),
+    ("xm2a", ["BLEED", "BLEED", "VDD", "VDD", "sg13_hv_pmos"], "mirror_fingers", "pmos"),
+    ("xm2b", ["N3", "BLEED", "VDD", "VDD", "sg13_hv_pmos"], "mirror_fingers", "pmos"),
+    ("xm3a", ["N3", "N3", "VSS", "VSS", "sg13_hv_nmos"], "mirror_nmos_fingers", "mirror_nmos"),
+    ("xm3b", ["OUT", "N3", "VSS", "VSS", "sg13_hv_nmos"], "mirror_nmos_fingers", "mirror_nmos"),
+]
+
+
+@pytest.mark.parametrize("name, nets, count, size", MIRRORS)
+def test_each_mirror_device_is_equal_fingers_that_add_up_to_its_size(tmp_path, name, nets, count, size):
+    lines = [line.split() for line in core_lines(written(tmp_path)) if line.startswith(f"{name}_")]
+    assert [words[0] for words in lines] == [f"{name}_{index}" for index in range(1, int(sized(count)) + 1)]
+    assert all(words[1:6] == nets for words in lines)
+    widths = [float(words[6].removeprefix("w=").removesuffix("u")) for words in lines]
+    assert len(set(widths)) == 1
+    assert sum(widths) == pytest.approx(sized(f"{size}_w"), rel=1e-9)
+    assert all(words[7] == f"l={sized(f'{size}_l'):g}u" for words in lines)
+
+
+def test_degeneration_is_two_equal_chains_of_segments_from_the_emitters_to_the_tail(tmp_path):
+    lines = core_lines(written(tmp_path))
+    count = int(sized("re_segments"))
+    for side in (1, 2):
+        chain = [line.split() for line in lines if line.startswith(f"xre{side}_")]
+        assert [words[0] for words in chain] == [f"xre{side}_{index}" for index in range(1, count + 1)]
+        nodes = [f"E{side}"] + [f"RE{side}_{index}" for index in range(1, count)] + ["TAIL"]
+        assert [words[1:3] for words in chain] == [[a, b] for a, b in zip(nodes, nodes[1:])]
+        assert all(words[3:] == ["VSS", "rppd", f"w={sized('re_w'):g}u", f"l={sized('re_l'):g}u"] for words in chain)
+
+
+# The segments replaced one rppd of 1.5 um x 41.1 um, whose value the front
+# end was sized with; the kit's rppd has end resistance, so the segment length
+# is not 41.1 um over the count.
+def test_degeneration_segments_add_up_to_the_single_resistor_they_replaced(tmp_path, pdk_root):
+    models = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    count = int(sized("re_segments"))
+    nodes = ["b"] + [f"b{index}" for index in range(1, count)] + ["0"]
+    deck = ["* R_E segments against the single resistor",
+            f".lib {models / 'models' / 'cornerRES.lib'} res_typ", ".temp 27",
+            "ia 0 a 3.5u", "xa a 0 0 rppd w=1.5u l=41.1u", "ib 0 b 3.5u"]
+    deck += [f"xb{index} {a} {b} 0 rppd w={sized('re_w'):g}u l={sized('re_l'):g}u"
+             for index, (a, b) in enumerate(zip(nodes, nodes[1:]), 1)]
+    deck += [".control", "op", "print v(a) v(b)", ".endc", ".end"]
+    (tmp_path / "segments.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text((models / ".spiceinit").read_text())
+    result = run([tool("ngspice"), "-b", "segments.sp"], cwd=tmp_path, timeout=60)
+    values = dict(re.findall(r"(?m)^v\((\w)\) = (\S+)$", result.stdout))
+    assert set(values) == {"a", "b"}, result.stdout[-2000:] + result.stderr[-2000:]
+    assert float(values["b"]) == pytest.approx(float(values["a"]), rel=0.005)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -102,6 +157,9 @@ def test_sizes_follow_the_sizing_file(tmp_path):
     ("units_not_four", "units_per_side 6 in"),
     ("quad_of_two", "units_per_quad is 2"),
     ("nokit", "kit 'nokit'"),
+    ("fingers_odd", "mirror_fingers 3 in"),
+    ("fingers_off_grid", "fingers of 3.33333 um, which is off the kit's 5 nm grid"),
+    ("segments_two", "re_segments 2 in"),
 ])
 def test_bad_sizing_is_refused(tmp_path, case, message):
     output = tmp_path / "core.spice"

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, SIZING, bad_sizing, run, tool
+from conftest import PDK_ROOT, ROOT, SIZING, bad_sizing, run, sized, tool
 
 
 def tile(tmp_path, sizing, pdk_root):
@@ -15,10 +15,89 @@ def tile(tmp_path, sizing, pdk_root):
     return result, output
 
 
-def test_tiler_writes_the_core(tmp_path, pdk_root):
-    result, output = tile(tmp_path, SIZING, pdk_root)
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    if not (PDK_ROOT / "ihp-sg13g2" / "libs.tech").is_dir():
+        pytest.fail(f"the IHP SG13G2 PDK is not under {PDK_ROOT}")
+    result, output = tile(tmp_path_factory.mktemp("core"), SIZING, PDK_ROOT)
     assert result.returncode == 0, result.stderr[-2000:]
+    return result, output
+
+
+@pytest.fixture(scope="module")
+def placed(core):
+    text = core[1].with_suffix(".placement").read_text()
+    return {name: (float(x), float(y)) for name, x, y in (line.split() for line in text.splitlines())}
+
+
+def test_tiler_writes_the_core(core):
+    result, output = core
     assert output.stat().st_size > 0
+
+
+def test_placement_lists_every_instance_of_the_schematic_once(tmp_path, placed):
+    schematic = tmp_path / "front.spice"
+    result = run([tool("tclsh"), str(ROOT / "cells" / "netlist.tcl"), str(SIZING), str(schematic)])
+    assert result.returncode == 0, result.stderr
+    body = schematic.read_text().split(".subckt dtmon_pa_aging_front", 1)[1]
+    names = [line.split()[0] for line in body.splitlines() if line.startswith("x")]
+    assert sorted(placed) == sorted(names)
+    for prefix, count in (("xq1_", sized("units_per_side") / 4), ("xre1_", sized("re_segments")),
+                          ("xm1b_", sized("mirror_fingers")), ("xm3a_", sized("mirror_nmos_fingers"))):
+        assert len([name for name in placed if name.startswith(prefix)]) == count, prefix
+
+
+PAIRS = [("xm1a_", "xm1b_"), ("xm2a_", "xm2b_"), ("xm3a_", "xm3b_"), ("xre1_", "xre2_")]
+
+
+def group(placed, prefix):
+    return [position for name, position in placed.items() if name.startswith(prefix)]
+
+
+@pytest.mark.parametrize("first, second", PAIRS)
+def test_each_matched_pair_shares_its_centroid_over_two_rows(placed, first, second):
+    a, b = group(placed, first), group(placed, second)
+    assert len(a) == len(b) >= 2
+    for axis in (0, 1):
+        assert sum(p[axis] for p in a) / len(a) == pytest.approx(sum(p[axis] for p in b) / len(b), abs=1e-3)
+    rows = sorted({round(p[1], 3) for p in a + b})
+    assert len(rows) == 2
+    for row in rows:
+        assert len([p for p in a if round(p[1], 3) == row]) == len([p for p in b if round(p[1], 3) == row]) == len(a) // 2
+    columns = sorted({round(p[0], 3) for p in a + b})
+    assert len(columns) == len(a)
+    for column in columns:
+        assert len([p for p in a if round(p[0], 3) == column]) == 1
+
+
+@pytest.mark.parametrize("first, second", PAIRS)
+def test_each_matched_pair_has_equal_second_moments(placed, first, second):
+    a, b = group(placed, first), group(placed, second)
+    if len(a) % 4:
+        pytest.skip("A B B A over B A A B matches second moments only for a multiple of four")
+    centre = [sum(p[axis] for p in a + b) / len(a + b) for axis in (0, 1)]
+
+    def moments(points):
+        d = [(x - centre[0], y - centre[1]) for x, y in points]
+        return [sum(u * u for u, v in d), sum(v * v for u, v in d), sum(u * v for u, v in d)]
+
+    assert moments(a) == pytest.approx(moments(b), abs=1e-3)
+
+
+def test_transducer_rows_hold_the_edges_q1_at_the_top(placed):
+    q1 = group(placed, "xq1_")
+    q2 = group(placed, "xq2_")
+    rest = [p for name, p in placed.items() if not name.startswith(("xq1_", "xq2_"))]
+    assert len({round(p[1], 3) for p in q1}) == len({round(p[1], 3) for p in q2}) == 1
+    assert min(p[1] for p in q1) > max(p[1] for p in rest) > min(p[1] for p in rest) > max(p[1] for p in q2)
+
+
+def test_emitter_trunks_have_the_same_length_over_width(core):
+    found = dict((net, (float(length), float(width))) for net, length, width in
+                 re.findall(r"(E\d) (\S+) um x (\S+) um", core[0].stdout))
+    assert set(found) == {"E1", "E2"}, core[0].stdout[-2000:]
+    squares = [length / width for length, width in found.values()]
+    assert squares[0] == pytest.approx(squares[1], rel=0.01)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -27,6 +106,8 @@ def test_tiler_writes_the_core(tmp_path, pdk_root):
     ("units_not_four", "units_per_side 6 in"),
     ("nokit", "kit 'nokit'"),
     ("dac_sum", "give 1019 units, not 1023"),
+    ("fingers_odd", "mirror_fingers 3 in"),
+    ("segments_two", "re_segments 2 in"),
 ])
 def test_tiler_refuses_a_bad_sizing_file(tmp_path, pdk_root, case, message):
     result, output = tile(tmp_path, bad_sizing(tmp_path, case), pdk_root)
@@ -35,13 +116,14 @@ def test_tiler_refuses_a_bad_sizing_file(tmp_path, pdk_root, case, message):
     assert not output.exists()
 
 
-@pytest.mark.parametrize("width, accepted", [(28, True), (28.05, False)])
+@pytest.mark.parametrize("width, accepted", [(56, True), (56.1, False)])
 def test_tiler_refuses_a_finger_that_the_kit_cannot_draw(tmp_path, pdk_root, width, accepted):
     sizing = tmp_path / "wide.sizing.tcl"
     text = re.sub(r"(?m)^set pmos_w .*$", f"set pmos_w {width}", SIZING.read_text())
+    text = re.sub(r"(?m)^set mirror_fingers .*$", "set mirror_fingers 2", text)
     sizing.write_text(re.sub(r"(?m)^set pmos_l .*$", "set pmos_l 40", text))
     result, output = tile(tmp_path, sizing, pdk_root)
     assert (result.returncode == 0) is accepted, result.stderr[-2000:]
     assert output.exists() is accepted
     if not accepted:
-        assert "xm2a is 28.05 um wide and 40 um long" in result.stderr
+        assert re.search(r"xm2[ab]_1 is 28.05 um wide and 40 um long", result.stderr)
