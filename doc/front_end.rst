@@ -6,7 +6,7 @@ The cell dtmon_pa_aging_front holds the sensor core and the output follower: the
 Circuit
 -------
 
-Q1 and Q2 are each 48 npn13G2 units (Nx = 1), built as twelve quads a side. The emitters of each side join and reach the tail sink through one rppd resistor, R_E1 or R_E2. Each collector sits on a diode-connected PMOS, M1a or M2a. M1b copies the Q1 branch to the core output OUT, and M2b copies the Q2 branch into the NMOS mirror M3a and M3b, which sinks it from OUT. A stack of ten bias units on the bias gate line sinks the pre-offset current I_OS, about 185 nA against the 200 nA of IBIAS / 10, from the Q1 collector, so that code 0 balances below 0 K.
+Q1 and Q2 are each 48 npn13G2 units (Nx = 1), built as twelve quads a side. The emitters of each side join and reach the tail sink through R_E1 or R_E2, each a chain of four rppd segments in series. Each collector sits on a diode-connected PMOS, M1a or M2a. M1b copies the Q1 branch to the core output OUT, and M2b copies the Q2 branch into the NMOS mirror M3a and M3b, which sinks it from OUT. A stack of ten bias units on the bias gate line sinks the pre-offset current I_OS, about 185 nA against the 200 nA of IBIAS / 10, from the Q1 collector, so that code 0 balances below 0 K.
 
 The base node VB hangs from both collectors through equal resistor chains, R_XA from C1 and R_XB from BLEED, and one bias unit sinks 2 uA from it. Each chain carries 1 uA and drops V_X, about 0.3 V, so that VB sits V_X below the collectors and VCE is V_X + VBE at any supply. The two chain currents are equal at balance, and each is mirrored with its own branch, so they cancel at OUT.
 
@@ -21,15 +21,15 @@ The follower is a five-transistor OTA with an NMOS input pair, connected for uni
    * - xq1_1 to xq1_12, xq2_1 to xq2_12
      - transducer quads, four npn13G2 units each
      - Nx = 1
-   * - xre1_1, xre2_1
-     - emitter degeneration R_E, about 7.1 kOhm
-     - rppd 1.5 um x 41.1 um
-   * - xm1a, xm1b, xm2a, xm2b
-     - load mirrors
-     - sg13_hv_pmos 23 um / 40 um
-   * - xm3a, xm3b
-     - output-side NMOS mirror
-     - sg13_hv_nmos 20 um / 40 um
+   * - xre1_1 to xre1_4, xre2_1 to xre2_4
+     - emitter degeneration R_E, about 7.1 kOhm a side, four segments in series
+     - rppd 1.5 um x 10.07 um
+   * - xm1a_1 to xm1a_4, xm1b_1 to xm1b_4, xm2a_1 to xm2a_4, xm2b_1 to xm2b_4
+     - load mirrors, each device four equal fingers in parallel, 23 um / 40 um in all
+     - sg13_hv_pmos 5.75 um / 40 um
+   * - xm3a_1 to xm3a_4, xm3b_1 to xm3b_4
+     - output-side NMOS mirror, each device four equal fingers in parallel, 20 um / 40 um in all
+     - sg13_hv_nmos 5 um / 40 um
    * - xmbias, xmtail1 to xmtail7, xmx1, xmft1
      - bias diode, tail sink (7 x IBIAS), base sink (IBIAS) and follower tail (IBIAS)
      - sg13_hv_nmos 8 um / 16 um
@@ -46,7 +46,9 @@ The follower is a five-transistor OTA with an NMOS input pair, connected for uni
      - follower load
      - sg13_hv_pmos 2 um / 2 um
 
-Every unit and every segment is its own instance.
+Every unit, finger and segment is its own instance; no instance carries m. The sizing file gives the counts as mirror_fingers (M1a to M2b), mirror_nmos_fingers (M3a and M3b) and re_segments, and the readers refuse an odd finger count, fingers off the kit's 5 nm grid, and a segment count that is no multiple of four.
+
+The segments of R_E replace one rppd of 1.5 um x 41.1 um. The kit's rppd has a resistance at each head, about 23 Ohm at 1.5 um width, so four segments of 41.1 / 4 um would come out about 2 % high. At 10.07 um the four segments are 0.014 % below the single resistor in an ngspice operating point at tt and 27 C with 3.5 uA (7113 Ohm against 7114 Ohm), and a netlister test holds them within 0.5 %.
 
 Ports
 -----
@@ -76,16 +78,18 @@ Ports
 Layout
 ------
 
-The cell is 321.4 um by 235.8 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the resistor row, the bias row, the row of M3a and M3b, the offset-sink row, the follower's NMOS row, the row of M2a and M2b, and the row of M1b and M1a with the follower's load. Each mirror pair, and R_E1 with R_E2, lies side by side at one height. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
+The cell is 324.3 um by 284.1 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the bias row (tail sinks, bias diode and base sink), the group of M3a and M3b, the two offset-sink rows, the group of M2a and M2b, the group of R_E1 and R_E2, the group of M1a and M1b with the follower's load at the end of its upper row, the follower's NMOS row, and the base-reference row. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
 
-The extracted emitter wiring of Q1 has about 135 Ohm against 92 Ohm on Q2's side in the 48-unit layout. A run of the extracted netlist at tt with the Q1 path set to 92 Ohm moved the offset by about 4.4 mK per ohm, so the difference accounts for most of the extracted front end's nominal offset near +0.1 K, which the schematic does not have. The two emitter paths are to be matched when the core's matched pairs become common-centroid groups.
+Each matched pair, M1a and M1b, M2a and M2b, M3a and M3b, and R_E1 and R_E2, is a common-centroid group of two rows, A B B A over B A A B. Every column holds one finger (or segment) of each device and every row half of each, so both devices have the same centroid, and with four a device their second moments along and across the rows agree too, which the tiler's test checks on the positions that the tiler writes beside the GDS (dtmon_pa_aging_front.placement, one instance centre a line). The two row ends of each row belong to one device, A in the upper row and B in the lower, so each device has two fingers at a row end. The base-reference chains R_XA and R_XB alternate A B B A along their row. A field from the hot edge is steepest and most curved next to Q1, where a group cancels only its linear and quadratic parts, so the follower and the tall base-reference row lie there and the mirror groups below them. With the placement file and the fields of the plan (a source 10 um outside the hot edge, scaled to 10 K between the means of Q1's and Q2's units), the mean temperatures of M1a's and M1b's fingers differ by at most 0.03 K over the three fields (the end source at either end), and those of M2, M3, R_E and the base-reference chains by less than 0.01 K; the two side-by-side devices of the earlier layout differed by up to 7 K in the same reckoning. The bias diode, the tail sinks and the offset sink form no group: under the end source the offset sink's mean lies 1.8 K and the tail's 0.5 K from the bias diode. These are hand calculations from instance centres; the gradient bench is to give the shift of the reading.
+
+The emitter paths of Q1 and Q2 have the same resistance. The emitter strap of each transducer row leaves at the row's right end onto a metal3 trunk right of the cell, with three via stacks at each end, and reaches the outer end of its chain's rightmost segment in the resistor group, which sits at the right end of its row. The Q1 trunk is 122.0 um long and the Q2 trunk 111.7 um, so the tiler draws the longer one wider (2.19 um against 2.00 um) to give both the same number of squares. In the group the wiring of R_E2 is the mirror image of R_E1's about the axis between its rows: joints within a row run on metal1 at the segments' outer heads, and joints across the rows cross in the gap, one chain on metal1 and the other on metal2, alternating so that each chain has one of each. The chains leave at the outer heads of the leftmost column and meet on the axis, where the one TAIL wire leaves for the tail sinks. The extraction puts every npn13G2 emitter of a net at one point, the place of the label that names the net, so the tiler labels E1 and E2 at the middle of each transducer row's emitter strap; without the labels that point fell on a unit chosen by label order, mid-row for Q1 and the left end for Q2, 26 Ohm apart. In the extracted netlist (signoff pex, parasitics "rc") the wiring from the emitters to R_E is 44.41 Ohm on Q1's side and 44.39 Ohm on Q2's, each chain's three joints 33.1 Ohm, and with the tail wiring, which both sides share, a nodal solution of the extracted resistors with every tail sink drawing its seventh of 2 I_Q gives V(E1) - V(E2) = 0.01 Ohm x I_Q. The layout before the groups had 144.8 Ohm from Q1's emitters to R_E1 against 91.7 Ohm on Q2's side and 51 Ohm more from R_E2 to the tail, 52 Ohm x I_Q in all. A run of the extracted netlist at tt had shown about 4.4 mK of offset per ohm, and the extracted front end's offset at the zero code fell from +0.181 K to +0.034 K, against +0.019 K on the schematic.
 
 The kit's Magic generator loops without end on a MOS finger whose width and length both exceed 28 um, so the tiler refuses such a device instead of hanging.
 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/pa_aging.toml`` in the ``.ci/run`` of the commit that added the DAC, on the extracted 48-unit front end, with the DAC stood in by a sink of code x I_LSB on BLEED (I_LSB = 1.894 nA, zero code 106) and VOUT loaded by 10 pF. The testbench note describes the benches.
+The figures below come from ``signoff run signoff/pa_aging.toml`` in the ``.ci/run`` of the commit that added the DAC, before the matched pairs became common-centroid groups, on the extracted 48-unit front end, with the DAC stood in by a sink of code x I_LSB on BLEED (I_LSB = 1.894 nA, zero code 106) and VOUT loaded by 10 pF. The testbench note describes the benches.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +150,8 @@ The figures below come from ``signoff run signoff/pa_aging.toml`` in the ``.ci/r
      - 47.9
      - 55.0
      - 47.2
+
+With the common-centroid groups and the matched emitter paths, ``signoff sim`` of the dc bench on the extracted front end at tt gave T_bal = -1.357 K at code 0, +0.034 K at the zero code and 12.085 K at code 1023 (before: -1.218 K, +0.181 K and 12.30 K), a headroom of 1.357 K (1.22 K), a sensitivity of 7.12 V/K (7.22 V/K), S_BJT of 144.3 nA/K, 40.3 uA of supply current, a largest VCE of 0.93 V and 47.0 dB of common temperature rejection. The other corners and benches have not been run again on this layout.
 
 Over 40 mismatch samples at tt the offset has a mean of +0.23 K and a three-sigma spread of 1.09 K, and the least headroom is 0.40 K at tt and 0.37 K at fast_cold. At the ends of the IBIAS tolerance (1.8 uA and 2.2 uA) the least headroom is 0.12 K, at fast_cold with 1.8 uA. The supply current leaves out the DAC's own, about 5.5 uA (DAC note), so the block will draw about 46 uA against 60 uA.
 
