@@ -177,17 +177,17 @@ proc tiler::interleave {first second} {
 # column holding one segment of each chain.  The wiring of the second chain
 # is the mirror image of the first's about the axis between the rows, so both
 # chains have the same wire and via resistance: joints within a row run on
-# metal1 at the outer ends, joints across the rows cross in the gap, one chain
-# on metal1 and the other on metal2, alternating so that each chain has as
-# many of each.  The kit's rppd has both metals on its heads, so no wire of
-# the group needs a via of its own.  Each chain enters at the outer end of the rightmost column
-# (the emitter trunks lie right of the cell) and leaves at the outer end of
-# the leftmost; the two tail wires meet on the axis, where the one terminal
-# of the tail net lies.  right is the x of the group's right edge.
+# metal1 at the outer heads, joints across the rows cross in the gap, one
+# chain on metal1 and the other on metal2, alternating so that each chain has
+# as many of each.  The kit's rppd has both metals on its heads, so no wire
+# of the group needs a via of its own.  Each chain enters at the outer head
+# of the rightmost column (the emitter trunks lie right of the cell) and
+# leaves at the outer head of the leftmost; the two tail wires meet on the
+# axis, where the one terminal of the tail net lies.  right is the x of the
+# group's right edge.
 proc tiler::resistor_group {first second right} {
     variable parts
     variable rows
-    variable wire
 
     set count [llength $first]
     if {$count != [llength $second] || $count % 4} {
@@ -611,9 +611,9 @@ box 0 0 0 0
 
 # Floorplan, bottom to top: Q2 at the cold edge, Q1 at the hot edge.  Each
 # matched pair is a common-centroid group of two rows.  A field from the hot
-# edge is steepest and most curved near Q1, where a group cancels its linear
-# part only, so the follower and the tall base-reference row lie next to Q1
-# and the mirror groups below them.  The resistor group sits near the middle,
+# edge is steepest and most curved near Q1, where the higher orders that a
+# group leaves are largest, so the follower and the tall base-reference row
+# lie next to Q1 and the mirror groups below them.  The resistor group sits near the middle,
 # so that the emitter trunks from both transducer rows are about as long.
 # The rows are made first and stacked in floorplan order.
 set made [dict create]
