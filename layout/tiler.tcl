@@ -287,6 +287,20 @@ proc tiler::resistor_group {first second right} {
     return [expr {[llength $rows] - 1}]
 }
 
+# Dummy fingers for the row ends of a group, shaped as its finger model and
+# shorted to the row's supply; layout only, as the quads' dummies are.
+proc tiler::dummies {key model count} {
+    variable parts
+    lassign [dict get $parts $model] device nets w l
+    set supply [expr {$device eq "sg13_hv_pmos" ? "VDD" : "VSS"}]
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        dict set parts dummy_${key}_$index [list $device [lrepeat 4 $supply] $w $l]
+        lappend names dummy_${key}_$index
+    }
+    return $names
+}
+
 proc tiler::chunks {items size} {
     set result {}
     for {set i 0} {$i < [llength $items]} {incr i $size} {
@@ -631,11 +645,13 @@ foreach first [tiler::named xrxa*] second [tiler::named xrxb*] {
 }
 dict set made rx [tiler::row res $chains]
 dict set made bias [tiler::row nmos [concat [tiler::named xmtail*] xmbias [tiler::named xmx*]]]
+# each mirror group with a dummy finger at both ends of both rows
 foreach {key first second tail} {m3 xm3a_* xm3b_* {} m2 xm2a_* xm2b_* {} m1 xm1a_* xm1b_* {xmf3 xmf4}} {
     lassign [tiler::interleave [tiler::named $first] [tiler::named $second]] top bottom
     set kind [expr {$key eq "m3" ? "nmos" : "pmos"}]
-    dict set made ${key}_bottom [tiler::row $kind $bottom down]
-    dict set made ${key}_top [tiler::row $kind [concat $top $tail] up]
+    lassign [tiler::dummies $key [lindex $top 0] 4] d1 d2 d3 d4
+    dict set made ${key}_bottom [tiler::row $kind [concat $d1 $bottom $d2] down]
+    dict set made ${key}_top [tiler::row $kind [concat $d3 $top $d4 $tail] up]
 }
 set offset {}
 foreach chunk [lreverse [tiler::chunks [tiler::named xmos*] $tiler::offset_row]] {

@@ -41,7 +41,7 @@ def test_placement_lists_every_instance_of_the_schematic_once(tmp_path, placed):
     assert result.returncode == 0, result.stderr
     body = schematic.read_text().split(".subckt dtmon_pa_aging_front", 1)[1]
     names = [line.split()[0] for line in body.splitlines() if line.startswith("x")]
-    assert sorted(placed) == sorted(names)
+    assert sorted(name for name in placed if not name.startswith("dummy_")) == sorted(names)
     for prefix, count in (("xq1_", sized("units_per_side") / 4), ("xre1_", sized("re_segments")),
                           ("xm1b_", sized("mirror_fingers")), ("xm3a_", sized("mirror_nmos_fingers"))):
         assert len([name for name in placed if name.startswith(prefix)]) == count, prefix
@@ -68,6 +68,19 @@ def test_each_matched_pair_shares_its_centroid_over_two_rows(placed, first, seco
     assert len(columns) == len(a)
     for column in columns:
         assert len([p for p in a if round(p[0], 3) == column]) == 1
+
+
+@pytest.mark.parametrize("first, second", PAIRS[:3])
+def test_each_mirror_row_has_a_dummy_finger_at_both_ends(placed, first, second):
+    fingers = group(placed, first) + group(placed, second)
+    dummies = group(placed, f"dummy_{first[1:3]}_")
+    assert len(dummies) == 4
+    for row in {round(p[1], 3) for p in fingers}:
+        xs = [p[0] for p in fingers if round(p[1], 3) == row]
+        ends = sorted(p[0] for p in dummies if round(p[1], 3) == row)
+        assert len(ends) == 2 and ends[0] < min(xs) and ends[1] > max(xs)
+        between = [x for name, (x, y) in placed.items() if round(y, 3) == row and ends[0] < x < ends[1]]
+        assert sorted(between) == sorted(xs)
 
 
 @pytest.mark.parametrize("first, second", PAIRS)
@@ -126,4 +139,4 @@ def test_tiler_refuses_a_finger_that_the_kit_cannot_draw(tmp_path, pdk_root, wid
     assert (result.returncode == 0) is accepted, result.stderr[-2000:]
     assert output.exists() is accepted
     if not accepted:
-        assert re.search(r"xm2[ab]_1 is 28.05 um wide and 40 um long", result.stderr)
+        assert re.search(r"(xm2[ab]|dummy_m2)_\d+ is 28.05 um wide and 40 um long", result.stderr)
