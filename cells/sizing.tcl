@@ -1,6 +1,6 @@
 namespace eval sizing {
     variable required {
-        config kit front_cell units_per_side units_per_quad ibias tail_units
+        config kit top_cell front_cell units_per_side units_per_quad ibias tail_units
         offset_stack base_units nmos_w nmos_l pmos_w pmos_l
         mirror_nmos_w mirror_nmos_l re_w re_l re_segments rx_w rx_l rx_segments
         ilsb zero_code follower_tail_units follower_input_w follower_input_l
@@ -63,7 +63,7 @@ proc sizing::read {path} {
             }
             continue
         }
-        if {$name in {config front_cell dac_cell}} {
+        if {$name in {config top_cell front_cell dac_cell}} {
             if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
                 error "sizing: $name '$value' in '$path' is not a cell or configuration name"
             }
@@ -82,6 +82,10 @@ proc sizing::read {path} {
     }
     if {[dict get $values units_per_side] % 4 != 0} {
         error "sizing: units_per_side [dict get $values units_per_side] in '$path' is not a multiple of four"
+    }
+    set cells [lmap name {top_cell front_cell dac_cell} {dict get $values $name}]
+    if {[llength [lsort -unique $cells]] != 3} {
+        error "sizing: top_cell, front_cell and dac_cell in '$path' are [join $cells {, }], and each cell needs a name of its own"
     }
     dac_check $path $values
     return $values

@@ -1,6 +1,7 @@
 # hand-set starting point; the sizing tool will later write this file
 set config pa_aging
 set kit ihp-sg13g2
+set top_cell dtmon_pa_aging
 set front_cell dtmon_pa_aging_front
 
 set units_per_side 48

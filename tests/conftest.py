@@ -60,6 +60,9 @@ BAD_SIZINGS = {
     "dac_reference_odd": (r"^set dac_ref_units .*$", "set dac_ref_units 562"),
     "dac_lsb": (r"^set ilsb .*$", "set ilsb 2e-09"),
     "dac_zero_code": (r"^set zero_code (\d+)$", "set zero_code 1\\1"),
+    "top_lacking": (r"^set top_cell .*\n", ""),
+    "top_named_as_front": (r"^set top_cell .*$", "set top_cell dtmon_pa_aging_front"),
+    "top_not_a_name": (r"^set top_cell .*$", "set top_cell Top-Cell"),
 }
 
 
