@@ -11,12 +11,13 @@ BUILD := build/$(CONFIG)
 SIZING := config/$(CONFIG).sizing.tcl
 FRONT := dtmon_$(CONFIG)_front
 DAC := dtmon_$(CONFIG)_dac
+TOP := dtmon_$(CONFIG)
 
 .PHONY: all netlist layout bench-long crossings noise-pair reference-noise unit-mismatch carry-mismatch pytest signoff test clean
 
 all: netlist layout bench-long
 
-netlist: $(BUILD)/$(FRONT).spice $(BUILD)/$(DAC).spice
+netlist: $(BUILD)/$(FRONT).spice $(BUILD)/$(DAC).spice $(BUILD)/$(TOP).spice
 
 $(BUILD)/$(FRONT).spice: $(SIZING) cells/netlist.tcl cells/sizing.tcl cells/dtmon_quad.spice
 	tclsh cells/netlist.tcl $(SIZING) $@
@@ -24,7 +25,10 @@ $(BUILD)/$(FRONT).spice: $(SIZING) cells/netlist.tcl cells/sizing.tcl cells/dtmo
 $(BUILD)/$(DAC).spice: $(SIZING) cells/dac.tcl cells/netlist.tcl cells/sizing.tcl
 	tclsh cells/dac.tcl $(SIZING) $@
 
-layout: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(BUILD)/dtmon_quad.gds
+$(BUILD)/$(TOP).spice: $(SIZING) cells/top.tcl cells/dac.tcl cells/netlist.tcl cells/sizing.tcl cells/dtmon_quad.spice
+	tclsh cells/top.tcl $(SIZING) $@
+
+layout: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(BUILD)/dtmon_quad.gds $(BUILD)/$(TOP).gds
 
 $(BUILD)/dtmon_quad.gds: layout/quad.tcl
 	mkdir -p $(BUILD)
@@ -48,6 +52,16 @@ $(BUILD)/$(DAC).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dac.tcl 
 	cd $(BUILD) && SIZING=$(CURDIR)/$(SIZING) OUT=$(CURDIR)/$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac.tcl > dac.log 2>&1 \
 	  || { tail -n 20 dac.log; exit 1; }
+	test -s $@
+
+# the whole block from the two cells' GDS, which it reads as they are
+$(BUILD)/$(TOP).gds: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dac.tcl cells/top.tcl layout/top.tcl layout/draw.tcl layout/pins.py layout/extblock.py
+	mkdir -p $(BUILD)
+	rm -f $@
+	cd $(BUILD) && SIZING=$(CURDIR)/$(SIZING) OUT=$(CURDIR)/$@ \
+	  FRONT_GDS=$(CURDIR)/$(BUILD)/$(FRONT).gds DAC_GDS=$(CURDIR)/$(BUILD)/$(DAC).gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/top.tcl > top.log 2>&1 \
+	  || { tail -n 20 top.log; exit 1; }
 	test -s $@
 
 BENCHES := dc ac noise startup supply_step dnl
