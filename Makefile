@@ -123,7 +123,7 @@ reference-noise:
 	  echo "$$1 $$2 C: `grep '^reference_noise:' $(BUILD)/reference_noise/$$1/deck.log` `tclsh benches/reference_noise.tcl $(BUILD)/reference_noise/$$1/reference_noise.txt`" || exit 1; \
 	done
 
-pytest: netlist
+pytest: netlist layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout

@@ -89,7 +89,7 @@ Every net that joins the two cells runs along the strip on metal4 and up or down
      - 0.4
      - 481.31
 
-BLEED drops on metal5 straight from the front end's BLEED pin to the top wire of the strip, next to VSS, and runs east to the DAC's BLEED strap, about 549 um in all. Its length is set by the two cells' pins: the front end brings BLEED out at its west edge, 30 um above Q2, and the DAC at its BLEED strap at x = 1208.9 um, 445 um east of that. No code line runs at the top level. On its way down to the strap BLEED crosses the DAC's CODE9 to CODE2 channel tracks on metal5 over their metal2, and the extracted block gives 0.013 fF to 0.014 fF between BLEED and each of those lines, against 0.027 fF and 0.076 fF for CODE1 and CODE0, whose coupling lies inside the DAC.
+BLEED drops on metal5 straight from the front end's BLEED pin to the top wire of the strip, next to VSS, and runs east to the DAC's BLEED strap, about 549 um in all. Its length is set by the two cells' pins: the front end brings BLEED out at its west edge, 30 um above its bottom edge, and the DAC at its BLEED strap at x = 1208.9 um, 445 um east of that. No code line runs at the top level. On its way down to the strap BLEED crosses the DAC's CODE9 to CODE2 channel tracks on metal5 over their metal2, and the extracted block gives 0.013 fF to 0.014 fF between BLEED and each of those lines, against 0.027 fF and 0.076 fF for CODE1 and CODE0, whose coupling lies inside the DAC.
 
 The supplies carry some 40 uA into the front end and about 5.5 uA to 7.5 uA into the DAC. The DAC's reference sink and the front end's bias diode share IBIAS as a gate line, so a difference between their VSS potentials moves the DAC's current against the front end's. By hand, with the kit's Magic extraction values (88 mOhm per square on Metal2 to Metal5, 9 Ohm per via cut), the VSS wire from the front end's pin to the DAC's spine is about 18 Ohm and the front end's stub and riser about 2 Ohm, so the two drops are near 0.1 mV each and of opposite sign at the front end's pin. A VSS difference dV moves the DAC's current by at most dV / (n Vt), about 28 /V at 27 C, which is 0.3 % for 0.1 mV. The gradient and dac benches of the whole block will measure it with the rest. The front end's own VSS trunk, 0.3 um wide with single via2 cuts, carries its whole current and adds its own drop inside the cell.
 
@@ -104,7 +104,7 @@ Build
 - fails if one of its wires comes within 0.5 um of a wire of another net, or of a subcell's metal or via on its own level, before it paints anything;
 - labels the ports on metal of the top cell in the schematic's order, and runs layout/extblock.py on the written GDS, as the front end's recipe does.
 
-The front-end and DAC pins it reads are those of their netlists' .subckt lines: the nets that both cells have are joined, and the block's ports that only one cell has are brought out from it.
+The front-end and DAC pins it reads are those of their netlists' .subckt lines: the nets that both cells have are joined, and the block's ports that only one cell has are brought out from it. On the 8-core machine ``make netlist layout`` from an empty build/pa_aging took 28 s, of which the block's GDS took 12 s after its two cells'. Two builds write the same GDS byte for byte.
 
 Checks
 ------
@@ -140,10 +140,10 @@ The figures below come from ``signoff run build/scratch/top_cell.toml --only drc
      - 127 s
    * - pex
      - 1.695e5 fF and 56,555 resistors of wiring
-     - 254 s
+     - 247 s
      - 301 s
 
-The three checks ran side by side, so the 8-core run took 4 minutes 16 seconds and the 2-core run 5 minutes 2 seconds. signoff/pa_aging.toml lists the cell, so the signoff run of ``.ci/run`` checks it with the others.
+The three checks ran side by side, so the 8-core run took 4 minutes 8 seconds and the 2-core run 5 minutes 2 seconds. signoff/pa_aging.toml lists the cell, so the signoff run of ``.ci/run`` checks it with the others.
 
 ``python3 -m pytest -q tests/test_top.py`` checks the top netlist's ports, instances and joined nets, that it holds the front end and the DAC as their own netlisters write them, that it refuses a bad sizing file, that the layout build fails on a missing GDS, a missing pin label, a cell name in both files or subcell metal in a wire's way (on two small stand-in cells that KLayout writes), and that the built block holds both cells unchanged and labels every port on metal.
 
