@@ -24,7 +24,7 @@ $(BUILD)/$(FRONT).spice: $(SIZING) cells/netlist.tcl cells/sizing.tcl cells/dtmo
 $(BUILD)/$(DAC).spice: $(SIZING) cells/dac.tcl cells/netlist.tcl cells/sizing.tcl
 	tclsh cells/dac.tcl $(SIZING) $@
 
-layout: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(BUILD)/dtmon_quad.gds
+layout: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(BUILD)/$(DAC).places $(BUILD)/dtmon_quad.gds
 
 $(BUILD)/dtmon_quad.gds: layout/quad.tcl
 	mkdir -p $(BUILD)
@@ -42,12 +42,17 @@ $(BUILD)/$(FRONT).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dtmon_
 	  || { tail -n 20 magic.log; exit 1; }
 	test -s $@
 
+# the DAC tiler writes the placement file beside the GDS
 $(BUILD)/$(DAC).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dac.tcl layout/draw.tcl $(wildcard layout/dac*.tcl)
 	mkdir -p $(BUILD)
-	rm -f $@
+	rm -f $@ $(BUILD)/$(DAC).places
 	cd $(BUILD) && SIZING=$(CURDIR)/$(SIZING) OUT=$(CURDIR)/$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac.tcl > dac.log 2>&1 \
 	  || { tail -n 20 dac.log; exit 1; }
+	test -s $@
+	test -s $(BUILD)/$(DAC).places
+
+$(BUILD)/$(DAC).places: $(BUILD)/$(DAC).gds
 	test -s $@
 
 BENCHES := dc ac noise startup supply_step dnl

@@ -13,8 +13,9 @@ namespace eval dac {
 }
 
 # Lays the sinks out slot by slot, the ring of dummies around the rows and
-# columns given, and returns each drain as {net track_x jog_y sink_x}.  The
-# drains of a column take its tracks from the left, lowest row first.
+# columns given.  Returns each drain as {net track_x jog_y sink_x}, and each
+# sink as {net x y} at its lower left, net empty for a dummy.  The drains
+# of a column take its tracks from the left, lowest row first.
 proc dac::array {cell rows columns slots} {
     set width $leaves::sink_width
     set height $leaves::sink_height
@@ -22,6 +23,7 @@ proc dac::array {cell rows columns slots} {
     set half_y [expr {($rows - 1) / 2}]
     set kinds [dict create unit ${cell}_unit diode ${cell}_diode dummy ${cell}_dummy]
     set drains {}
+    set sinks {}
     for {set column 0} {$column < $columns + 2} {incr column} {
         set track 0
         for {set row 0} {$row < $rows + 2} {incr row} {
@@ -38,6 +40,7 @@ proc dac::array {cell rows columns slots} {
             set y [expr {$row * $height}]
             box $x $y $x $y
             getcell [dict get $kinds $kind] child 0 0
+            lappend sinks [list $net $x $y]
             if {$kind eq "unit"} {
                 if {$track >= [leaves::tracks]} {
                     fail "column $column holds more drains than the [leaves::tracks] tracks that a unit $leaves::unit_l um long has room for"
@@ -47,7 +50,7 @@ proc dac::array {cell rows columns slots} {
             }
         }
     }
-    return $drains
+    return [list $drains $sinks]
 }
 
 # Drain jogs, their metal2 drops and the channel above the array, with a
@@ -206,7 +209,7 @@ cellname create $cell
 load $cell
 
 # array, its straps and the channel of the drains
-set drains [dac::array $cell $rows $columns $slots]
+lassign [dac::array $cell $rows $columns $slots] drains sinks
 set right [expr {($columns + 2) * $leaves::sink_width}]
 lassign [dac::straps $rows $right] gdac_x ground_x
 set lines [dict create]
@@ -387,6 +390,66 @@ foreach port [dac::ports $values] {
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "dac: %s %.1f x %.1f um, logic rows %.1f and %.1f um long" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] $lower_end $upper_end]
+
+# Placement file: every device's gate centre, from the lower-left corner of
+# the cell.  The parallel units of one net are alike, so each sink of a net
+# takes the net's next unit by name.
 file mkdir [file dirname $env(OUT)]
+set places [file rootname $env(OUT)].places
+file delete $places
+set members [dict create]
+dict for {name part} $parts {
+    lassign $part model nets
+    if {$model eq "sg13_hv_nmos" && [lindex $nets 1] eq "GDAC"} {
+        dict lappend members [lindex $nets 0] $name
+    }
+}
+set members [dict map {net names} $members {lsort -dictionary $names}]
+lassign [leaves::sink_centre] centre_x centre_y
+set dummy 0
+if {[catch {
+    foreach sink $sinks {
+        lassign $sink net x y
+        set x [expr {$x + $centre_x}]
+        set y [expr {$y + $centre_y}]
+        if {$net eq ""} {
+            place::centre dummy[incr dummy] $x $y
+            continue
+        }
+        set names [expr {[dict exists $members $net] ? [dict get $members $net] : {}}]
+        if {![llength $names]} {
+            error "a sink of $net has no unit of the schematic left"
+        }
+        place::centre [lindex $names 0] $x $y
+        dict set members $net [lrange $names 1 end]
+    }
+    foreach items [list $lower_items $upper_items] y [list $lower_y $upper_y] {
+        foreach item $items {
+            lassign $item kind x - devices
+            dict for {role name} $devices {
+                lassign [leaves::gate_centre $kind $role] dx dy
+                place::centre $name [expr {$x + $dx}] [expr {$y + $dy}]
+            }
+        }
+    }
+    set gates [dict get $bias gates]
+    foreach {part prefix} {sink xmdb diode xmrp} {
+        set index 0
+        foreach centre [dict get $gates $part] {
+            lassign $centre x y
+            place::centre $prefix[incr index] [expr {$bias_x + $x}] [expr {$bias_y + $y}]
+        }
+    }
+    foreach {part name} {reference xmrn output xmrpout replica xmdump} {
+        lassign [dict get $gates $part] x y
+        place::centre $name [expr {$bias_x + $x}] [expr {$bias_y + $y}]
+    }
+    place::write $places [dict keys $parts] $x1 $y1 [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+} message]} {
+    draw::fail "placement file: $message"
+}
+puts [format "dac: %d device centres in %s, origin at (%.3f, %.3f) of the cell" \
+    [dict size $place::centres] [file tail $places] $x1 $y1]
+
 gds write $env(OUT)
 quit -noprompt

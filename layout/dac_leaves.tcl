@@ -175,6 +175,15 @@ proc leaves::jog_y {} {
     return [expr {$sink_y + $unit_w / 2.0}]
 }
 
+# centre of a sink's gate, from the bottom left of the sink
+proc leaves::sink_centre {} {
+    variable unit_w
+    variable sink_x
+    variable sink_y
+    variable sink_pitch
+    return [list [expr {$sink_x + $sink_pitch / 2.0}] [expr {$sink_y + $unit_w / 2.0}]]
+}
+
 # x of the drain track j, from the left of a sink, and how many fit
 proc leaves::track_x {index} {
     variable sink_x
@@ -319,6 +328,33 @@ namespace eval leaves {
     }
 }
 
+# Gate and strip of each device of a leaf, by the role that ends its
+# schematic name.  The inverter's, NAND's and NOR's inputs take gates 0 and
+# 1 in turn, and the AOI's run C, A, B.
+namespace eval leaves {
+    variable roles {
+        inverter {n {0 n} p {0 p}}
+        nand {n1 {0 n} n2 {1 n} p1 {0 p} p2 {1 p}}
+        nor {n1 {0 n} n2 {1 n} p1 {0 p} p2 {1 p}}
+        aoi {n1 {1 n} n2 {2 n} n3 {0 n} p1 {1 p} p2 {2 p} p3 {0 p}}
+        switches {bleed {0 s} dump {1 s}}
+    }
+}
+
+# centre of the gate of a leaf's device, from the bottom left of the leaf
+proc leaves::gate_centre {kind role} {
+    variable roles
+    variable sizes
+    variable nmos_y
+    variable pmos_y
+    if {![dict exists $roles $kind $role]} {
+        fail "a $kind leaf has no device $role"
+    }
+    lassign [dict get $roles $kind $role] index strip
+    set y [expr {$strip eq "p" ? $pmos_y : $nmos_y}]
+    return [list [gate_x $index] [expr {$y + [lindex [dict get $sizes $strip] 0] / 2.0}]]
+}
+
 proc leaves::logic_gate {name kind} {
     variable gates
     variable sizes
@@ -383,7 +419,9 @@ proc leaves::switches {name} {
 # copies the diodes into GDAC; below them the NMOS sinks from IBIAS, DUMP
 # and VSS in turn and then PREF, whose PREF contact lies under the
 # mirror's first PREF column.  Gate lines run along the top of each strip.
-# Returns where the tiler meets the block.
+# Returns where the tiler meets the block, and under gates the centre of
+# each device's gate by its part: sink (the dump sinks), reference,
+# output (the mirror's copy into GDAC), diode and replica.
 proc leaves::bias {name values} {
     cellname create $name
     load $name
@@ -438,6 +476,16 @@ proc leaves::bias {name values} {
     strip p $mirror_x $p $mirror_w [lrepeat [expr {$diodes + 1}] $mirror_l] $mirror_pitch
     set high [expr {$p + max($mirror_w, $dump_w)}]
     rect nwell 0 $well $width [expr {$high + 0.62}]
+    set gates [dict create]
+    for {set index 0} {$index < $sinks} {incr index} {
+        dict lappend gates sink [list [expr {$sink_x + ($index + 0.5) * $pitch}] $middle]
+    }
+    dict set gates reference [list [expr {$sink_x + ($sinks + 0.5) * $pitch}] $middle]
+    dict set gates replica [list [expr {$dump_x + $dump_pitch / 2.0}] [expr {$p + $dump_w / 2.0}]]
+    dict set gates output [list [expr {$mirror_x + $mirror_pitch / 2.0}] [expr {$p + $mirror_w / 2.0}]]
+    for {set index 1} {$index <= $diodes} {incr index} {
+        dict lappend gates diode [list [expr {$mirror_x + ($index + 0.5) * $mirror_pitch}] [expr {$p + $mirror_w / 2.0}]]
+    }
     set dump [gate_line $dump_x [expr {$p + $dump_w}] $dump_l $dump_pitch 1]
     set pref [gate_line $mirror_x [expr {$p + $mirror_w}] $mirror_l $mirror_pitch [expr {$diodes + 1}]]
     rect metal1 [expr {$dump_x - 0.15}] [expr {$tap + 0.03}] [expr {$dump_x + 0.15}] [expr {$p + 0.07}]
@@ -466,7 +514,7 @@ proc leaves::bias {name values} {
     via $mirror_x $gdac_y 1 4
     return [dict create width $width height [expr {$high + 0.62}] \
         gdac [list $mirror_x $gdac_y] dump [list $replica $dump] ibias [list [expr {$sink_x + $pitch / 2.0}] $ibias] \
-        vss 0.18 vdd [expr {$tap + 0.18}]]
+        vss 0.18 vdd [expr {$tap + 0.18}] gates $gates]
 }
 
 # a contact column up into the gate line of its strip, which is widened

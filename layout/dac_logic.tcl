@@ -17,14 +17,19 @@ proc logic::nets_of {parts name} {
     return [lindex [dict get $parts $name] 1]
 }
 
-# leaf kind and pin nets of a gate whose devices are named prefix + role
+# Leaf kind, pin nets and devices of a gate whose devices are named prefix
+# + role, as {kind nets devices}, devices a dict of role -> instance.
 proc logic::gate {parts prefix} {
     set roles [lsort [lmap name [dict keys $parts ${prefix}*] {string range $name [string length $prefix] end}]]
+    set devices [dict create]
+    foreach role $roles {
+        dict set devices $role $prefix$role
+    }
     switch -- $roles {
         {n p} {
             lassign [nets_of $parts ${prefix}n] drain gate
             nets_of $parts ${prefix}p
-            return [list inverter [dict create A $gate Y $drain]]
+            return [list inverter [dict create A $gate Y $drain] $devices]
         }
         {n1 n2 p1 p2} {
             lassign [nets_of $parts ${prefix}n1] drain a source
@@ -32,7 +37,7 @@ proc logic::gate {parts prefix} {
             nets_of $parts ${prefix}p1
             nets_of $parts ${prefix}p2
             set kind [expr {$source eq "VSS" ? "nor" : "nand"}]
-            return [list $kind [dict create A $a B $b Y $drain]]
+            return [list $kind [dict create A $a B $b Y $drain] $devices]
         }
         {n1 n2 n3 p1 p2 p3} {
             lassign [nets_of $parts ${prefix}n1] drain a
@@ -41,7 +46,7 @@ proc logic::gate {parts prefix} {
             foreach role {p1 p2 p3} {
                 nets_of $parts $prefix$role
             }
-            return [list aoi [dict create A $a B $b C $c Y $drain]]
+            return [list aoi [dict create A $a B $b C $c Y $drain] $devices]
         }
     }
     fail "cannot read the gate $prefix from its devices [join $roles {, }]"
@@ -50,11 +55,11 @@ proc logic::gate {parts prefix} {
 proc logic::switches {parts bleed dump} {
     lassign [nets_of $parts $bleed] - on d
     set off [lindex [nets_of $parts $dump] 1]
-    return [list switches [dict create ON $on OFF $off D $d]]
+    return [list switches [dict create ON $on OFF $off D $d] [dict create bleed $bleed dump $dump]]
 }
 
 # Slices of the binary bits and the segments, then the code buffers and
-# decoder gates, as lists of {kind nets}.
+# decoder gates, as lists of {kind nets devices}.
 proc logic::items {parts values} {
     set bits {}
     for {set bit 0} {$bit < [dict get $values dac_binary_bits]} {incr bit} {
@@ -83,16 +88,16 @@ proc logic::width {kind} {
 }
 
 # Places a row of leaves from x, at height y when given, and returns its
-# items {kind x nets} and where it ends.
+# items {kind x nets devices} and where it ends.
 proc logic::place_row {cell entries x {y ""}} {
     set placed {}
     foreach entry $entries {
-        lassign $entry kind nets
+        lassign $entry kind nets devices
         if {$y ne ""} {
             box $x $y $x $y
             getcell ${cell}_$kind child 0 0
         }
-        lappend placed [list $kind $x $nets]
+        lappend placed [list $kind $x $nets $devices]
         set x [expr {$x + [width $kind]}]
     }
     return [list $placed $x]

@@ -290,3 +290,47 @@ proc place::report {slots pitch_x pitch_y} {
     }
     return [list $all_x $all_y $worst_x $worst_y $spreads]
 }
+
+# Device centres for the placement file, name -> {x y} in um.  A device
+# that is given two positions is an error.
+namespace eval place {
+    variable centres [dict create]
+}
+
+proc place::centre {name x y} {
+    variable centres
+    if {[dict exists $centres $name]} {
+        error "$name is placed twice, at [dict get $centres $name] and at $x $y"
+    }
+    dict set centres $name [list $x $y]
+}
+
+# Writes the placement file with the origin at the corner given, after
+# checking that every instance of the schematic has one position and that
+# only dummies have a position without an instance.
+proc place::write {path instances left bottom width height} {
+    variable centres
+    set missing {}
+    set known [dict create]
+    foreach name $instances {
+        dict set known $name {}
+        if {![dict exists $centres $name]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        set more [expr {[llength $missing] > 10 ? " and [expr {[llength $missing] - 10}] more" : ""}]
+        error "devices of the schematic without a position: [join [lrange $missing 0 9] {, }]$more"
+    }
+    set lines [list [format "block %.4f %.4f" $width $height]]
+    dict for {name centre} $centres {
+        if {![dict exists $known $name] && ![regexp {^dummy[0-9]+$} $name]} {
+            error "$name has a position and is not in the schematic"
+        }
+        lassign $centre x y
+        lappend lines [format "%s %.4f %.4f" $name [expr {$x - $left}] [expr {$y - $bottom}]]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
