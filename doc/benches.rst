@@ -133,7 +133,7 @@ The gradient testbench, which is not built yet, will give every device of the ex
      - a point over the left end of the hot edge, x = 0
      - k / r
 
-For a position inside the block, the nearest point of the line source lies straight above it, so the line field depends on y alone. Each field's factor k is set so that the mean rise of Q1's units is 10 K above the mean rise of Q2's units, and a field that does not heat Q1's units more than Q2's, or an empty list of either, is refused. The point fields carry no offset, so their rise falls towards zero far from the source. The line field has none in the physical sense either, since ln(r0 / r) only fixes where the rise is zero, and r0 is taken as twice the distance from the source to the far edge, 2 (H + 10 um). The rise is then at least k ln 2 everywhere in the block. The testbench uses the differences between devices, and the same field on the transducers alone in its reference run, so r0 only moves the common temperature of the block.
+For a position inside the block, the nearest point of the line source lies straight above it, so the line field depends on y alone. Each field's factor k is set so that the mean rise of Q1's units is 10 K above the mean rise of Q2's units, and a field that does not heat Q1's units more than Q2's, or an empty list of either, is refused. The point fields are used as they are, without an offset, so their rise falls towards zero far from the source. The line field needs a reference distance r0, because -ln(r) alone changes sign at r = 1 um. r0 is taken as twice the distance from the source to the far edge, 2 (H + 10 um), so the rise is at least k ln 2 everywhere in the block. The testbench uses the differences between devices, and the same field on the transducers alone in its reference run, so r0 only moves the common temperature of the block.
 
 ``field::line``, ``field::middle`` and ``field::end`` each take the placements, the block's width and height, the source distance and the names of Q1's and Q2's units, and return each device's rise in kelvin. ``field::worst`` takes a list of field names and values of one figure and returns the field with the largest absolute value and that value. A tie goes to the field whose name sorts first, so the order of the list does not change the answer.
 
@@ -142,7 +142,7 @@ Placement files
 
 A placement file starts with the line ``block WIDTH HEIGHT`` and then holds one line ``NAME X Y`` for each device, in um, from the lower-left corner of the block with y pointing to the hot edge. NAME is the device's instance name in the schematic, and its position is the centre of its gate, or of its drawn box for a device without a gate. The reader refuses a file that it cannot open, a file that does not begin with the header, a line that is not three fields with two decimal numbers, a name given twice, a file without devices, and a position past any of the four edges. A position on an edge is accepted.
 
-The DAC tiler writes build/pa_aging/dtmon_pa_aging_dac.places beside the cell's GDS. Its origin is the lower-left corner of the cell's bounding box, which lies at (-0.70 um, -0.32 um) in the cell's own coordinates, as dac.log prints. Units of one net are parallel and alike, so the sinks of a net in the array take that net's unit instances in the order of their names. The 254 dummy sinks of the ring and the spare slots have no schematic name and are listed as dummy1 to dummy254. In ``make layout`` on the commit that added the file, it held 4677 centres, 4423 of them schematic devices. The tiler fails, and writes neither file, when a device of the schematic gets no position or two, or when a position names no device of the schematic.
+The DAC tiler writes build/pa_aging/dtmon_pa_aging_dac.places beside the cell's GDS. Its origin is the lower-left corner of the cell's bounding box, which lies at (-0.70 um, -0.32 um) in the cell's own coordinates, as dac.log prints. Units of one net are parallel and alike, so the sinks of a net in the array take that net's unit instances in the order of their names. The 254 dummy sinks of the ring and the spare slots have no schematic name and are listed as dummy1 to dummy254. Built by ``make build/pa_aging/dtmon_pa_aging_dac.gds`` on the commit that added it, the file held 4677 centres, 4423 of them schematic devices, and every centre lay on a channel of its device's type in the flattened layout. The tiler fails, and writes neither file, when a device of the schematic gets no position or two, or when a position names no device of the schematic.
 
 For inspection, ``tclsh benches/field.tcl PLACEMENTS FIELD`` prints one ``NAME RISE`` line a device, with the rise in kelvin. The Q1 and Q2 units are the devices whose names match ``xq1_*`` and ``xq2_*``, the front end's quads, unless two other glob patterns follow the field. The DAC's file alone holds no transducer, so it needs two patterns of its own, for example ``'xmg*' 'xmref*'``, which puts the segments' local gates at the top of the cell 10 K above the mean of the reference diode's units. Two groups with nearly the same mean position, such as a segment's units and the reference diode's, give a factor that is far too large to be useful.
 
