@@ -142,7 +142,7 @@ Placement files
 
 A placement file starts with the line ``block WIDTH HEIGHT`` and then holds one line ``NAME X Y`` for each device, in um, from the lower-left corner of the block with y pointing to the hot edge. NAME is the device's instance name in the schematic, and its position is the centre of its gate, or of its drawn box for a device without a gate. The reader refuses a file that it cannot open, a file that does not begin with the header, a line that is not three fields with two decimal numbers, a name given twice, a file without devices, and a position past any of the four edges. A position on an edge is accepted.
 
-The DAC tiler writes build/pa_aging/dtmon_pa_aging_dac.places beside the cell's GDS. Its origin is the lower-left corner of the cell's bounding box, which lies at (-0.70 um, -0.32 um) in the cell's own coordinates, as dac.log prints. Units of one net are parallel and alike, so the sinks of a net in the array take that net's unit instances in the order of their names. The 254 dummy sinks of the ring and the spare slots have no schematic name and are listed as dummy1 to dummy254. Built by ``make build/pa_aging/dtmon_pa_aging_dac.gds`` on the commit that added it, the file held 4677 centres, 4423 of them schematic devices, and every centre lay on a channel of its device's type in the flattened layout. The tiler fails, and writes neither file, when a device of the schematic gets no position or two, or when a position names no device of the schematic.
+The DAC tiler writes build/pa_aging/dtmon_pa_aging_dac.places beside the cell's GDS. Its origin is the lower-left corner of the cell's bounding box, which lies at (-0.70 um, -0.32 um) in the cell's own coordinates, as dac.log prints. Units of one net are parallel and alike, so the sinks of a net in the array take that net's unit instances in the order of their names. The 254 dummy sinks of the ring and the spare slots have no schematic name and are listed as dummy1 to dummy254. Built by ``make build/pa_aging/dtmon_pa_aging_dac.gds`` on the commit that added it, the file held 4677 centres, 4423 of them schematic devices. A Magic run on the flattened layout, once for this note, found every centre on a channel of its device's type. The tiler fails, and writes neither file, when a device of the schematic gets no position or two, or when a position names no device of the schematic.
 
 For inspection, ``tclsh benches/field.tcl PLACEMENTS FIELD`` prints one ``NAME RISE`` line a device, with the rise in kelvin. The Q1 and Q2 units are the devices whose names match ``xq1_*`` and ``xq2_*``, the front end's quads, unless two other glob patterns follow the field. The DAC's file alone holds no transducer, so it needs two patterns of its own, for example ``'xmg*' 'xmref*'``, which puts the segments' local gates at the top of the cell 10 K above the mean of the reference diode's units. Two groups with nearly the same mean position, such as a segment's units and the reference diode's, give a factor that is far too large to be useful.
 
