@@ -28,7 +28,7 @@ $(BUILD)/$(DAC).spice: $(SIZING) cells/dac.tcl cells/netlist.tcl cells/sizing.tc
 $(BUILD)/$(TOP).spice: $(SIZING) cells/top.tcl cells/dac.tcl cells/netlist.tcl cells/sizing.tcl cells/dtmon_quad.spice
 	tclsh cells/top.tcl $(SIZING) $@
 
-layout: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(BUILD)/dtmon_quad.gds $(BUILD)/$(TOP).gds
+layout: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(BUILD)/$(DAC).places $(BUILD)/dtmon_quad.gds $(BUILD)/$(TOP).gds
 
 $(BUILD)/dtmon_quad.gds: layout/quad.tcl
 	mkdir -p $(BUILD)
@@ -46,12 +46,17 @@ $(BUILD)/$(FRONT).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dtmon_
 	  || { tail -n 20 magic.log; exit 1; }
 	test -s $@
 
+# the DAC tiler writes the placement file beside the GDS
 $(BUILD)/$(DAC).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dac.tcl layout/draw.tcl $(wildcard layout/dac*.tcl)
 	mkdir -p $(BUILD)
-	rm -f $@
+	rm -f $@ $(BUILD)/$(DAC).places
 	cd $(BUILD) && SIZING=$(CURDIR)/$(SIZING) OUT=$(CURDIR)/$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac.tcl > dac.log 2>&1 \
 	  || { tail -n 20 dac.log; exit 1; }
+	test -s $@
+	test -s $(BUILD)/$(DAC).places
+
+$(BUILD)/$(DAC).places: $(BUILD)/$(DAC).gds
 	test -s $@
 
 # the whole block from the two cells' GDS, which it reads as they are
