@@ -12,7 +12,7 @@ SIZING := config/$(CONFIG).sizing.tcl
 FRONT := dtmon_$(CONFIG)_front
 DAC := dtmon_$(CONFIG)_dac
 
-.PHONY: all netlist layout bench-long crossings noise-pair reference-noise unit-mismatch carry-mismatch pytest signoff test clean
+.PHONY: all netlist layout klayout-lvs bench-long crossings noise-pair reference-noise unit-mismatch carry-mismatch pytest signoff test clean
 
 all: netlist layout bench-long
 
@@ -49,6 +49,15 @@ $(BUILD)/$(DAC).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dac.tcl 
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac.tcl > dac.log 2>&1 \
 	  || { tail -n 20 dac.log; exit 1; }
 	test -s $@
+
+# the kit's KLayout LVS deck on one built cell against its generated netlist,
+# flat, with the conversions of checks/klayout_lvs.py; output under build/
+LVS_CELL ?= dtmon_$(CONFIG)
+LVS_GDS ?= $(BUILD)/$(LVS_CELL).gds
+LVS_NETLIST ?= $(BUILD)/$(LVS_CELL).spice
+LVS_FLAGS ?=
+klayout-lvs: netlist layout
+	$(PYTHON_EXE) checks/klayout_lvs.py run $(LVS_GDS) $(LVS_NETLIST) $(LVS_CELL) $(BUILD)/klayout_lvs/$(LVS_CELL) $(LVS_FLAGS)
 
 BENCHES := dc ac noise startup supply_step dnl
 

@@ -14,6 +14,7 @@ The plan is in the architecture document of the project, and this repository fol
 | `make noise-pair` | the noise of the transducer pair alone, for the comparison with the hand estimate in doc/benches.rst |
 | `make reference-noise` | the noise of the DAC's units and reference at code 1023, for the DAC note |
 | `make unit-mismatch` | the current spread of one DAC unit over 200 units at the three corners, for the DAC note |
+| `make klayout-lvs` | the kit's KLayout LVS deck (run_lvs.py) on the built GDS of `LVS_CELL` (the whole block dtmon_pa_aging by default) against its generated netlist, judged by checks/klayout_lvs.py; doc/klayout_lvs.rst |
 | `make carry-mismatch` | the dnl testbench on the extracted DAC over `SAMPLES` mismatch samples at slow_hot (40 by default) |
 
 All run from the repository root and write only under build/
