@@ -13,7 +13,7 @@ FRONT := dtmon_$(CONFIG)_front
 DAC := dtmon_$(CONFIG)_dac
 TOP := dtmon_$(CONFIG)
 
-.PHONY: all netlist layout bench-long crossings noise-pair reference-noise unit-mismatch carry-mismatch pytest signoff test clean
+.PHONY: all netlist layout klayout-lvs bench-long crossings noise-pair reference-noise unit-mismatch carry-mismatch pytest signoff test clean
 
 all: netlist layout bench-long
 
@@ -68,6 +68,15 @@ $(BUILD)/$(TOP).gds: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(SIZING) cells/s
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/top.tcl > top.log 2>&1 \
 	  || { tail -n 20 top.log; exit 1; }
 	test -s $@
+
+# the kit's KLayout LVS deck on one built cell against its generated netlist,
+# flat, with the conversions of checks/klayout_lvs.py; output under build/
+LVS_CELL ?= dtmon_$(CONFIG)
+LVS_GDS ?= $(BUILD)/$(LVS_CELL).gds
+LVS_NETLIST ?= $(BUILD)/$(LVS_CELL).spice
+LVS_FLAGS ?=
+klayout-lvs: netlist layout
+	$(PYTHON_EXE) checks/klayout_lvs.py run $(LVS_GDS) $(LVS_NETLIST) $(LVS_CELL) $(BUILD)/klayout_lvs/$(LVS_CELL) $(LVS_FLAGS)
 
 BENCHES := dc ac noise startup supply_step dnl
 
