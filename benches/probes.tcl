@@ -76,20 +76,18 @@ proc probes::insert {text cell} {
     return [list [join $lines \n] $probes]
 }
 
-# The netlist of a reduced DAC without its decoder, for the operating points
-# that only weigh the segments and bits. Every device whose terminals all
-# lie on decoder nets or supplies goes, and each switch gate that it drove is
-# tied to the rail that the decoder gives it at the code. On the extracted
-# DAC the decoder's 2,350 devices took 24 of the 27 Newton iterations of a
-# warm operating point and half the parse time. A gate net that neither the
-# decoder nor a tie explains is an error.
-proc probes::strip {text code} {
+# The netlist of a reduced DAC without its decoder, and the switch gates
+# that the decoder drove, each {NODE SIDE KIND INDEX} with SIDE on or off,
+# KIND empty for a segment and b for a binary bit. Every device whose
+# terminals all lie on decoder nets or supplies goes. On the extracted DAC
+# the decoder's 2,350 devices took 24 of the 27 Newton iterations of a warm
+# operating point, half the parse time, and a full gmin stepping at every
+# change of code. A decoder net left on another device is an error.
+proc probes::strip_gates {text} {
     variable decoder
     set lines {}
-    set ties {}
+    set gates [dict create]
     set left [dict create]
-    set segments 0
-    set binary 0
     foreach line [split [string map {"\n+" " "} $text] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {![string match {[xX]*} [lindex $words 0]] || [llength $words] < 6} {
@@ -107,13 +105,7 @@ proc probes::strip {text code} {
             continue
         }
         if {[regexp {^(on|off)(b?)([0-9]+)$} [lindex $nets 1] -> side kind index]} {
-            set index [scan $index %d]
-            lappend ties [list [llength $lines] [lindex $words 2] $side $kind $index]
-            if {$kind eq ""} {
-                set segments [expr {max($segments, $index)}]
-            } else {
-                set binary [expr {max($binary, $index + 1)}]
-            }
+            dict set gates [lindex $words 2] [list [lindex $words 2] $side $kind [scan $index %d]]
         } else {
             foreach name $nets {
                 if {[regexp $decoder $name]} {
@@ -125,42 +117,55 @@ proc probes::strip {text code} {
     }
     if {[dict size $left]} {
         set name [lindex [dict keys $left] 0]
-        error "probes: [dict get $left $name] keeps decoder net $name, which no switch gate tie sets"
+        error "probes: [dict get $left $name] keeps decoder net $name, which is no switch gate"
+    }
+    if {![dict size $gates]} {
+        error "probes: the netlist has no segment and bit switches"
+    }
+    return [list [join $lines \n] [dict values $gates]]
+}
+
+# segments and binary bits that the switch gates name
+proc probes::extent {gates} {
+    set segments 0
+    set binary 0
+    foreach gate $gates {
+        lassign $gate node side kind index
+        if {$kind eq ""} {
+            set segments [expr {max($segments, $index)}]
+        } else {
+            set binary [expr {max($binary, $index + 1)}]
+        }
     }
     if {!$segments || !$binary} {
-        error "probes: the netlist has no segment and bit switches to tie"
+        error "probes: the switches name $segments segments and $binary binary bits"
     }
+    return [list $segments $binary]
+}
+
+# The netlist without its decoder, with each switch gate tied inside its
+# cell to the rail that the decoder gives it at the code.
+proc probes::strip {text code} {
+    lassign [strip_gates $text] text gates
+    lassign [extent $gates] segments binary
     if {$code < 0 || $code >= (($segments + 1) << $binary)} {
         error "probes: code $code lies outside the DAC's $binary binary bits and $segments segments"
     }
-
-    # each tie before the end of the cell that holds its switch
+    set lines [split $text \n]
     set ends [lsearch -regexp -all $lines {(?i)^\s*\.ends\M}]
-    set placed [dict create]
-    foreach tie $ties {
-        lassign $tie position node side kind index
-        set on [expr {$kind eq "" ? $index <= ($code >> $binary) : ($code >> $index) & 1}]
-        set rail [expr {($side eq "on") == $on ? "vdd" : "vss"}]
-        set end ""
-        foreach candidate $ends {
-            if {$candidate > $position} {
-                set end $candidate
-                break
-            }
-        }
-        if {$end eq ""} {
-            error "probes: the switch gate $node lies in no cell"
-        }
-        if {![dict exists $placed $end $node]} {
-            dict set placed $end $node "vtie_$node $node $rail 0"
-        }
+    if {[llength $ends] != 1} {
+        error "probes: the DAC to strip must be the netlist's one cell, and it holds [llength $ends]"
     }
+    set ties {}
+    foreach gate $gates {
+        lassign $gate node side kind index
+        set on [expr {$kind eq "" ? $index <= ($code >> $binary) : ($code >> $index) & 1}]
+        lappend ties "vtie_$node $node [expr {($side eq "on") == $on ? "vdd" : "vss"}] 0"
+    }
+
     # The ties go in name order. In the order of their switches, each KLU
     # factorisation of the extracted DAC took seven times as long.
-    foreach end [lsort -integer -decreasing [dict keys $placed]] {
-        set lines [linsert $lines $end {*}[lsort [dict values [dict get $placed $end]]]]
-    }
-    return [join $lines \n]
+    return [join [linsert $lines [lindex $ends 0] {*}[lsort $ties]] \n]
 }
 
 # The netlist for operating points alone. Capacitors go, and every net but

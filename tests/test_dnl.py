@@ -281,3 +281,49 @@ def test_long_form_carries_match_the_composed_steps(long_form):
     for _, composed, simulated in carries:
         assert float(composed) == pytest.approx(float(simulated), abs=0.002)
         assert 0.9 < float(composed) < 1.1
+
+
+def stripped(code, edit=None):
+    change = f"[string map {{{edit}}} [read $handle]]" if edit else "[read $handle]"
+    script = (f"source {{{PROBES}}}\n"
+              f"set handle [open {{{CASES / 'dac_decoder.spice'}}}]\n"
+              f"if {{[catch {{probes::strip {change} {code}}} result]}} {{puts stderr $result; exit 1}}\n"
+              "puts $result\n")
+    return subprocess.run([tool("tclsh")], input=script, capture_output=True, text=True, timeout=60)
+
+
+def test_strip_drops_the_decoder_and_ties_the_gates_for_the_code():
+    # Code 5 is two segments on and bit 0 on, with one bit.
+    result = stripped(5)
+    assert result.returncode == 0, result.stderr
+    devices = re.findall(r"(?m)^(X\d+) ", result.stdout)
+    assert devices == ["X0", "X1", "X2", "X3", "X4", "X5", "X6", "X7", "X8", "X13"]
+    ties = dict(re.findall(r"(?m)^vtie_(\S+) \S+ (vdd|vss) 0$", result.stdout))
+    assert ties == {"on1": "vdd", "off1": "vss", "on2": "vdd", "off2": "vss", "on3": "vss", "off3": "vdd",
+                    "onb0": "vdd", "offb0": "vss"}
+    assert result.stdout.index("vtie_") < result.stdout.lower().index(".ends")
+
+
+@pytest.mark.parametrize("code, passes", [(7, True), (8, False), (-1, False)])
+def test_strip_refuses_a_code_past_the_dac(code, passes):
+    result = stripped(code)
+    assert (result.returncode == 0) == passes, result.stderr
+    if not passes:
+        assert "lies outside" in result.stderr
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("{X8 d1 gdac} {X8 d1 row1}", "keeps decoder net row1"),
+    ("{BLEED on} {BLEED xn} {DUMP off} {DUMP xff}", "no segment and bit switches"),
+])
+def test_strip_refuses_a_decoder_net_it_cannot_explain(edit, message):
+    result = stripped(5, edit)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_strip_fails_on_a_missing_netlist(tmp_path):
+    script = (f"source {{{PROBES}}}\n"
+              f"if {{[catch {{probes::strip [read [open {{{tmp_path / 'none.spice'}}}]] 5}} result]}} {{puts stderr $result; exit 1}}\n")
+    result = subprocess.run([tool("tclsh")], input=script, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
