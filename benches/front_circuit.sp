@@ -3,7 +3,7 @@
 * bench constants, equal to those of config/pa_aging.sizing.tcl
 .param ibias_nominal=2e-6
 .param ilsb=1.89394e-9
-.param zero_code=106
+.param zero_code=96
 .param dac_ref_units=528
 
 * The DAC is mirrored from IBIAS, so its stand-in scales with IBIAS when a run moves it.

@@ -9,7 +9,7 @@ set units_per_quad 4
 
 set ibias 2e-6
 set tail_units 7
-set offset_stack 10
+set offset_stack 11
 set base_units 1
 
 set nmos_w 8
@@ -29,7 +29,7 @@ set rx_l 48
 set rx_segments 12
 
 set ilsb 1.89394e-09
-set zero_code 106
+set zero_code 96
 
 set follower_tail_units 1
 set follower_input_w 2
@@ -47,7 +47,7 @@ set dac_unit_l 86
 set dac_ref_units 528
 set dac_ref_diodes 2
 set iref 1e-06
-set ios 2e-07
+set ios 1.81818e-07
 set dac_mirror_w 8
 set dac_mirror_l 40
 set dac_switch_w 1

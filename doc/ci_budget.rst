@@ -70,10 +70,31 @@ The time of each testbench in the signoff run of ``.ci/run`` on the commit that 
 
 The dnl bench's 43 runs take about 39 s each, nearly all of it in reading the netlist and in one operating point, and they are the larger half of the spec check. The dc bench's mismatch samples measure only the figures whose rows take samples (offset_k and headroom_k), and its runs drop the npn13G2 dummies of the transducers, without which a run of the 48-unit front end took about 2.4 times as long.
 
-Estimate for the whole block
-----------------------------
+Whole block
+-----------
 
-The DAC holds about 4,500 devices, where the plan counted about 2,000, because every unit of the 528-unit reference diode is its own instance and every segment has its own local gate. At about 20 s for each operating point of the DAC alone, a closed-loop search on the whole extracted block at the eight codes of the dac bench, some 50 points, would take about 17 minutes of processor time for each of its nine nominal and IBIAS runs. That does not fit in the 60 minutes on two cores. Before the dac bench is built, either the block's operating point must become several times cheaper, for instance by starting each point from the previous solution, or the closed loop must be limited to fewer runs, with the rest composed from DAC weights and the core's measured S_BJT as the mismatch runs already are.
+The top cell dtmon_pa_aging joins the front end and the DAC (block note). Its drc, lvs and pex run in every signoff run, and its area is the figure of the stretch area row. The rows split between the whole block and its parts as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Measured on
+     - Why
+   * - drc, lvs, pex, area
+     - the whole block, and each part on its own
+     - the checks are cheap beside the benches
+   * - dc, ac, noise, startup and supply_step rows
+     - the extracted front end, with the DAC stood in by an ideal sink of code x I_LSB
+     - an operating point of the front end costs a fraction of a second and one of the block about 20 s, and these benches take tens to hundreds of points a run
+   * - dnl_extracted, dnl_mismatch
+     - the extracted DAC without its decoder, with BLEED and DUMP held at the Q2 collector voltage
+     - one operating point gives every weight, and the decoder sets none (DAC note)
+   * - dac and gradient rows
+     - not measured yet (signoff/pending)
+     - see below
+
+The dac bench of the whole block exists in a first form, which is not yet listed in signoff/pa_aging.toml. A servo sinks from BLEED a current in proportion to VOUT - VDD/2, and each transducer unit's thermal node is held at its side's half of the temperature difference, so that a dc sweep steps the temperature difference from one converged point to the next. The servo's current is zero at balance and moves smoothly elsewhere, so two points either side of a guess give T_bal. On the front end at tt this method gave T_bal at the zero code 0.18085 K against 0.18082 K from the dc bench's search. On the schematic of the block at slow_hot it gave a step of 0.01594 K, a range of 15.950 K and a worst carry DNL of -0.0154 LSB over five code pairs. Each change of code is the cost. Stepped within one sweep, a new code fell back to gmin stepping of about 1,000 iterations, and 12 codes took 12,323 iterations and 240 s. A fresh sweep for each code took about 26 s a code on a loaded machine, and a sweep that moved the switch gates gradually from one code to the next had not finished after 20 minutes and was stopped. At about 25 s a code, the nine nominal and IBIAS runs of eight or more codes would take about 30 minutes of processor time, which does not fit beside the benches above.
 
 Steps measured so far
 ---------------------

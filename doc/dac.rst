@@ -6,7 +6,7 @@ The cell dtmon_pa_aging_dac is the 10-bit current DAC that bleeds current from t
 Circuit
 -------
 
-Every current of the DAC comes from one unit, an sg13_hv_nmos sink of 1 um by 56 um that runs in weak inversion at about 1.87 nA. All units share the gate line GDAC. The line's diode is built of 536 of the same units and carries I_REF, so each unit carries I_REF / 536.
+Every current of the DAC comes from one unit, an sg13_hv_nmos sink of 1 um by 86 um that runs in weak inversion at about 1.89 nA. All units share the gate line GDAC. The line's diode is built of 528 of the same units and carries I_REF, so each unit carries I_REF / 528.
 
 The two least significant bits are binary, with one and two units. The eight upper bits drive 255 unary segments of four units each. A segment or bit steers its current to BLEED or to the dump node DUMP through a pair of NMOS switches, so that no unit ever turns off and every unit sees the same drain voltage whatever the code. A PMOS diode of M2a's length, fed by one bias unit and by the dumped current, holds DUMP near the Q2 collector voltage.
 
@@ -20,12 +20,12 @@ I_REF is half of IBIAS. A bias unit on the IBIAS line sinks IBIAS from a PMOS di
    * - Devices
      - Function
      - Size
-   * - xmref1 to xmref536
+   * - xmref1 to xmref528
      - diode of the gate line GDAC
-     - sg13_hv_nmos 1 um / 56 um
+     - sg13_hv_nmos 1 um / 86 um
    * - xmu1_1 to xmu255_4, xmb0_1, xmb1_1, xmb1_2
      - units of the segments and of the binary bits
-     - sg13_hv_nmos 1 um / 56 um
+     - sg13_hv_nmos 1 um / 86 um
    * - xmsl1 to xmsl255, xmsd1 to xmsd255, xmbl0, xmbl1, xmbd0, xmbd1
      - switch pairs to BLEED and to DUMP
      - sg13_hv_nmos 1 um / 0.5 um
@@ -84,7 +84,7 @@ The step must fit the window of the plan (architecture document, Step and range)
      - Value
    * - large-signal S_BJT, codes 0 to the zero code, at tt, slow_hot and fast_cold
      - 143.5 nA/K, 125.3 nA/K, 161.9 nA/K
-   * - mean step at slow_hot with IBIAS 2.2 uA, codes 0 to 106 and 106 to 1023
+   * - mean step at slow_hot with IBIAS 2.2 uA, codes 0 to 106 and 106 to 1023 (ten-unit stack)
      - 16.46 mK, 16.91 mK
    * - DAC's own LSB over the design value, tt, slow_hot and fast_cold
      - 1.009, 1.006, 1.015
@@ -117,13 +117,13 @@ The carry error is sized against that margin. At a major carry one segment of fo
    * - I_LSB
      - I_REF / 528, 1.894 nA
    * - I_OS
-     - IBIAS / 10, 200 nA, from a stack of ten bias units
+     - IBIAS / 11, 181.8 nA, from a stack of eleven bias units
    * - zero code
-     - I_OS / I_LSB rounded, 106
+     - I_OS / I_LSB rounded, 96
    * - bias unit
      - sg13_hv_nmos 8 um / 16 um
 
-The stack of ten bias units sinks about 8 % less than IBIAS / 10, so T_bal at the zero code sits near +0.2 K. The zero code keeps the plan's definition from the design values, and the offset only moves the window, whose two sides the headroom rows measure.
+The stack of bias units sinks about 8 % less than its design value. With ten units and the front end's mirrors side by side, T_bal at the zero code sat near +0.2 K. The common-centroid mirrors removed about 0.15 K of that offset, which moved the whole window down, and at fast_cold with IBIAS 10 % low code 1023 then balanced 0.060 K short of the top of the span, a headroom of -0.060 K (``.ci/run`` on the commit that split the DAC stripping). The stack is now eleven units, which lowers I_OS by 18 nA and moves the window up by about 0.11 K at fast_cold, and the zero code is 96. ``signoff sim`` of the dc bench then gave a headroom of 0.0495 K at fast_cold with IBIAS 1.8 uA, and 0.0535 K for the worst of the 40 fast_cold samples (sample 32). The zero code keeps the plan's definition from the design values, and the offset only moves the window, whose two sides the headroom rows measure.
 
 Alternatives
 ~~~~~~~~~~~~
@@ -222,6 +222,8 @@ signoff runs ``tclsh benches/dnl.tcl benches/dnl.sp dtmon_pa_aging_dac`` for eac
 The weights go to a file, which benches/weights.tcl reads back and refuses if a segment or bit is missing, repeated, not positive or not a number. It composes every code from 0 to 1023 in a loop, with the segments switched on in order, and takes the DNL and INL against the end-point LSB. The figures are dnl_min_lsb, the worst DNL, inl_max_lsb, the largest INL, and carry_max_lsb, the largest positive step error, each with its code.
 
 Only an operating point is run, so the bench drops the capacitors of the extracted netlist and merges every net into one node except those that carry a unit's current or set its gate (GDAC, BLEED, DUMP, PREF, IBIAS and the segment and bit nodes). VSS, VDD and the decoder's nets lose their resistance. On the first extracted DAC, at tt, the full netlist took 347 s and gave a DNL of -0.004267 LSB, an INL of 0.018749 LSB and a largest carry of 0.002099 LSB, and the reduced one took 43 s and gave -0.004265, 0.018748 and 0.002098 LSB, with every weight 0.12 % higher. A mismatch sample merges the gate line GDAC too. With the line's mesh of wire resistance kept, a fast_cold sample of the DAC at the sizing point took 118 s, nearly all of it in KLU's factorisations, against 36 s with the line merged. In that sample the worst DNL moved from -0.06709 LSB to -0.06694 LSB and the largest carry from 0.09804 LSB to 0.09801 LSB. The nominal corners keep the line's resistance, so dnl_extracted measures what it does to the weights, and the samples measure the units' random part. The operating point uses KLU and a 1 TOhm shunt on every node, which ties the decoder's series nodes that float in an off stack.
+
+The short form then drops the decoder. Every device whose terminals all lie on decoder nets or supplies goes, and each switch gate is tied to the rail that the decoder gives it at code 511 (probes::strip). The decoder's 2,350 devices took 24 of the 27 Newton iterations of a warm operating point and about half of the time to read the netlist, and they set no weight, since every unit conducts at every code. The ties are written in name order. In the order of their switches, each KLU factorisation took seven times as long, a hazard of the solver's pivoting that a change of netlist order can bring back. With the decoder dropped, ``signoff sim signoff/pa_aging.toml dnl --samples 0`` gave dnl_min_lsb of -0.0041634, -0.0031154 and -0.0051795 LSB at tt, slow_hot and fast_cold, against -0.0042, -0.0031 and -0.0052 LSB with it, and the DAC's own supply current at code 511 fell from 5.49 uA to 5.47 uA at tt, the decoder's leakage. The long form switches codes and keeps the decoder.
 
 The long form, ``-D form=_long``, also simulates the DAC current into BLEED at both codes of three carries for the comparison below.
 

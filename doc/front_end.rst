@@ -6,7 +6,7 @@ The cell dtmon_pa_aging_front holds the sensor core and the output follower: the
 Circuit
 -------
 
-Q1 and Q2 are each 48 npn13G2 units (Nx = 1), built as twelve quads a side. The emitters of each side join and reach the tail sink through R_E1 or R_E2, each a chain of four rppd segments in series. Each collector sits on a diode-connected PMOS, M1a or M2a. M1b copies the Q1 branch to the core output OUT, and M2b copies the Q2 branch into the NMOS mirror M3a and M3b, which sinks it from OUT. A stack of ten bias units on the bias gate line sinks the pre-offset current I_OS, about 185 nA against the 200 nA of IBIAS / 10, from the Q1 collector, so that code 0 balances below 0 K.
+Q1 and Q2 are each 48 npn13G2 units (Nx = 1), built as twelve quads a side. The emitters of each side join and reach the tail sink through R_E1 or R_E2, each a chain of four rppd segments in series. Each collector sits on a diode-connected PMOS, M1a or M2a. M1b copies the Q1 branch to the core output OUT, and M2b copies the Q2 branch into the NMOS mirror M3a and M3b, which sinks it from OUT. A stack of eleven bias units on the bias gate line sinks the pre-offset current I_OS, about 168 nA against the 181.8 nA of IBIAS / 11, from the Q1 collector, so that code 0 balances below 0 K.
 
 The base node VB hangs from both collectors through equal resistor chains, R_XA from C1 and R_XB from BLEED, and one bias unit sinks 2 uA from it. Each chain carries 1 uA and drops V_X, about 0.3 V, so that VB sits V_X below the collectors and VCE is V_X + VBE at any supply. The two chain currents are equal at balance, and each is mirrored with its own branch, so they cancel at OUT.
 
@@ -217,4 +217,4 @@ Start-up. With the replica reference, the long form of the startup bench at code
 
 Output node. In a trial with M3a and M3b drawn 12 um / 80 um, a sweep of the schematic at fast_cold found the core output jumping by 1.1 V within 0.3 mK near the balance of code 1023, and the noise bench read a sensitivity of 114 V/K there. An I-V sweep showed a negative output conductance of the hv NMOS at -40 C between VDS of about 0.5 V and 1.0 V for long channels at a few uA, which folds the core's transfer curve when OUT falls into that range. 20 um / 40 um at the design current has no such region at any corner, and it was chosen for that reason.
 
-The offset sink and the stand-in's I_LSB were scaled with S_BJT, so that the nominal step at slow_hot stays near the 0.0195 K of the earlier core. The DAC's sizing point (DAC note) has since set 48 units a side, bias units of 8 um / 16 um, I_OS of IBIAS / 10, I_LSB of 1.894 nA and the zero code 106, and the tables above are for that point.
+The offset sink and the stand-in's I_LSB were scaled with S_BJT, so that the nominal step at slow_hot stays near the 0.0195 K of the earlier core. The DAC's sizing point (DAC note) has since set 48 units a side, bias units of 8 um / 16 um, I_OS of IBIAS / 10, I_LSB of 1.894 nA and the zero code 106, and the tables above are for that point. The stack is now eleven units and the zero code 96 (DAC note, Sizing point).
