@@ -78,7 +78,7 @@ LVS_FLAGS ?=
 klayout-lvs: netlist layout
 	$(PYTHON_EXE) checks/klayout_lvs.py run $(LVS_GDS) $(LVS_NETLIST) $(LVS_CELL) $(BUILD)/klayout_lvs/$(LVS_CELL) $(LVS_FLAGS)
 
-BENCHES := dc ac noise startup supply_step dnl
+BENCHES := dc ac noise startup supply_step dnl dac
 
 # long forms, nominal at every corner; their logs stay under build/signoff
 bench-long: netlist layout
@@ -143,7 +143,7 @@ pytest: netlist layout
 signoff: netlist layout
 	signoff run signoff/$(CONFIG).toml
 
-test: pytest signoff
+test: pytest klayout-lvs signoff
 
 clean:
 	rm -rf build spec

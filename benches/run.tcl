@@ -126,9 +126,10 @@ proc run::live {text} {
     return [join $lines \n]
 }
 
-# signoff names a mismatch run in the header's first line, "* CORNER sample N"
+# signoff names a mismatch run in the header's first line, "* CORNER sample
+# N", with the run's at values after the corner, "* CORNER ibias=2.2u sample N"
 proc run::sample {header} {
-    return [regexp {^\*\s*\S+\s+sample\s+[0-9]+} [lindex [split $header \n] 0]]
+    return [regexp {^\*\s*\S+(\s+\S+=\S+)*\s+sample\s+[0-9]+} [lindex [split $header \n] 0]]
 }
 
 # A value that the deck echoed as "bench: name value" for the script.

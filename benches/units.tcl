@@ -68,7 +68,8 @@ proc units::walk {cells cell path nets} {
 }
 
 # Units whose collector is BLEED belong to Q2, and the others to Q1, except
-# dummies, whose collector, base and emitter are one net.
+# dummies, whose collector, base and emitter are one net. BLEED is a port of
+# the front end and an inner net of the whole block.
 proc units::find {path cell instance} {
     set cells [subcircuits $path]
     set cell [string tolower $cell]
@@ -84,7 +85,7 @@ proc units::find {path cell instance} {
         if {$collector eq $base && $base eq $emitter} {
             continue
         }
-        if {$collector eq "bleed"} {
+        if {$collector eq "bleed" || [string match *.bleed $collector]} {
             lappend q2 $name
         } else {
             lappend q1 $name

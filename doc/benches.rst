@@ -1,7 +1,7 @@
 Testbenches
 ===========
 
-Every testbench of this note runs on the cell dtmon_pa_aging_front, with the DAC stood in by a current sink on BLEED. signoff runs each as a command, ``tclsh benches/NAME.tcl benches/NAME.sp dtmon_pa_aging_front``, once for each corner and sample, on the netlist that it extracted from the layout. ``make`` runs the long forms, ``-D form=_long``, nominally at every corner, and ``make crossings`` runs the short forms at the crossings of the corner ranges. The dnl testbench of the DAC is described in the DAC note.
+Every testbench of this note runs on the cell dtmon_pa_aging_front, with the DAC stood in by a current sink on BLEED. signoff runs each as a command, ``tclsh benches/NAME.tcl benches/NAME.sp dtmon_pa_aging_front``, once for each corner and sample, on the netlist that it extracted from the layout. ``make`` runs the long forms, ``-D form=_long``, nominally at every corner, and ``make crossings`` runs the short forms at the crossings of the corner ranges. The dnl testbench of the DAC is described in the DAC note, and the dac testbench of the whole block in its own note.
 
 Structure
 ---------

@@ -91,7 +91,7 @@ Every net that joins the two cells runs along the strip on metal4 and up or down
 
 BLEED drops on metal5 straight from the front end's BLEED pin to the top wire of the strip, next to VSS, and runs east to the DAC's BLEED strap, about 549 um in all. Its length is set by the two cells' pins: the front end brings BLEED out at its west edge, 30 um above its bottom edge, and the DAC at its BLEED strap at x = 1208.9 um, 445 um east of that. No code line runs at the top level. On its way down to the strap BLEED crosses the DAC's CODE9 to CODE2 channel tracks on metal5 over their metal2, and the extracted block gives 0.013 fF to 0.014 fF between BLEED and each of those lines, against 0.027 fF and 0.076 fF for CODE1 and CODE0, whose coupling lies inside the DAC.
 
-The supplies carry some 40 uA into the front end and about 5.5 uA to 7.5 uA into the DAC. The DAC's reference sink and the front end's bias diode share IBIAS as a gate line, so a difference between their VSS potentials moves the DAC's current against the front end's. By hand, with the kit's Magic extraction values (88 mOhm per square on Metal2 to Metal5, 9 Ohm per via cut), the VSS wire from the front end's pin to the DAC's spine is about 18 Ohm and the front end's stub and riser about 2 Ohm, so the two drops are near 0.1 mV each and of opposite sign at the front end's pin. A VSS difference dV moves the DAC's current by at most dV / (n Vt), about 28 /V at 27 C, which is 0.3 % for 0.1 mV. The gradient and dac benches of the whole block will measure it with the rest. The front end's own VSS trunk, 0.3 um wide with single via2 cuts, carries its whole current and adds its own drop inside the cell.
+The supplies carry some 40 uA into the front end and about 5.5 uA to 7.5 uA into the DAC. The DAC's reference sink and the front end's bias diode share IBIAS as a gate line, so a difference between their VSS potentials moves the DAC's current against the front end's. By hand, with the kit's Magic extraction values (88 mOhm per square on Metal2 to Metal5, 9 Ohm per via cut), the VSS wire from the front end's pin to the DAC's spine is about 18 Ohm and the front end's stub and riser about 2 Ohm, so the two drops are near 0.1 mV each and of opposite sign at the front end's pin. A VSS difference dV moves the DAC's current by at most dV / (n Vt), about 28 /V at 27 C, which is 0.3 % for 0.1 mV. The dac testbench does not measure it, because it merges VSS and VDD into one node each to keep its operating points affordable, as the dnl testbench does (dac testbench note). The front end's own VSS trunk, 0.3 um wide with single via2 cuts, carries its whole current and adds its own drop inside the cell.
 
 Build
 -----

@@ -90,11 +90,14 @@ The top cell dtmon_pa_aging joins the front end and the DAC (block note). Its dr
    * - dnl_extracted, dnl_mismatch
      - the extracted DAC without its decoder, with BLEED and DUMP held at the Q2 collector voltage
      - one operating point gives every weight, and the decoder sets none (DAC note)
-   * - dac and gradient rows
+   * - dac_step, dac_range, dnl_carry, dac_step_ibias, dac_range_ibias, dac_step_mismatch, goal dac_range_margin
+     - the extracted whole block, with the decoder stripped and the core output clamped (dac testbench note)
+     - the step and range need the front end and the DAC together, and the clamp lets one dc sweep step through codes and temperatures from one converged point to the next
+   * - gradient rows
      - not measured yet (signoff/pending)
-     - see below
+     - the bench is not built
 
-The dac bench of the whole block exists in a first form, which is not yet listed in signoff/pa_aging.toml. A servo sinks from BLEED a current in proportion to VOUT - VDD/2, and each transducer unit's thermal node is held at its side's half of the temperature difference, so that a dc sweep steps the temperature difference from one converged point to the next. The servo's current is zero at balance and moves smoothly elsewhere, so two points either side of a guess give T_bal. On the front end at tt this method gave T_bal at the zero code 0.18085 K against 0.18082 K from the dc bench's search. On the schematic of the block at slow_hot it gave a step of 0.01594 K, a range of 15.950 K and a worst carry DNL of -0.0154 LSB over five code pairs. Each change of code is the cost. Stepped within one sweep, a new code fell back to gmin stepping of about 1,000 iterations, and 12 codes took 12,323 iterations and 240 s. A fresh sweep for each code took about 26 s a code on a loaded machine, and a sweep that moved the switch gates gradually from one code to the next had not finished after 20 minutes and was stopped. At about 25 s a code, the nine nominal and IBIAS runs of eight or more codes would take about 30 minutes of processor time, which does not fit beside the benches above.
+The dac bench runs on the whole block (dac testbench note). A change of code or temperature inside one dc sweep costs a few Newton iterations once the core output is clamped, where the first form, with a servo on BLEED, fell back to gmin stepping at every change of code. Its 89 runs, 9 nominal and IBIAS runs and 80 mismatch samples, took 49 s and 29 s each in ``signoff sim`` with six runs at a time, about 2,740 s of processor time, so they add about 23 minutes to the spec check on two cores, most of it in the mismatch samples.
 
 Steps measured so far
 ---------------------

@@ -193,7 +193,8 @@ def test_live_netlist_drops_only_devices_shorted_to_one_net(tmp_path):
     assert kept == [".subckt", "X1", "X3", "C0", ".ends"]
 
 
-@pytest.mark.parametrize("title, sample", [("* tt", 0), ("* tt sample 3", 1), ("* fast_cold sample 40", 1)])
+@pytest.mark.parametrize("title, sample", [("* tt", 0), ("* tt sample 3", 1), ("* fast_cold sample 40", 1),
+                                           ("* tt ibias=2.2u", 0), ("* slow_hot ibias=2.2u sample 14", 1)])
 def test_runner_tells_a_mismatch_sample_from_the_header(tmp_path, front, title, sample):
     folder = tmp_path / "run"
     folder.mkdir()

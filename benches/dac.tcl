@@ -1,0 +1,232 @@
+source [file join [file dirname [file normalize [info script]]] run.tcl]
+source [file join [file dirname [file normalize [info script]]] probes.tcl]
+source [file join [file dirname [file normalize [info script]]] dac_plan.tcl]
+
+namespace eval dac {
+    variable slots 48
+    variable curve_low -5
+    variable curve_high 21
+    variable test_at {-5 8 21}
+    variable test_currents {-1.2e-6 -6e-7 2e-8 6e-7 1.2e-6}
+    variable calibration 0.03
+    variable reach 0.05
+    variable output xfront_out
+    variable prefix xdac_
+}
+
+# The extracted block with the DAC's nets under their own cell's names,
+# every net but VDD, VSS and the decoder's kept with its resistance, the
+# decoder stripped and a probe on every switch. Returns {TEXT GATES PROBES}.
+proc dac::netlist {text cell} {
+    variable output
+    variable prefix
+    regsub -all -line "(^|\\s)$prefix" $text {\1} text
+    set kept {^(?!(vdd|vss)$)(?!(code|cn|cp|row|col|rowl|coll|on|off|onb|offb)[0-9]+(_[0-9]+)?n?$)(?!m(g|row|col|ci|bi)[0-9])}
+    set text [probes::reduce $text $kept]
+    lassign [probes::strip_gates $text] text gates
+    probes::extent $gates
+    lassign [probes::insert $text $cell] text probes
+    foreach net [list bleed $output] {
+        if {![regexp -nocase "\\s${net}(\\s|\$)" $text]} {
+            error "dac: the netlist of $cell has no net $net"
+        }
+    }
+    return [list $text $gates $probes]
+}
+
+# The first sweep, at code 511: the curve, and at three of its temperatures
+# points with test currents at BLEED and one with the clamp raised, which
+# give the clamp's response to BLEED and the core's output conductance. A
+# first point with the clamp lowered joins the raised ones in the
+# follower's calibration.
+proc dac::first {} {
+    variable curve_low
+    variable curve_high
+    variable test_at
+    variable test_currents
+    variable calibration
+    set points [list [dict create role calibration dt $curve_low out -$calibration code 511 test 0]]
+    for {set dt $curve_low} {$dt <= $curve_high} {incr dt} {
+        lappend points [dict create role curve dt $dt out 0 code 511 test 0]
+        if {$dt in $test_at} {
+            foreach current $test_currents {
+                lappend points [dict create role test dt $dt out 0 code 511 test $current]
+            }
+            lappend points [dict create role shift dt $dt out $calibration code 511 test 0]
+        }
+    }
+    return $points
+}
+
+# Slot sources, the path that they set along the sweep of vs, the switch
+# gates, the transducers' temperatures and the clamp on the core output.
+proc dac::elements {gates units binary} {
+    variable slots
+    variable output
+    set lines {"vs s 0 0"}
+    set names {dt out test segment}
+    for {set bit 0} {$bit < $binary} {incr bit} {
+        lappend names bit$bit
+    }
+    foreach name $names {
+        set terms {}
+        for {set slot 0} {$slot < $slots} {incr slot} {
+            lappend lines "vslot_${name}_$slot slot_${name}_$slot 0 0"
+            lappend terms "v(slot_${name}_$slot) * max(0, 1 - abs(v(s) - $slot))"
+        }
+        set sum [join $terms " + "]
+        switch $name {
+            out {lappend lines "bpath_out path_out 0 v = v(vdd) / 2 + $sum"}
+            test {lappend lines "bpath_test xdut.bleed 0 i = $sum"}
+            default {lappend lines "bpath_$name path_$name 0 v = $sum"}
+        }
+    }
+    lappend lines "vforce xdut.$output path_out 0"
+
+    # switch gates, each on its rail for the slot's code
+    foreach gate $gates {
+        lassign $gate node side kind index
+        if {$kind eq ""} {
+            set on "v(path_segment) - [expr {$index - 0.5}]"
+        } else {
+            set on "v(path_bit$index) - 0.5"
+        }
+        set condition [expr {$side eq "on" ? $on : "-($on)"}]
+        lappend lines "btie_$node xdut.$node 0 v = v(vdd) * u($condition)"
+    }
+
+    # Each unit's thermal node is held at its side's half of the difference,
+    # so that the sweep moves the temperatures from one converged point to
+    # the next. It also removes the units' self-heating, which both sides
+    # share.
+    set number 0
+    foreach side {1 -1} names $units {
+        foreach name $names {
+            if {![regexp {^q\.(.*)\.qnpn13g2$} $name -> instance]} {
+                error "dac: unit $name is not an npn13G2 of the kit"
+            }
+            lappend lines "ethermal_[incr number] $instance.t 0 path_dt 0 [expr {$side * 0.5}]"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc dac::sweep_lines {points probes binary} {
+    variable slots
+    set layout [dict create slots $slots binary $binary]
+    set lines [plan::alters $layout $points]
+    lappend lines "save v(vout) v(vdd) vforce#branch v(xdut.bleed) v(path_dt)"
+    foreach probe $probes {
+        lappend lines "save v.xdut.[lindex $probe 0]#branch"
+    }
+    lappend lines "dc vs 0 [expr {[llength $points] - 1}] 1" "write dac_sweep_1.raw" \
+        "let ops = ops + [llength $points]" "destroy all"
+    return [join $lines \n]
+}
+
+# closed-loop balances of the second sweep, a dict of code and T_bal
+proc dac::closed {plan reach} {
+    set balances [dict create]
+    set index 0
+    foreach batch [dict get $plan batches] {
+        set vectors [raw::read dac_sweep_2_$index.raw]
+        set force [raw::vector $vectors i(vforce)]
+        set dts [raw::vector $vectors v(path_dt)]
+        if {[llength $force] != [llength $batch]} {
+            error "dac: closed-loop batch $index has [llength $force] points, and its plan [llength $batch]"
+        }
+        foreach point $batch current $force dt $dts {
+            lassign $point code guess slope
+            if {[catch {compose::balance $dt $current $slope $reach} balance]} {
+                error "dac: code $code: $balance"
+            }
+            dict set balances $code $balance
+        }
+        incr index
+    }
+    return $balances
+}
+
+proc dac::main {arguments} {
+    variable reach
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_HEADER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            run::fail "$name is not set; signoff runs this bench as a command"
+        }
+    }
+    lassign $arguments deck cell
+    set folder $env(SIGNOFF_DIR)
+    set form [expr {[file tail $deck] eq "dac_long.sp" ? "long" : "short"}]
+    set sample [run::sample [run::slurp $env(SIGNOFF_HEADER)]]
+
+    if {[catch {
+        set units [units::find $env(SIGNOFF_NETLIST) $cell xdut]
+        lassign [netlist [run::slurp $env(SIGNOFF_NETLIST)] $cell] text gates probes
+        lassign [probes::extent $gates] segments binary
+        set points [first]
+        run::spill [file join $folder dac_block.spice] "$text\n"
+        run::spill [file join $folder dac_elements.sp] "* written by benches/dac.tcl\n[elements $gates $units $binary]\n"
+        run::spill [file join $folder dac_sweep_1.sp] "* written by benches/dac.tcl\n[sweep_lines $points $probes $binary]\n"
+        run::spill [file join $folder dac_plan_run.sp] "* written by benches/dac.tcl\nshell tclsh [file join $run::benches dac_plan.tcl]\n"
+        run::spill [file join $folder dac_layout.txt] [dict create slots $dac::slots binary $binary \
+            reach $reach form $form sample $sample first $points probes $probes]
+    } message]} {
+        run::fail $message
+    }
+
+    set output [run::deck $arguments [dict create netlist [file join $folder dac_block.spice]]]
+
+    cd $folder
+    if {![file readable dac_plan.txt]} {
+        run::fail "the planner wrote no plan"
+    }
+    set plan [run::slurp dac_plan.txt]
+    if {[catch {
+        set composed [dict create]
+        set code 0
+        foreach balance [plan::balances $plan] {
+            dict set composed $code $balance
+            incr code
+        }
+        set carries [compose::carries [dict get $plan binary]]
+        set figures [compose::figures $composed [lrange [dict keys $composed] 0 end-1] $carries]
+        set closed [expr {[llength [dict get $plan batches]] ? [closed $plan $reach] : {}}]
+    } message]} {
+        run::fail $message
+    }
+
+    puts "dac: clamp level [format %.6g [dict get $plan level]] V from VDD/2, clamp gains [lmap entry [dict get $plan response] {list [lindex $entry 0] [format %.5f [lindex $entry 2]]}]"
+    puts "dac: composed step [format %.6g [dict get $figures step_k]] K from code [dict get $figures step_code],\
+        range [format %.6g [dict get $figures range_k]] K,\
+        carry DNL [format %.5f [dict get $figures carry_dnl_min_lsb]] LSB from code [dict get $figures carry_dnl_code]"
+    dict for {name code} [dict get $plan extremes] {
+        puts "dac: $name from code $code"
+    }
+    if {[dict size $closed]} {
+        dict for {code balance} $closed {
+            puts "dac: code $code closed [format %.6f $balance] K composed [format %.6f [dict get $composed $code]] K"
+        }
+        set lower [expr {$form eq "long" ? [lrange [lsort -integer [dict keys $closed]] 0 end-1] : [dict get $plan lower]}]
+        set measured {}
+        foreach code $carries {
+            if {$code in $lower} {
+                lappend measured $code
+            }
+        }
+        if {[catch {compose::figures $closed $lower $measured} figures]} {
+            run::fail $figures
+        }
+        puts "dac: closed-loop figures over the steps from codes [expr {$form eq "long" ? "0 to 1022" : $lower}]"
+    } else {
+        puts "dac: composed figures over every step"
+    }
+    puts "dac: step from code [dict get $figures step_code], carry DNL from code [dict get $figures carry_dnl_code]"
+    foreach name {step_k range_k carry_dnl_min_lsb} {
+        run::figure $name [dict get $figures $name]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    dac::main $argv
+}

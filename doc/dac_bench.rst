@@ -1,0 +1,143 @@
+dac testbench
+=============
+
+The dac testbench measures the step, the range and the carry DNL of the whole block dtmon_pa_aging on the netlist that signoff extracts from its layout, with the front end and the DAC joined at BLEED. It feeds the rows dac_step, dac_range, dnl_carry, dac_step_ibias, dac_range_ibias and dac_step_mismatch, and through dac_range the goal dac_range_margin. signoff runs it as ``tclsh benches/dac.tcl benches/dac.sp dtmon_pa_aging`` once for each corner, IBIAS value and sample.
+
+Netlist
+-------
+
+benches/dac.tcl prepares the extracted block before the deck includes it.
+
+1. The DAC's nets lose the prefix ``xdac_`` that flattening gave them, so that they carry the names of the DAC cell (DAC note).
+2. Capacitors go. Every net keeps its wire resistance except VDD, VSS and the decoder's nets, whose pieces are merged, as in the dnl testbench.
+3. The decoder is stripped, and each switch gate that it drove is tied by a B-source to VDD or VSS for the code of the moment (below).
+4. A 0 V probe goes in series with every switch, so that one operating point gives the current of every segment and binary bit.
+
+The npn13G2 units of Q1 and Q2 are found by their collectors, BLEED for Q2 and the other collector net for Q1 (benches/units.tcl). BLEED is an inner net of the block.
+
+Closed loop
+-----------
+
+A voltage source, the clamp, holds the core output OUT, the follower's input, at the level that puts VOUT at VDD/2. Its current is the imbalance of the core's output mirrors, and it is zero exactly where VOUT crosses VDD/2 with the loop open, which is the definition of T_bal. The clamp current is a smooth function of the temperature difference and of the DAC current, with a slope near 120 nA/K.
+
+A servo that sinks a current from BLEED in proportion to VOUT - VDD/2 was tried first. Its high loop gain made the cold operating point of the extracted block take about 1,100 Newton iterations (29 s), and every change of code inside a sweep fell back to gmin stepping. With the clamp the cold operating point took 88 to 190 iterations, and three points after a change from code 512 to code 0 inside a sweep took 9 iterations in all.
+
+Each transducer unit's thermal node is held by a voltage-controlled source at plus or minus half the temperature difference, so that a sweep moves the temperatures as it moves a source. This also removes the units' self-heating, which the two sides share.
+
+Path
+----
+
+A deck cannot change a code or a temperature between operating points without a cold start, because ngspice starts every analysis from scratch. The bench therefore runs each set of points as one dc sweep of a source vs from 0 to N - 1, and each integer value of vs is a slot. Each slot has its own sources for the temperature difference, the clamp level, a test current at BLEED, the number of segments on and each binary bit. B-sources interpolate between the slots, so that at each integer value of vs the circuit sees that slot's values, and each point starts from the converged point before it. The slot sources are set by ``alter`` before each sweep, and the deck has 48 slots.
+
+The bench runs ngspice with reltol = 1e-5. With the default 1e-3 the clamp's response to the 20 nA test current scattered by about 5 % between the three test temperatures of a fast_cold sample.
+
+First sweep
+-----------
+
+The first sweep runs at code 511, which puts half the segments on BLEED and half on the dump node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points
+     - Temperature difference
+     - What they give
+   * - clamp 30 mV below VDD/2
+     - -5 K
+     - with the raised clamp below, the follower's gain and the clamp level for VOUT = VDD/2
+   * - the curve, clamp at VDD/2
+     - -5 K to +21 K in 1 K steps
+     - the clamp current at code 511
+   * - test currents of -1.2 uA, -0.6 uA, +20 nA, +0.6 uA and +1.2 uA at BLEED
+     - -5 K, +8 K and +21 K
+     - the clamp's response to a change of the DAC current, large-signal
+   * - clamp 30 mV above VDD/2
+     - -5 K, +8 K and +21 K
+     - the core's output conductance at the clamp
+   * - probe currents at the curve point nearest the balance of code 511
+     - 
+     - the weight of every segment and bit, the sum of its two switch currents
+
+benches/dac_plan.tcl, which the deck calls through ngspice's ``shell``, turns the first sweep into a model of the balance of every code. At a temperature difference T the clamp carries C(T) at code 511, corrected to the calibrated clamp level by the output conductance. A code whose DAC current is dL away from code 511's adds R(dL), the measured response. T_bal of the code is the T at which C(T) + R(dL) is zero. C is a natural cubic spline through the curve, R a spline through the test points at each test temperature, linear between them, and dL is scaled by the DAC current of code 511 along the curve, because BLEED rises by about 4 mV/K and the DAC's current with it. The planner refuses a follower gain outside 0.5 to 1.5, a clamp gain outside 0.5 to 2 in magnitude or changing sign along the curve, and a sweep whose points do not match its plan, and the bench then fails.
+
+Second sweep
+------------
+
+The nominal and IBIAS runs balance codes in closed loop. The planner picks codes 0, 1, 1022 and 1023 and both sides of four major carries: those with the largest and the smallest current step in the weights, and those with the largest and the smallest temperature step in the model. Each picked code gets one point at its modelled T_bal, in ascending order of code, and T_bal is that temperature less the clamp current over the model's slope of the clamp current there. The model misses the closed-loop balance by a few millikelvin, and the slope is good to about 1 %, so the correction adds well under 0.1 mK of error. A point more than 50 mK from the balance that it gives fails the bench.
+
+A first form took two points a code, 20 mK either side of the modelled T_bal, and alternated between them. At tt, codes near T_bal = -0.2 K then gave clamp currents that moved by up to 0.5 nA, about 4 mK, when the same slot was visited twice in a row. With one point a code, the same codes visited in ascending and then descending order gave clamp currents within 1 pA of each other, about 10 uK, and so did the codes of a short-form run.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal and IBIAS runs
+     - Mismatch runs
+   * - step_k
+     - largest closed-loop step among the picked pairs of adjacent codes
+     - largest modelled step over all 1,023 steps
+   * - range_k
+     - T_bal(1023) - T_bal(0), closed loop
+     - T_bal(1023) - T_bal(0), modelled
+   * - carry_dnl_min_lsb
+     - least step over the mean step, minus one, among the picked major carries
+     - the same over all 255 major carries, modelled
+
+The mean step is range_k / 1023. A mismatch run composes its figures from that sample's DAC weights and its own core, both drawn in the deck that the sample runs (design review, finding 13). The long form, ``benches/dac_long.sp`` (``make``), balances every code in closed loop in batches of 48 codes, and takes its figures over every step and every major carry.
+
+Results
+-------
+
+The figures below are from ``signoff sim -j 6 signoff/pa_aging.toml dac`` on the commit that added the bench. Every row that the bench feeds was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - step_k (K)
+     - range_k (K)
+     - carry_dnl_min_lsb
+   * - tt
+     - 0.01337
+     - 13.584
+     - -0.0039
+   * - slow_hot
+     - 0.01603
+     - 16.076
+     - -0.0165
+   * - fast_cold
+     - 0.01152
+     - 11.741
+     - -0.0153
+   * - slow_hot, IBIAS 2.2 uA
+     - 0.01789
+     - 17.681
+     - -0.0309
+   * - fast_cold, IBIAS 1.8 uA
+     - 0.01074
+     - 10.872
+     - -0.0131
+   * - slow_hot, IBIAS 2.2 uA, worst of 40 samples
+     - 0.01932 (sample 14, from code 995)
+     - 17.557
+     - -0.1176
+   * - fast_cold, IBIAS 2.2 uA, worst of 40 samples
+     - 0.01398 (sample 14, from code 515)
+     - 12.490
+     - -0.1784
+
+The largest nominal step lies at the top of the range at slow_hot, from code 1022, where the pair's transfer bends (DAC note). The largest step of the mismatch samples, 0.01932 K against the specification's 0.02 K, agrees with the DAC note's estimate of 0.0192 K from the dnl testbench's carry errors and a model of the step. signoff computes the goal dac_range_margin from the range at the worst corner and the pair_offset row's figure in each run.
+
+In that run, with six runs at a time on eight cores, a nominal or IBIAS run took 49 s on average and a mismatch run 29 s. Alone on one core they took 42 s to 50 s and about 24 s. Of a mismatch run, about 5 s go to preparing the netlist in Tcl, 4 s to reading it into ngspice, 5 s to the cold operating point and the rest to the 46 points of the first sweep and the model.
+
+``make crossings`` ran the short form at the four crossings of the corner ranges as well, with both IBIAS ends, once for this note. Every row was met there too. The largest step was 0.01785 K at slow_hot with IBIAS 2.2 uA, followed by 0.01558 K at ss_cold with IBIAS 2.2 uA, and the shortest range 10.872 K at fast_cold with IBIAS 1.8 uA.
+
+Second method
+-------------
+
+Each run that balances codes in closed loop also prints the model's T_bal of the same codes, from the same deck. In the nominal and IBIAS runs of the table above, the modelled steps between the picked pairs of codes differed from the closed-loop steps by at most 1.1 %, and the modelled T_bal from the closed-loop one by at most 5.7 mK, the model lying above at the bottom codes. The model leaves out that BLEED also moves with the code at a fixed temperature, which shifts the bottom codes by a few millikelvin together and moves their steps very little.
+
+The mismatch runs' figures come from the model alone, so the long form was run once on a mismatch sample, with the deck of sample 1 at slow_hot and IBIAS 2.2 uA, and every code balanced in closed loop in the deck that also gave the model. That run used the first form of the second sweep, two points a code. Over the 1,023 steps the modelled step differed from the closed-loop step by at most 0.17 % (0.05 % rms). The largest modelled step was 18.394 mK, from code 1021, where the closed loop gave 18.393 mK, and the largest closed-loop step was 18.400 mK, from code 1017. Both put the worst major carry at code 359, at -0.1176 LSB modelled and -0.1177 LSB in closed loop. A factor of 2 in the step or a carry of the wrong sign would stand out by far more.
