@@ -175,7 +175,8 @@ proc dac::main {arguments} {
         run::fail $message
     }
 
-    set output [run::deck $arguments [dict create netlist [file join $folder dac_block.spice]]]
+    # The units were found above, so the runner does not look for them again.
+    run::deck $arguments [dict create netlist [file join $folder dac_block.spice] units 0]
 
     cd $folder
     if {![file readable dac_plan.txt]} {
@@ -185,7 +186,7 @@ proc dac::main {arguments} {
     if {[catch {
         set composed [dict create]
         set code 0
-        foreach balance [plan::balances $plan] {
+        foreach balance [dict get $plan balances] {
             dict set composed $code $balance
             incr code
         }

@@ -1,5 +1,4 @@
 * dac figures of the whole block, shared by the short and the long form
-.include bench_run.sp
 let ops = 0
 set filetype = ascii
 

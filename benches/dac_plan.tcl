@@ -1,24 +1,10 @@
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 source [file join [file dirname [file normalize [info script]]] weights.tcl]
 source [file join [file dirname [file normalize [info script]]] compose.tcl]
 source [file join [file dirname [file normalize [info script]]] raw.tcl]
 
 namespace eval plan {
     variable reference_code 511
-}
-
-proc plan::slurp {path} {
-    if {[catch {open $path r} handle]} {
-        error "plan: cannot read '$path'"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc plan::spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # The first sweep, at code 511. Returns the model that composes the
@@ -192,13 +178,13 @@ proc plan::interpolate {points x} {
 }
 
 # Closed-loop points of the second sweep, one a code at its modelled
-# balance, each {code dt slope} with the modelled slope of the clamp current
-# there, in batches of the deck's slots.
-proc plan::second {layout first codes} {
+# balance from BALANCES, each {code dt slope} with the modelled slope of
+# the clamp current there, in batches of the deck's slots.
+proc plan::second {layout first codes balances} {
     set slots [dict get $layout slots]
     set points {}
     foreach code $codes {
-        set guess [balance $first $code]
+        set guess [lindex $balances $code]
         lappend points [list $code $guess [slope $first $code $guess]]
     }
     set batches {}
@@ -240,7 +226,7 @@ proc plan::alters {layout points} {
 }
 
 proc plan::main {} {
-    set layout [slurp dac_layout.txt]
+    set layout [run::slurp dac_layout.txt]
     if {[catch {
         set first [first $layout [raw::read dac_sweep_1.raw]]
         set balances [balances $first]
@@ -254,18 +240,19 @@ proc plan::main {} {
         }
         set batches {}
         if {![dict get $layout sample] || [dict get $layout form] eq "long"} {
-            set batches [second $layout $first $codes]
+            set batches [second $layout $first $codes $balances]
         }
         dict set first picked $picked
         dict set first lower $lower
         dict set first extremes $extremes
         dict set first binary [dict get $layout binary]
         dict set first batches $batches
+        dict set first balances $balances
     } message]} {
-        spill dac_sweep_2.sp "*ng_script\necho \"dac failed: [string map {\" '} $message]\"\n"
+        run::spill dac_sweep_2.sp "*ng_script\necho \"dac failed: [string map {\" '} $message]\"\n"
         return
     }
-    spill dac_plan.txt "$first\n"
+    run::spill dac_plan.txt "$first\n"
 
     set lines [list *ng_script]
     set index 0
@@ -279,7 +266,7 @@ proc plan::main {} {
             "let ops = ops + [llength $batch]" "destroy all" "echo \"dac: closed-loop batch $index of [llength $batch] points\""
         incr index
     }
-    spill dac_sweep_2.sp "[join $lines \n]\n"
+    run::spill dac_sweep_2.sp "[join $lines \n]\n"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -102,7 +102,7 @@ The dac bench runs on the whole block (dac testbench note). A change of code or 
 Steps measured so far
 ---------------------
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone of the commit that added the DAC, with an empty HOME, took 50 minutes 8 seconds and ended in SIGNOFF OPEN. The previous issue's run took 15 minutes 8 seconds.
+``taskset -c 0,1 bash .ci/run`` on a clean clone of the commit that added the dac bench, with an empty HOME, took 49 minutes 17 seconds and ended in SIGNOFF OPEN, with only the three gradient rows open in the spec check. The run before it, on the commit that moved the offset stack to eleven units, took 22 minutes 49 seconds.
 
 .. list-table::
    :header-rows: 1
@@ -112,18 +112,49 @@ Steps measured so far
      - Measured on 2 cores
    * - size, netlist and lay out both configurations
      - 5 min
-     - pa_aging netlists and layouts, 16 s
+     - pa_aging netlists and layouts, 19 s
    * - pytest, layout check, kit KLayout LVS
      - 8 min
-     - pytest, 289 s (layout check and KLayout LVS not built)
+     - pytest 219 s, KLayout LVS of the whole block about 25 s (layout check not built)
    * - signoff run pa_aging, with faults
      - 25 min
-     - about 45 min: drc 95 s, lvs 62 s, pex 166 s, the spec check 1,905 s and the three faults 790 s
+     - about 45 min: lvs 105 s, drc 124 s and pex 208 s, which partly overlap, the spec check 2,161 s and the four faults 528 s
    * - signoff run lna_bias
      - 17 min
      - not built
 
-The pa_aging run is over the plan's 25 minutes by about 20, and the whole of CI is within the 60-minute limit by about 10. The 48-unit front end doubled the dc bench's time and the DAC added the dnl bench, whose 40 mismatch samples are the larger part. The lna_bias run and the dac and gradient benches of the whole block do not fit in what is left, so the next issue has to make the operating point of the extracted DAC and block several times cheaper before it adds them. .ci/run prints the wall time of each of its steps, and those lines are the figures to compare with this table in later runs.
+The spec check's processor time in that run divided among the benches as below, each the sum over its runs of the time from writing a run's header to writing its log. Two runs went on at a time, so the sum, 3,956 s, is about twice the check's wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Measured on
+     - Runs
+     - Time
+     - Share of the spec check
+   * - dac
+     - the whole block
+     - 89
+     - 2,525 s
+     - 64 %
+   * - dc
+     - the front end
+     - 89
+     - 945 s
+     - 24 %
+   * - dnl
+     - the DAC
+     - 43
+     - 381 s
+     - 10 %
+   * - ac, noise, startup, supply_step
+     - the front end
+     - 12
+     - 105 s
+     - 3 %
+
+The pa_aging run is over the plan's 25 minutes by about 20, and the whole of CI is within the 60-minute limit by about 11. The dac bench's 80 mismatch samples are the largest single part. The lna_bias run and the gradient bench do not fit in what is left as things stand, so the next issue that adds them has to find the time first, for instance in a cheaper first sweep of the dac bench's mismatch runs or fewer points a run of the dc bench's samples. .ci/run prints the wall time of each of its steps, and those lines are the figures to compare with this table in later runs.
 
 Thermal transconductance
 ------------------------

@@ -97,7 +97,7 @@ The step grows towards the top codes at slow_hot. The pair's transfer bends ther
 
 The carry error is sized against that margin. At a major carry one segment of four units replaces the three units of the binary bits, so the carry error has a sigma of sqrt(7) times a unit's. ``make unit-mismatch`` measures a unit's spread over 200 units with three seeds. For the unit of 1 um by 86 um it gives 1.17 % to 1.22 % at slow_hot, so the carry sigma is about 0.032 LSB, and the top carries' margin lies 4.7 sigma away and the bottom ones' 6.3 sigma away.
 
-``make carry-mismatch`` checks this on the extracted DAC. Over the 10,200 major carries of its 40 slow_hot samples the carry error had a sigma of 0.0306 LSB and a mean of +0.0013 LSB, and the largest was 0.1365 LSB, at code 388. Combining each sample's carry errors with the front end's measured step at slow_hot and IBIAS 2.2 uA, rising linearly from 16.46 mK at the bottom codes to about 17.3 mK at the top, and with the DAC's own LSB, puts the largest step of the 40 samples at 0.0192 K, at code 936. That is an estimate from a model of the step; the dac_step_mismatch row is measured by the dac bench of the whole block.
+``make carry-mismatch`` checks this on the extracted DAC. Over the 10,200 major carries of its 40 slow_hot samples the carry error had a sigma of 0.0306 LSB and a mean of +0.0013 LSB, and the largest was 0.1365 LSB, at code 388. Combining each sample's carry errors with the front end's measured step at slow_hot and IBIAS 2.2 uA, rising linearly from 16.46 mK at the bottom codes to about 17.3 mK at the top, and with the DAC's own LSB, puts the largest step of the 40 samples at 0.0192 K, at code 936. That is an estimate from a model of the step. The dac_step_mismatch row is measured by the dac testbench of the whole block, whose worst of its 40 slow_hot samples at IBIAS 2.2 uA was 0.01932 K, from code 995 of sample 14 (dac testbench note).
 
 .. list-table::
    :header-rows: 1

@@ -86,7 +86,7 @@ Figures
      - least step over the mean step, minus one, among the picked major carries
      - the same over all 255 major carries, modelled
 
-The mean step is range_k / 1023. A mismatch run composes its figures from that sample's DAC weights and its own core, both drawn in the deck that the sample runs (design review, finding 13). The long form, ``benches/dac_long.sp`` (``make``), balances every code in closed loop in batches of 48 codes, and takes its figures over every step and every major carry.
+The mean step is range_k / 1023. A mismatch run composes its figures from that sample's DAC weights and its own core, both drawn in the deck that the sample runs (design review, finding 13). The long form, ``benches/dac_long.sp`` (``make``), balances every code in closed loop in batches of 48 codes, and takes its figures over every step and every major carry. A long-form run took 8 to 9 minutes on one core.
 
 Results
 -------
@@ -129,7 +129,7 @@ The figures below are from ``signoff sim -j 6 signoff/pa_aging.toml dac`` on the
      - 12.490
      - -0.1784
 
-The largest nominal step lies at the top of the range at slow_hot, from code 1022, where the pair's transfer bends (DAC note). The largest step of the mismatch samples, 0.01932 K against the specification's 0.02 K, agrees with the DAC note's estimate of 0.0192 K from the dnl testbench's carry errors and a model of the step. signoff computes the goal dac_range_margin from the range at the worst corner and the pair_offset row's figure in each run.
+The signoff run of ``.ci/run`` on the same commit, on its own extraction of the layout, gave the same figures within 0.1 % in step_k and 0.004 LSB in carry_dnl_min_lsb, which is the scatter of the closed-loop points between runs. The largest nominal step lies at the top of the range at slow_hot, from code 1022, where the pair's transfer bends (DAC note). The largest step of the mismatch samples, 0.01932 K against the specification's 0.02 K, agrees with the DAC note's estimate of 0.0192 K from the dnl testbench's carry errors and a model of the step. signoff computes the goal dac_range_margin from the range at the worst corner and the pair_offset row's figure in each run. In the signoff run of ``.ci/run`` on the commit that added the bench it printed 2.81 K, from a range of 11.741 K and a pair_offset figure of -1.066 K. Taken with the offset's magnitude, the margin is 0.67 K, which also meets the goal.
 
 In that run, with six runs at a time on eight cores, a nominal or IBIAS run took 49 s on average and a mismatch run 29 s. Alone on one core they took 42 s to 50 s and about 24 s. Of a mismatch run, about 5 s go to preparing the netlist in Tcl, 4 s to reading it into ngspice, 5 s to the cold operating point and the rest to the 46 points of the first sweep and the model.
 
@@ -140,4 +140,6 @@ Second method
 
 Each run that balances codes in closed loop also prints the model's T_bal of the same codes, from the same deck. In the nominal and IBIAS runs of the table above, the modelled steps between the picked pairs of codes differed from the closed-loop steps by at most 1.1 %, and the modelled T_bal from the closed-loop one by at most 5.7 mK, the model lying above at the bottom codes. The model leaves out that BLEED also moves with the code at a fixed temperature, which shifts the bottom codes by a few millikelvin together and moves their steps very little.
 
-The mismatch runs' figures come from the model alone, so the long form was run once on a mismatch sample, with the deck of sample 1 at slow_hot and IBIAS 2.2 uA, and every code balanced in closed loop in the deck that also gave the model. That run used the first form of the second sweep, two points a code. Over the 1,023 steps the modelled step differed from the closed-loop step by at most 0.17 % (0.05 % rms). The largest modelled step was 18.394 mK, from code 1021, where the closed loop gave 18.393 mK, and the largest closed-loop step was 18.400 mK, from code 1017. Both put the worst major carry at code 359, at -0.1176 LSB modelled and -0.1177 LSB in closed loop. A factor of 2 in the step or a carry of the wrong sign would stand out by far more.
+The mismatch runs' figures come from the model alone, so the long form was run once on a mismatch sample, with the deck of sample 1 at slow_hot and IBIAS 2.2 uA, and every code balanced in closed loop in the deck that also gave the model. Over the 1,023 steps the modelled step differed from the closed-loop step by at most 0.19 % (0.06 % rms). Both put the largest step at code 1021, 18.394 mK modelled and 18.400 mK in closed loop, and the worst major carry at code 359, at -0.1176 LSB modelled and -0.1175 LSB in closed loop. A factor of 2 in the step or a carry of the wrong sign would stand out by far more.
+
+The long form at tt gave a closed-loop step between 13.11 mK and 13.47 mK over all 1,023 steps, within 1.1 % of the modelled steps (0.36 % rms), and a closed-loop DNL from -0.0127 LSB to +0.0147 LSB. The dnl testbench gave -0.0042 LSB at tt for the DAC alone, in the signoff run of ``.ci/run`` on the commit before the bench. Both are far inside the specification's -0.9 LSB, and the closed loop's scatter of about 0.004 LSB rms is of the size of the DNL itself, so this comparison shows no more than that neither is near the limit.

@@ -266,7 +266,7 @@ def test_model_refuses_a_sweep_of_the_wrong_length(tmp_path):
 
 
 def test_second_sweep_puts_one_point_at_each_modelled_balance(tmp_path):
-    result = synthetic(tmp_path, "set batches [plan::second $layout $model {0 1 1023}]; "
+    result = synthetic(tmp_path, "set batches [plan::second $layout $model {0 1 1023} [plan::balances $model]]; "
                                  "list [llength $batches] [llength [lindex $batches 0]] "
                                  "[expr {[lindex $batches 0 2 1] - [plan::balance $model 1023]}] "
                                  "[lindex $batches 0 2 2]")
