@@ -115,7 +115,7 @@ proc dac::sweep_lines {points probes binary} {
     variable slots
     set layout [dict create slots $slots binary $binary]
     set lines [plan::alters $layout $points]
-    lappend lines "save v(vout) v(vdd) vforce#branch v(xdut.bleed) v(path_dt)"
+    lappend lines "save v(vout) v(vdd) vdd#branch vforce#branch v(xdut.bleed) v(path_dt)"
     foreach probe $probes {
         lappend lines "save v.xdut.[lindex $probe 0]#branch"
     }
@@ -124,27 +124,52 @@ proc dac::sweep_lines {points probes binary} {
     return [join $lines \n]
 }
 
-# closed-loop balances of the second sweep, a dict of code and T_bal
+# Closed-loop balances of the second sweep, a dict of code and T_bal, and
+# the current drawn from VDD at each of those points, a dict of code and
+# current in A.
 proc dac::closed {plan reach} {
     set balances [dict create]
+    set supplies [dict create]
     set index 0
     foreach batch [dict get $plan batches] {
         set vectors [raw::read dac_sweep_2_$index.raw]
         set force [raw::vector $vectors i(vforce)]
         set dts [raw::vector $vectors v(path_dt)]
+        set supply [raw::vector $vectors i(vdd)]
         if {[llength $force] != [llength $batch]} {
             error "dac: closed-loop batch $index has [llength $force] points, and its plan [llength $batch]"
         }
-        foreach point $batch current $force dt $dts {
+        foreach point $batch current $force dt $dts drawn $supply {
             lassign $point code guess slope
             if {[catch {compose::balance $dt $current $slope $reach} balance]} {
                 error "dac: code $code: $balance"
             }
             dict set balances $code $balance
+            dict set supplies $code [expr {-$drawn}]
         }
         incr index
     }
-    return $balances
+    return [list $balances $supplies]
+}
+
+# Supply current in uA at the worse of codes 0 and 1023, from SUPPLIES, a
+# dict of code and the current drawn from VDD. IBIAS hangs on VDD in the
+# deck, so that current holds the bias input current too.
+proc dac::idd {supplies} {
+    set worst ""
+    foreach code {0 1023} {
+        if {![dict exists $supplies $code]} {
+            error "dac: code $code has no closed-loop point, so the supply current is not measured"
+        }
+        set current [dict get $supplies $code]
+        if {![string is double -strict $current] || !($current > 0)} {
+            error "dac: code $code draws '$current' A from VDD, which is no supply current"
+        }
+        if {$worst eq "" || $current > $worst} {
+            set worst $current
+        }
+    }
+    return [expr {1e6 * $worst}]
 }
 
 proc dac::main {arguments} {
@@ -192,7 +217,12 @@ proc dac::main {arguments} {
         }
         set carries [compose::carries [dict get $plan binary]]
         set figures [compose::figures $composed [lrange [dict keys $composed] 0 end-1] $carries]
-        set closed [expr {[llength [dict get $plan batches]] ? [closed $plan $reach] : {}}]
+        set closed {}
+        set idd ""
+        if {[llength [dict get $plan batches]]} {
+            lassign [closed $plan $reach] closed supplies
+            set idd [idd $supplies]
+        }
     } message]} {
         run::fail $message
     }
@@ -225,6 +255,13 @@ proc dac::main {arguments} {
     puts "dac: step from code [dict get $figures step_code], carry DNL from code [dict get $figures carry_dnl_code]"
     foreach name {step_k range_k carry_dnl_min_lsb} {
         run::figure $name [dict get $figures $name]
+    }
+    if {$idd ne ""} {
+        puts "dac: supply current [format %.4f [expr {1e6 * [dict get $supplies 0]}]] uA at code 0,\
+            [format %.4f [expr {1e6 * [dict get $supplies 1023]}]] uA at code 1023"
+        run::figure idd_ua $idd
+    } else {
+        puts "dac: mismatch sample, idd_ua not measured"
     }
 }
 

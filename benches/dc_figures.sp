@@ -17,20 +17,28 @@ else
 echo "dc: s_bjt_na_per_k not measured, code 0 or the zero code did not balance"
 end
 
+* each side of the balance window, and the smaller of the two
 if dc_found_0 and dc_found_1023
-let dc_headroom = (-dc_t_0 lt dc_t_1023 - dc_span) ? -dc_t_0 : dc_t_1023 - dc_span
+let dc_low_headroom = -dc_t_0
+let dc_high_headroom = dc_t_1023 - dc_span
+let dc_headroom = (dc_low_headroom lt dc_high_headroom) ? dc_low_headroom : dc_high_headroom
 let dc_idd = 1e6 * ((dc_idd_0 gt dc_idd_1023) ? dc_idd_0 : dc_idd_1023)
 let dc_vce = (dc_vce_0 gt dc_vce_1023) ? dc_vce_0 : dc_vce_1023
 echo "headroom_k = $&dc_headroom"
+echo "low_headroom_k = $&dc_low_headroom"
+echo "high_headroom_k = $&dc_high_headroom"
 if mismatch_sample eq 0
+let dc_idd_low = 1e6 * dc_idd_0
+let dc_idd_high = 1e6 * dc_idd_1023
+echo "dc: supply current $&dc_idd_low uA at code 0, $&dc_idd_high uA at code 1023"
 echo "idd_ua = $&dc_idd"
 echo "vce_max_v = $&dc_vce"
 end
 else
-echo "dc: headroom_k, idd_ua and vce_max_v not measured, code 0 or code 1023 did not balance"
+echo "dc failed: headroom_k, low_headroom_k, high_headroom_k, idd_ua and vce_max_v not measured, code 0 or code 1023 did not balance"
 end
 
-* A mismatch sample needs only offset_k and headroom_k, whose rows alone take samples.
+* A mismatch sample needs only offset_k and the three headroom figures, whose rows alone take samples.
 if mismatch_sample
 echo "dc: mismatch sample, sens_v_per_k, idd_ua, vce_max_v and ctr_db not measured"
 end

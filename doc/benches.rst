@@ -22,7 +22,7 @@ Each bench finds T_bal at its codes with the search of the dc bench (benches/bal
    * - dc
      - T_bal at codes 0, the zero code and 1023, the sensitivity and supply current, VCE over a 3 K sweep, and the code for +10 K with and without a 1 K common shift
      - the same with transfer curves 5 K either side of balance
-     - offset_k, sens_v_per_k, s_bjt_na_per_k, headroom_k, idd_ua, vce_max_v, ctr_db
+     - offset_k, sens_v_per_k, s_bjt_na_per_k, headroom_k, low_headroom_k, high_headroom_k, idd_ua, vce_max_v, ctr_db
    * - ac
      - VOUT after a one-LSB step of the bleed current at the zero code, from half an LSB above balance to half an LSB below, bandwidth 0.35 / t_r from the 10 % to 90 % rise time
      - the same at codes 0, the zero code and 1023, each with an ac analysis of VOUT against a small current at BLEED
@@ -39,6 +39,8 @@ Each bench finds T_bal at its codes with the search of the dc bench (benches/bal
      - VDD steps down by 0.2 V at 20 us and back at 1220 us, 1 us edges, at the zero code, 2.42 ms run
      - codes 0, the zero code and 1023
      - settle_us, vce_max_v
+
+low_headroom_k is -T_bal(0) and high_headroom_k is T_bal(1023) less the CUT span of 10 K. headroom_k is the smaller of the two. A mismatch sample measures only these three and offset_k, whose rows alone take samples. A run in which code 0 or code 1023 does not balance prints a "dc failed:" line and the bench fails. The dc testbench's idd_ua is the front end's current with the DAC stood in, and no row takes it. The supply_current row takes the whole block's current from the dac testbench.
 
 The transient benches integrate by Gear's method. With the trapezoidal rule the ramp at slow_hot stopped at 0.53 V of supply on "timestep too small" in an npn13G2 unit of the extracted netlist.
 

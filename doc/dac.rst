@@ -125,6 +125,70 @@ The carry error is sized against that margin. At a major carry one segment of fo
 
 The stack of bias units sinks about 8 % less than its design value. With ten units and the front end's mirrors side by side, T_bal at the zero code sat near +0.2 K. The common-centroid mirrors removed about 0.15 K of that offset, which moved the whole window down, and at fast_cold with IBIAS 10 % low code 1023 then balanced 0.060 K short of the top of the span, a headroom of -0.060 K (``.ci/run`` on the commit that split the DAC stripping). The stack is now eleven units, which lowers I_OS by 18 nA and moves the window up by about 0.11 K at fast_cold, and the zero code is 96. ``signoff sim`` of the dc bench then gave a headroom of 0.0495 K at fast_cold with IBIAS 1.8 uA, and 0.0535 K for the worst of the 40 fast_cold samples (sample 32). The zero code keeps the plan's definition from the design values, and the offset only moves the window, whose two sides the headroom rows measure.
 
+Coverage of the window
+~~~~~~~~~~~~~~~~~~~~~~
+
+The balance window has two sides. The lower side is -T_bal(0) and the upper side is T_bal(1023) less the CUT span of 10 K, and a part reads 0 K to +10 K only if both are positive. balance_headroom_cold and the project's balance_headroom_cold_ibias require both sides in every one of 40 samples at fast_cold, at nominal IBIAS and at 1.8 uA. The stretch rows headroom_low_3sigma and headroom_high_3sigma, and the project's rows of the same names with _ibias, hold each side's mean less three sigma over the same samples. The coverage of a side below is its mean over its sigma, which the plan asks to be at least 3.2 at the narrowest condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition and samples
+     - Side
+     - Mean (K)
+     - Sigma (K)
+     - Mean less three sigma (K)
+     - Coverage
+     - Samples below 0 K
+   * - fast_cold, 40 samples of signoff
+     - lower
+     - 1.153
+     - 0.284
+     - 0.301
+     - 4.06
+     - 0
+   * - fast_cold, 40 samples of signoff
+     - upper
+     - 0.794
+     - 0.292
+     - -0.081
+     - 2.72
+     - 0
+   * - fast_cold, IBIAS 1.8 uA, 40 samples of signoff
+     - lower
+     - 1.064
+     - 0.278
+     - 0.230
+     - 3.83
+     - 0
+   * - fast_cold, IBIAS 1.8 uA, 40 samples of signoff
+     - upper
+     - -0.012
+     - 0.286
+     - -0.869
+     - -0.04
+     - 17
+   * - fast_cold, 200 samples of seed 20261222
+     - lower
+     - 1.073
+     - 0.327
+     - 0.093
+     - 3.28
+     - 0
+   * - fast_cold, 200 samples of seed 20261222
+     - upper
+     - 0.879
+     - 0.334
+     - -0.122
+     - 2.64
+     - 2
+
+The rows of signoff's 40 samples come from ``signoff sim signoff/pa_aging.toml dc`` on the commit that added the side rows, whose seeds are those of the signoff run, and the last two from ``signoff sim signoff/pa_aging.toml dc --corner fast_cold --samples 200 --seed 20261222`` on the same design. The mean less three sigma of the 200 samples was also computed with NumPy from the 200 printed values, with the sample standard deviation, and agreed with signoff's figures to four digits.
+
+The upper side binds in every case. The lower side holds more than the plan's 3.2 sigma at both conditions. The upper side holds 2.7 sigma at nominal IBIAS, so a fresh draw of 40 samples can miss balance_headroom_cold, and the draw of 200 had two such parts, samples 612220164 at -0.046 K and 612220025 at -0.023 K, both with offsets near -0.9 K. They stand on signoff/pending as heldout rows. With IBIAS 10 % low the window scales towards 0 K with I_OS and I_LSB, and the upper side's mean falls to about zero. A part without offset keeps 0.049 K there (the nominal run at fast_cold and 1.8 uA), and 17 of the 40 samples miss, against the 44 % that the plan's third review estimated. The span at that condition is 10.872 K (dac testbench note), so the goal dac_range_margin_ibias is -0.194 K.
+
+To give each side 3.2 sigma at fast_cold with IBIAS 1.8 uA, the span there must reach about 10 K plus 6.4 times 0.28 K, 11.8 K, with the window centred on that condition. Today's sizing point cannot reach it without a step above the specification's 0.02 K at slow_hot with IBIAS 2.2 uA (architecture document, Step and range). The offset lever and the re-centring come with the sizing tool, and until then balance_headroom_cold_ibias and the goal dac_range_margin_ibias stand on signoff/pending with these figures. The stretch rows gate nothing, and signoff refuses a pending row for one, so headroom_high_3sigma and headroom_high_3sigma_ibias are printed as missed in the notes of every signoff run and are not listed.
+
 Alternatives
 ~~~~~~~~~~~~
 

@@ -1,7 +1,7 @@
 dac testbench
 =============
 
-The dac testbench measures the step, the range and the carry DNL of the whole block dtmon_pa_aging on the netlist that signoff extracts from its layout, with the front end and the DAC joined at BLEED. It feeds the rows dac_step, dac_range, dnl_carry, dac_step_ibias, dac_range_ibias and dac_step_mismatch, and through dac_range the goal dac_range_margin. signoff runs it as ``tclsh benches/dac.tcl benches/dac.sp dtmon_pa_aging`` once for each corner, IBIAS value and sample.
+The dac testbench measures the step, the range and the carry DNL of the whole block dtmon_pa_aging on the netlist that signoff extracts from its layout, with the front end and the DAC joined at BLEED. It feeds the rows dac_step, dac_range, range_target, dnl_carry, supply_current, dac_step_ibias, dac_range_ibias and dac_step_mismatch, through dac_range the goal dac_range_margin and through dac_range_ibias the goal dac_range_margin_ibias. signoff runs it as ``tclsh benches/dac.tcl benches/dac.sp dtmon_pa_aging`` once for each corner, IBIAS value and sample.
 
 Netlist
 -------
@@ -85,6 +85,9 @@ Figures
    * - carry_dnl_min_lsb
      - least step over the mean step, minus one, among the picked major carries
      - the same over all 255 major carries, modelled
+   * - idd_ua
+     - current drawn from VDD at the closed-loop points of codes 0 and 1023, the larger of the two
+     - not measured
 
 The mean step is range_k / 1023. A mismatch run composes its figures from that sample's DAC weights and its own core, both drawn in the deck that the sample runs (design review, finding 13). The long form, ``benches/dac_long.sp`` (``make``), balances every code in closed loop in batches of 48 codes, and takes its figures over every step and every major carry. A long-form run took 8 to 9 minutes on one core.
 
@@ -134,6 +137,34 @@ The signoff run of ``.ci/run`` on the same commit, on its own extraction of the 
 In that run, with six runs at a time on eight cores, a nominal or IBIAS run took 49 s on average and a mismatch run 29 s. Alone on one core they took 42 s to 50 s and about 24 s. Of a mismatch run, about 5 s go to preparing the netlist in Tcl, 4 s to reading it into ngspice, 5 s to the cold operating point and the rest to the 46 points of the first sweep and the model.
 
 ``make crossings`` ran the short form at the four crossings of the corner ranges as well, with both IBIAS ends, once for this note. Every row was met there too. The largest step was 0.01785 K at slow_hot with IBIAS 2.2 uA, followed by 0.01558 K at ss_cold with IBIAS 2.2 uA, and the shortest range 10.872 K at fast_cold with IBIAS 1.8 uA.
+
+Supply current
+--------------
+
+The deck hangs the IBIAS source on VDD, so the current of the VDD source is the whole block's supply current plus the bias input current, which is what the supply_current row asks for. The closed-loop points of codes 0 and 1023 lie within a few millikelvin of their balance, and the clamp carries well under a nanoampere there, so the current is taken at those points with no correction. The stripped decoder is static CMOS and draws only leakage, 0.02 uA in the dnl testbench. The bench prints the current at both codes and takes the larger as idd_ua, and it fails when either code has no closed-loop point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 0 (uA)
+     - Code 1023 (uA)
+   * - tt
+     - 43.33
+     - 45.27
+   * - slow_hot
+     - 42.74
+     - 43.68
+   * - fast_cold
+     - 43.45
+     - 45.41
+   * - tt, IBIAS 2.2 uA
+     - 47.63
+     - 49.75
+
+These come from ``signoff sim signoff/pa_aging.toml dac --samples 0`` on the commit that added idd_ua. The largest in any run was 49.93 uA, at fast_cold with IBIAS 2.2 uA.
+
+The figure was compared once with the sum of the two cells' own currents at tt. The dc testbench of the front end, whose DAC is a stand-in that sinks the code's current from BLEED, gave 36.40 uA at code 0 and 40.25 uA at code 1023 (``signoff sim signoff/pa_aging.toml dc``), and the dnl testbench gave the DAC's own supply current at code 511 as 5.47 uA (``signoff sim signoff/pa_aging.toml dnl --samples 0``). The plain sum at code 1023, 45.72 uA, lies 0.45 uA above the block's 45.27 uA. The dnl testbench holds DUMP with a voltage source, so in that bench the dumped current and part of the dump replica's current come from the source and not from VDD. The same deck, run again with the source's current printed, gave 0.53 uA delivered into DUMP. In the block the replica carries all of it, and the dumped current is that of the 1023 - n units that are off BLEED, 1.911 nA each at tt. The DAC's own current is then 5.47 + 0.53 + 0.98 = 6.98 uA at code 0 and 5.47 + 0.53 - 0.98 = 5.02 uA at code 1023, and the sums with the front end, 43.38 uA and 45.28 uA, lie within 0.05 uA of the block's figures. Between the two codes the block's current rises by 1.94 uA. The front end's rises by 3.86 uA, because the bled current passes through M2a and is copied once more by M2b into the NMOS mirror, and the DAC's falls by the 1.95 uA that leaves DUMP.
 
 Second method
 -------------

@@ -153,7 +153,7 @@ The figures below come from ``signoff run signoff/pa_aging.toml`` in the ``.ci/r
 
 With the common-centroid groups and the matched emitter paths, ``signoff sim`` of the dc bench on the extracted front end at tt gave T_bal = -1.356 K at code 0, +0.034 K at the zero code and 12.085 K at code 1023 (before: -1.218 K, +0.181 K and 12.30 K), a headroom of 1.356 K (1.22 K), a sensitivity of 7.07 V/K (7.22 V/K), S_BJT of 144.3 nA/K, 40.3 uA of supply current, a largest VCE of 0.93 V and 47.0 dB of common temperature rejection. The other corners and benches have not been run again on this layout.
 
-Over 40 mismatch samples at tt the offset has a mean of +0.23 K and a three-sigma spread of 1.09 K, and the least headroom is 0.40 K at tt and 0.37 K at fast_cold. At the ends of the IBIAS tolerance (1.8 uA and 2.2 uA) the least headroom is 0.12 K, at fast_cold with 1.8 uA. The supply current leaves out the DAC's own, about 5.5 uA (DAC note), so the block will draw about 46 uA against 60 uA.
+Over 40 mismatch samples at tt the offset has a mean of +0.23 K and a three-sigma spread of 1.09 K, and the least headroom is 0.40 K at tt and 0.37 K at fast_cold. At the ends of the IBIAS tolerance (1.8 uA and 2.2 uA) the least headroom is 0.12 K, at fast_cold with 1.8 uA. The supply current leaves out the DAC's own, about 5.5 uA (DAC note). The supply_current row takes the whole block's current from the dac testbench, 45.41 uA at fast_cold against 60 uA (dac testbench note, Supply current).
 
 ``make crossings`` runs every testbench nominally at the crossings that the corner ranges allow. The figures below come from its runs at this sizing point, ``signoff sim signoff/pa_aging_crossings.toml BENCH --samples 0`` for each bench of the front end. All of its rows were met there.
 

@@ -310,3 +310,23 @@ def test_units_of_a_block_with_bleed_inside(tmp_path):
     q1, q2 = result.stdout.strip().split("\n")
     assert "q.xdut.x1.qnpn13g2" in q1 and "q.xdut.x3.qnpn13g2" in q1
     assert "q.xdut.x2.qnpn13g2" in q2 and "q.xdut.x4.qnpn13g2" in q2
+
+
+# supply current of the whole block at the closed-loop balances of codes 0 and 1023
+
+@pytest.mark.parametrize("low, high", [(5.1e-5, 4.9e-5), (4.9e-5, 5.1e-5)])
+def test_supply_current_is_the_worse_end_code_in_either_order(tmp_path, low, high):
+    result = call(tmp_path, f"dac::idd {{0 {low} 1 4e-5 1023 {high}}}", sources=("dac.tcl",))
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(51.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("supplies, message", [
+    ("1 5e-5 1023 5e-5", "code 0 has no closed-loop point"),
+    ("0 5e-5", "code 1023 has no closed-loop point"),
+    ("0 5e-5 1023 nan", "'nan' A from VDD"),
+    ("0 5e-5 1023 -5e-5", "'-5e-5' A from VDD"),
+])
+def test_supply_current_refuses_a_missing_or_garbled_end_code(tmp_path, supplies, message):
+    result = call(tmp_path, f"dac::idd {{{supplies}}}", sources=("dac.tcl",))
+    assert result.returncode != 0 and message in result.stderr

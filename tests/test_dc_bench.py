@@ -7,7 +7,7 @@ from conftest import CASES, PDK_ROOT, ROOT, SIZING, run, tool
 
 BENCHES = ROOT / "benches"
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-FIGURES = ("offset_k", "headroom_k", "sens_v_per_k", "idd_ua", "vce_max_v", "ctr_db", "s_bjt_na_per_k")
+FIGURES = ("offset_k", "headroom_k", "low_headroom_k", "high_headroom_k", "sens_v_per_k", "idd_ua", "vce_max_v", "ctr_db", "s_bjt_na_per_k")
 ERROR = re.compile(r"^\s*(error|fatal)\b|no such (device|variable|vector)|simulation\(s\) aborted|"
                    r"timestep too small|could not find|cannot compute|is not available", re.I | re.M)
 DECKS = ("dc", "ac", "noise", "startup", "supply_step")
@@ -182,7 +182,7 @@ def test_short_form_prints_no_figure_when_nothing_balances(tmp_path, kit, core):
     assert not set(FIGURES) & set(result.values)
     assert len(result.lines("balance failed: no crossing")) == 3
     assert result.lines("dc: offset_k and sens_v_per_k not measured")
-    assert result.lines("dc: headroom_k, idd_ua and vce_max_v not measured")
+    assert result.lines("dc failed: headroom_k, low_headroom_k, high_headroom_k, idd_ua and vce_max_v not measured")
     assert result.lines("dc: ctr_db not measured")
 
 
@@ -264,6 +264,8 @@ def figure_inputs(**given):
 @pytest.mark.parametrize("given, figure, expected", [
     (dict(dc_t_0=-3, dc_t_1023=15), "headroom_k", 3),
     (dict(dc_t_0=-6, dc_t_1023=14), "headroom_k", 4),
+    (dict(dc_t_0=-6, dc_t_1023=14), "low_headroom_k", 6),
+    (dict(dc_t_0=-6, dc_t_1023=14), "high_headroom_k", 4),
     (dict(dc_idd_0=14e-6, dc_idd_1023=13e-6), "idd_ua", 14),
     (dict(dc_idd_0=13e-6, dc_idd_1023=14e-6), "idd_ua", 14),
     (dict(dc_vce_0=0.9, dc_vce_1023=0.8), "vce_max_v", 0.9),
@@ -279,9 +281,9 @@ def test_figures_take_the_worse_value_in_either_order(tmp_path, kit, given, figu
 
 @pytest.mark.parametrize("given, missing", [
     (dict(dc_found_zero=0), {"offset_k", "sens_v_per_k", "s_bjt_na_per_k"}),
-    (dict(dc_found_0=0), {"headroom_k", "idd_ua", "vce_max_v", "s_bjt_na_per_k"}),
+    (dict(dc_found_0=0), {"headroom_k", "low_headroom_k", "high_headroom_k", "idd_ua", "vce_max_v", "s_bjt_na_per_k"}),
     (dict(dc_t_0=0.2), {"s_bjt_na_per_k"}),
-    (dict(dc_found_1023=0), {"headroom_k", "idd_ua", "vce_max_v"}),
+    (dict(dc_found_1023=0), {"headroom_k", "low_headroom_k", "high_headroom_k", "idd_ua", "vce_max_v"}),
     (dict(dc_found_target=0), {"ctr_db"}),
     (dict(dc_found_common=0), {"ctr_db"}),
     (dict(dc_t_common=10), {"ctr_db"}),
@@ -290,7 +292,40 @@ def test_figures_are_left_out_when_their_balance_is_missing(tmp_path, kit, given
     result = simulate(tmp_path, kit, figure_inputs(**given))
     assert not result.failed, result.output[-3000:]
     assert set(result.values) == set(FIGURES) - missing
-    assert result.lines("dc: ")
+    assert [line for line in result.lines("dc") if "not measured" in line]
+
+
+# headroom_k is the smaller side, whichever side that is, and both sides are printed beside it
+@pytest.mark.parametrize("t_0, t_1023, low, high", [(-0.3, 10.8, 0.3, 0.8), (-0.8, 10.3, 0.8, 0.3)])
+def test_headroom_is_the_smaller_side_in_either_order(tmp_path, kit, t_0, t_1023, low, high):
+    result = simulate(tmp_path, kit, figure_inputs(dc_t_0=t_0, dc_t_1023=t_1023))
+    assert result.value("low_headroom_k") == pytest.approx(low, abs=1e-9)
+    assert result.value("high_headroom_k") == pytest.approx(high, abs=1e-9)
+    assert result.value("headroom_k") == pytest.approx(min(low, high), abs=1e-9)
+
+
+# the dc bench's runner judging what the deck printed
+def runner(folder, output):
+    (folder / "output.txt").write_text(output)
+    script = folder / "dc.tcl"
+    script.write_text(f"source {BENCHES / 'run.tcl'}\nrun::refuse_failures [run::slurp {folder / 'output.txt'}]\n")
+    return run([tool("tclsh"), str(script)], cwd=folder)
+
+
+# The runner ends the bench on a "dc failed:" line, so a sample whose code 0
+# or code 1023 did not balance fails its run instead of leaving a row short.
+@pytest.mark.parametrize("missing", ["dc_found_0", "dc_found_1023"])
+def test_run_without_the_balance_of_an_end_code_fails(tmp_path, kit, missing):
+    result = simulate(tmp_path, kit, figure_inputs(**{missing: 0}))
+    assert not {"headroom_k", "low_headroom_k", "high_headroom_k"} & set(result.values)
+    refused = runner(tmp_path, result.output)
+    assert refused.returncode == 1
+    assert "dc bench: the deck printed 'dc failed: headroom_k" in refused.stderr
+
+
+def test_run_with_both_end_codes_balanced_passes_the_runner(tmp_path, kit):
+    result = simulate(tmp_path, kit, figure_inputs())
+    assert runner(tmp_path, result.output).returncode == 0
 
 
 @pytest.mark.parametrize("t_zero, t_1023, code, valid", [
@@ -350,6 +385,7 @@ def test_mismatch_sample_measures_only_the_sampled_figures(tmp_path, kit, core):
     result = simulate(tmp_path, kit, short_form(), core)
     assert result.value("offset_k") == result.balances()[1][2]
     assert result.value("headroom_k") > 0
+    assert result.value("headroom_k") == min(result.value("low_headroom_k"), result.value("high_headroom_k"))
     assert not {"sens_v_per_k", "idd_ua", "vce_max_v", "ctr_db"} & set(result.values)
     assert len(result.balances()) == 3
     assert result.lines("dc: mismatch sample")
