@@ -104,6 +104,8 @@ Steps measured so far
 
 ``taskset -c 0,1 bash .ci/run`` on a clean clone of the commit that added the dac bench, with an empty HOME, took 49 minutes 17 seconds and ended in SIGNOFF OPEN, with only the three gradient rows open in the spec check. The run before it, on the commit that moved the offset stack to eleven units, took 22 minutes 49 seconds.
 
+The commit that added the rows of the third review (each side of the window, the 40 samples at fast_cold with IBIAS 1.8 uA and the whole block's supply current) took 55 minutes 16 seconds in the same way and ended in SIGNOFF OPEN. Its test step took 3,294 s, of which pytest took 209 s, the spec check 2,516 s and the four faults 550 s. The 40 new dc runs added about 170 s to the spec check against the 2,350 s of the commit before, and the whole of CI is now within the 60-minute limit by less than 5 minutes.
+
 .. list-table::
    :header-rows: 1
 
@@ -154,7 +156,7 @@ The spec check's processor time in that run divided among the benches as below, 
      - 105 s
      - 3 %
 
-The pa_aging run is over the plan's 25 minutes by about 20, and the whole of CI is within the 60-minute limit by about 11. The dac bench's 80 mismatch samples are the largest single part. The lna_bias run and the gradient bench do not fit in what is left as things stand, so the next issue that adds them has to find the time first, for instance in a cheaper first sweep of the dac bench's mismatch runs or fewer points a run of the dc bench's samples. .ci/run prints the wall time of each of its steps, and those lines are the figures to compare with this table in later runs.
+On the commit that added the dac bench the pa_aging run was over the plan's 25 minutes by about 20, and the whole of CI was within the 60-minute limit by about 11. The dac bench's 80 mismatch samples are the largest single part. The lna_bias run and the gradient bench do not fit in what is left as things stand, so the next issue that adds them has to find the time first, for instance in a cheaper first sweep of the dac bench's mismatch runs or fewer points a run of the dc bench's samples. .ci/run prints the wall time of each of its steps, and those lines are the figures to compare with this table in later runs.
 
 Thermal transconductance
 ------------------------
