@@ -17,11 +17,18 @@ namespace eval dac {
 # The extracted block with the DAC's nets under their own cell's names,
 # every net but VDD, VSS and the decoder's kept with its resistance, the
 # decoder stripped and a probe on every switch. Returns {TEXT GATES PROBES}.
-proc dac::netlist {text cell} {
+# A mismatch SAMPLE merges the gate line GDAC too, as the dnl bench's
+# samples do, since its mesh of wire resistance slows every factorisation.
+# The nominal and IBIAS runs keep the mesh and measure what it does.
+proc dac::netlist {text cell {sample 0}} {
     variable output
     variable prefix
-    regsub -all -line "(^|\\s)$prefix" $text {\1} text
+    set text [string map [list "\n$prefix" "\n" " $prefix" " " "\t$prefix" "\t"] "\n$text"]
+    set text [string range $text 1 end]
     set kept {^(?!(vdd|vss)$)(?!(code|cn|cp|row|col|rowl|coll|on|off|onb|offb)[0-9]+(_[0-9]+)?n?$)(?!m(g|row|col|ci|bi)[0-9])}
+    if {$sample} {
+        set kept "^(?!gdac\$)[string range $kept 1 end]"
+    }
     set text [probes::reduce $text $kept]
     lassign [probes::strip_gates $text] text gates
     probes::extent $gates
@@ -187,7 +194,7 @@ proc dac::main {arguments} {
 
     if {[catch {
         set units [units::find $env(SIGNOFF_NETLIST) $cell xdut]
-        lassign [netlist [run::slurp $env(SIGNOFF_NETLIST)] $cell] text gates probes
+        lassign [netlist [run::slurp $env(SIGNOFF_NETLIST)] $cell $sample] text gates probes
         lassign [probes::extent $gates] segments binary
         set points [first]
         run::spill [file join $folder dac_block.spice] "$text\n"

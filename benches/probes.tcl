@@ -177,15 +177,15 @@ proc probes::strip {text code} {
 proc probes::reduce {text kept} {
     set lines {}
     foreach line [split [string map {"\n+" " "} $text] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [string index [lindex $words 0] 0]]
-        if {$first eq "c" && [llength $words] >= 4} {
+        set first [string tolower [string index [string trimleft $line] 0]]
+        if {$first eq "c" && [regexp {^\s*\S+\s+\S+\s+\S+\s+\S} $line]} {
             continue
         }
         if {$first ni {r x}} {
             lappend lines $line
             continue
         }
+        set words [regexp -all -inline {\S+} $line]
         set count 0
         foreach word [lrange $words 1 end] {
             if {[string match *=* $word]} {

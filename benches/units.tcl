@@ -8,6 +8,9 @@ proc units::subcircuits {path} {
     set cells [dict create]
     set name ""
     foreach line [split $text \n] {
+        if {[string tolower [string index [string trimleft $line] 0]] ni {. x}} {
+            continue
+        }
         set words [regexp -all -inline {\S+} [string tolower $line]]
         set first [lindex $words 0]
         if {$first eq ".subckt"} {

@@ -9,7 +9,7 @@ Netlist
 benches/dac.tcl prepares the extracted block before the deck includes it.
 
 1. The DAC's nets lose the prefix ``xdac_`` that flattening gave them, so that they carry the names of the DAC cell (DAC note).
-2. Capacitors go. Every net keeps its wire resistance except VDD, VSS and the decoder's nets, whose pieces are merged, as in the dnl testbench.
+2. Capacitors go. Every net keeps its wire resistance except VDD, VSS and the decoder's nets, whose pieces are merged, as in the dnl testbench. A mismatch run merges the gate line GDAC as well, as the dnl testbench's samples do (below).
 3. The decoder is stripped, and each switch gate that it drove is tied by a B-source to VDD or VSS for the code of the moment (below).
 4. A 0 V probe goes in series with every switch, so that one operating point gives the current of every segment and binary bit.
 
@@ -30,6 +30,8 @@ Path
 A deck cannot change a code or a temperature between operating points without a cold start, because ngspice starts every analysis from scratch. The bench therefore runs each set of points as one dc sweep of a source vs from 0 to N - 1, and each integer value of vs is a slot. Each slot has its own sources for the temperature difference, the clamp level, a test current at BLEED, the number of segments on and each binary bit. B-sources interpolate between the slots, so that at each integer value of vs the circuit sees that slot's values, and each point starts from the converged point before it. The slot sources are set by ``alter`` before each sweep, and the deck has 48 slots.
 
 The bench runs ngspice with reltol = 1e-5. With the default 1e-3 the clamp's response to the 20 nA test current scattered by about 5 % between the three test temperatures of a fast_cold sample.
+
+Magic names and orders the pieces of the extracted wires differently in each extraction, so every signoff run simulates a slightly different netlist. On one of six extractions made while the rows of the third review were added, the first sweep of the nominal run at slow_hot with IBIAS 2.2 uA did not converge at the step from +4 K to +5 K at code 511. Dynamic and true gmin stepping and source stepping failed there, the transient start that followed failed too, and the bench failed. The same deck failed again when it was run alone, and in the same way with 40 source steps, with the direct Newton start allowed and with itl1 of 500. With 40 gmin steps it had not ended after 15 minutes. With itl1 of 500 and itl2 of 200 the sweep went on from the transient start but in another state, in which a current at BLEED moved the clamp by under 1 % of itself at +21 K, and the planner refused it. With reltol = 1e-4 it converged. On another extraction the same run needed source stepping at that point. The long form's aborts are of the same kind, and the issue of the long form takes up the cause. Until then a signoff run can fail at this point on an unlucky extraction.
 
 First sweep
 -----------
@@ -134,7 +136,7 @@ The figures below are from ``signoff sim -j 6 signoff/pa_aging.toml dac`` on the
 
 The signoff run of ``.ci/run`` on the same commit, on its own extraction of the layout, gave the same figures within 0.1 % in step_k and 0.004 LSB in carry_dnl_min_lsb, which is the scatter of the closed-loop points between runs. The largest nominal step lies at the top of the range at slow_hot, from code 1022, where the pair's transfer bends (DAC note). The largest step of the mismatch samples, 0.01932 K against the specification's 0.02 K, agrees with the DAC note's estimate of 0.0192 K from the dnl testbench's carry errors and a model of the step. signoff computes the goal dac_range_margin from the range at the worst corner and the pair_offset row's figure in each run. In the signoff run of ``.ci/run`` on the commit that added the bench it printed 2.81 K, from a range of 11.741 K and a pair_offset figure of -1.066 K. Taken with the offset's magnitude, the margin is 0.67 K, which also meets the goal.
 
-In that run, with six runs at a time on eight cores, a nominal or IBIAS run took 49 s on average and a mismatch run 29 s. Alone on one core they took 42 s to 50 s and about 24 s. Of a mismatch run, about 5 s go to preparing the netlist in Tcl, 4 s to reading it into ngspice, 5 s to the cold operating point and the rest to the 46 points of the first sweep and the model.
+In that run, with six runs at a time on eight cores, a nominal or IBIAS run took 49 s on average and a mismatch run 29 s. Alone on one core they took 42 s to 50 s and about 24 s. Of a mismatch run, about 5 s go to preparing the netlist in Tcl, 4 s to reading it into ngspice, 5 s to the cold operating point and the rest to the 46 points of the first sweep and the model. Since the mismatch runs merge the gate line, they take about 16 s at six a time (Gate line in the mismatch runs).
 
 ``make crossings`` ran the short form at the four crossings of the corner ranges as well, with both IBIAS ends, once for this note. Every row was met there too. The largest step was 0.01785 K at slow_hot with IBIAS 2.2 uA, followed by 0.01558 K at ss_cold with IBIAS 2.2 uA, and the shortest range 10.872 K at fast_cold with IBIAS 1.8 uA.
 
@@ -165,6 +167,35 @@ The deck hangs the IBIAS source on VDD, so the current of the VDD source is the 
 These come from ``signoff sim signoff/pa_aging.toml dac --samples 0`` on the commit that added idd_ua. The largest in any run was 49.93 uA, at fast_cold with IBIAS 2.2 uA.
 
 The figure was compared once with the sum of the two cells' own currents at tt. The dc testbench of the front end, whose DAC is a stand-in that sinks the code's current from BLEED, gave 36.40 uA at code 0 and 40.25 uA at code 1023 (``signoff sim signoff/pa_aging.toml dc``), and the dnl testbench gave the DAC's own supply current at code 511 as 5.47 uA (``signoff sim signoff/pa_aging.toml dnl --samples 0``). The plain sum at code 1023, 45.72 uA, lies 0.45 uA above the block's 45.27 uA. The dnl testbench holds DUMP with a voltage source, so in that bench the dumped current and part of the dump replica's current come from the source and not from VDD. The same deck, run again with the source's current printed, gave 0.53 uA delivered into DUMP. In the block the replica carries all of it, and the dumped current is that of the 1023 - n units that are off BLEED, 1.911 nA each at tt. The DAC's own current is then 5.47 + 0.53 + 0.98 = 6.98 uA at code 0 and 5.47 + 0.53 - 0.98 = 5.02 uA at code 1023, and the sums with the front end, 43.38 uA and 45.28 uA, lie within 0.05 uA of the block's figures. Between the two codes the block's current rises by 1.94 uA. The front end's rises by 3.86 uA, because the bled current passes through M2a and is copied once more by M2b into the NMOS mirror, and the DAC's falls by the 1.95 uA that leaves DUMP.
+
+Gate line in the mismatch runs
+------------------------------
+
+The gate line's mesh of wire resistance holds 5,594 of the 9,110 resistors that the bench keeps, and it slows every factorisation. A mismatch run therefore merges GDAC into one node, while the nominal and IBIAS runs keep the mesh and measure what it does. The 80 mismatch runs of ``signoff sim signoff/pa_aging.toml dac`` were run once with the mesh and once merged, on the same extraction and with the same samples. With the line merged every figure moved the same way in every sample. The step and the range rose by 0.13 % on average, because the units no longer share the line's drop, and the least carry DNL moved by at most 0.00023 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gate line kept
+     - Gate line merged
+   * - largest step at slow_hot, IBIAS 2.2 uA (sample 14)
+     - 0.019316 K
+     - 0.019341 K
+   * - largest step at fast_cold, IBIAS 2.2 uA
+     - 0.013976 K
+     - 0.013994 K
+   * - least carry DNL at slow_hot, IBIAS 2.2 uA
+     - -0.11765 LSB
+     - -0.11762 LSB
+   * - least carry DNL at fast_cold, IBIAS 2.2 uA
+     - -0.17844 LSB
+     - -0.17822 LSB
+   * - mean time of a run, six at a time, slow_hot and fast_cold
+     - 28.3 s and 24.9 s
+     - 16.0 s and 15.7 s
+
+The change leaves the largest step of dac_step_mismatch 0.025 mK higher, nearer the specification's 0.02 K, so the merged line does not flatter the row.
 
 Second method
 -------------

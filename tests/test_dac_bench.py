@@ -330,3 +330,19 @@ def test_supply_current_is_the_worse_end_code_in_either_order(tmp_path, low, hig
 def test_supply_current_refuses_a_missing_or_garbled_end_code(tmp_path, supplies, message):
     result = call(tmp_path, f"dac::idd {{{supplies}}}", sources=("dac.tcl",))
     assert result.returncode != 0 and message in result.stderr
+
+
+# A mismatch sample merges the gate line, and a nominal run keeps its wire resistance.
+@pytest.mark.parametrize("sample", [0, 1])
+def test_netlist_merges_the_gate_line_in_a_sample_only(tmp_path, sample):
+    text = (CASES / "flat_dac_block.spice").read_text()
+    result = call(tmp_path, f"lindex [dac::netlist {{{text}}} dtmon_test_block {sample}] 0", sources=("dac.tcl",))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert ("R0 gdac gdac__a_2 140" in lines) == (not sample)
+    assert ("X0 d1__a_1 gdac vss vss sg13_hv_nmos w=1u l=86u" in lines) == bool(sample)
+    assert ("X0 d1__a_1 gdac__a_2 vss vss sg13_hv_nmos w=1u l=86u" in lines) == (not sample)
+    assert "R1 d1 d1__a_1 7" in lines
+    assert "R2 bleed bleed__a_3 12" in lines
+    assert not [line for line in lines if line.startswith("C0")]
+    assert not [line for line in lines if "xdac_" in line]
