@@ -104,7 +104,9 @@ Steps measured so far
 
 ``taskset -c 0,1 bash .ci/run`` on a clean clone of the commit that added the dac bench, with an empty HOME, took 49 minutes 17 seconds and ended in SIGNOFF OPEN, with only the three gradient rows open in the spec check. The run before it, on the commit that moved the offset stack to eleven units, took 22 minutes 49 seconds.
 
-The commit that added the rows of the third review (each side of the window, the 40 samples at fast_cold with IBIAS 1.8 uA and the whole block's supply current) took 55 minutes 16 seconds in the same way and ended in SIGNOFF OPEN. Its test step took 3,294 s, of which pytest took 209 s, the spec check 2,516 s and the four faults 550 s. The 40 new dc runs added about 170 s to the spec check against the 2,350 s of the commit before, and the whole of CI is now within the 60-minute limit by less than 5 minutes.
+The commit that added the rows of the third review (each side of the window, the 40 samples at fast_cold with IBIAS 1.8 uA and the whole block's supply current) took 55 minutes 16 seconds in the same way and ended in SIGNOFF OPEN. Its test step took 3,294 s, of which pytest took 209 s, the spec check 2,516 s and the four faults 550 s. The 40 new dc runs added about 170 s to the spec check against the 2,350 s of the commit before. The next commit, which changed only a note and the pending list, took 61 minutes 34 seconds, with the spec check at 2,825 s and pytest at 232 s, so the same work on the same machine varies by about 12 % between runs and had gone past the 60-minute limit.
+
+The dac bench's mismatch runs then took the first measure of the plan's CI-time section and merge the gate line GDAC (dac testbench note, Gate line in the mismatch runs), and the bench prepares its netlist with faster Tcl that writes the same text. On that commit ``.ci/run`` took 51 minutes 56 seconds in the same way and ended in SIGNOFF OPEN, with pytest at 254 s, the spec check at 2,302 s and the four faults at 518 s. pytest's time shows that the machine ran near the slow end of its spread in that run.
 
 .. list-table::
    :header-rows: 1
