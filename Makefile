@@ -80,10 +80,11 @@ klayout-lvs: netlist layout
 
 BENCHES := dc ac noise startup supply_step dnl dac
 
-# long forms, nominal at every corner; their logs stay under build/signoff
+# long forms, nominal at every corner, JOBS runs at a time; their logs stay under build/signoff
+JOBS ?= $(shell nproc)
 bench-long: netlist layout
 	for bench in $(BENCHES); do \
-	  signoff sim -j 2 signoff/$(CONFIG).toml $$bench --samples 0 -D form=_long || exit 1; \
+	  signoff sim -j $(JOBS) signoff/$(CONFIG).toml $$bench --samples 0 -D form=_long || exit 1; \
 	done
 
 # the crossings that the corner ranges allow, once outside CI

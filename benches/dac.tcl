@@ -10,6 +10,7 @@ namespace eval dac {
     variable test_currents {-1.2e-6 -6e-7 2e-8 6e-7 1.2e-6}
     variable calibration 0.03
     variable reach 0.05
+    variable guard 2e-4
     variable output xfront_out
     variable prefix xdac_
 }
@@ -133,23 +134,31 @@ proc dac::sweep_lines {points probes binary} {
 
 # Closed-loop balances of the second sweep, a dict of code and T_bal, and
 # the current drawn from VDD at each of those points, a dict of code and
-# current in A.
+# current in A. Each point is read from the sweep up and the sweep down,
+# and T_bal is the mean of the two.
 proc dac::closed {plan reach} {
+    variable guard
     set balances [dict create]
     set supplies [dict create]
     set index 0
     foreach batch [dict get $plan batches] {
-        set vectors [raw::read dac_sweep_2_$index.raw]
-        set force [raw::vector $vectors i(vforce)]
-        set dts [raw::vector $vectors v(path_dt)]
-        set supply [raw::vector $vectors i(vdd)]
-        if {[llength $force] != [llength $batch]} {
-            error "dac: closed-loop batch $index has [llength $force] points, and its plan [llength $batch]"
+        set sweeps {}
+        foreach name [list dac_sweep_2_$index.raw dac_sweep_2_${index}_down.raw] {
+            set vectors [raw::read $name]
+            set values [lmap vector {i(vforce) v(path_dt) i(vdd)} {raw::vector $vectors $vector}]
+            if {[llength [lindex $values 0]] != [llength $batch]} {
+                error "dac: $name has [llength [lindex $values 0]] points, and its plan [llength $batch]"
+            }
+            lappend sweeps $values
         }
-        foreach point $batch current $force dt $dts drawn $supply {
+        lassign [lindex $sweeps 0] force dts supply
+        lassign [lindex $sweeps 1] force_down dts_down
+        set force_down [lreverse $force_down]
+        set dts_down [lreverse $dts_down]
+        foreach point $batch current $force dt $dts other $force_down dt_down $dts_down drawn $supply {
             lassign $point code guess slope
-            if {[catch {compose::balance $dt $current $slope $reach} balance]} {
-                error "dac: code $code: $balance"
+            if {[catch {agree $code $dt $current $dt_down $other $slope $reach $guard} balance]} {
+                error "dac: $balance"
             }
             dict set balances $code $balance
             dict set supplies $code [expr {-$drawn}]
@@ -157,6 +166,60 @@ proc dac::closed {plan reach} {
         incr index
     }
     return [list $balances $supplies]
+}
+
+# T_bal of CODE from its points of the sweep up and the sweep down, each a
+# temperature difference and a clamp current. Two points that give T_bal
+# more than GUARD apart, or that lie at two temperatures, are an error.
+proc dac::agree {code dt current dt_down current_down slope reach guard} {
+    if {[catch {
+        set up [compose::balance $dt $current $slope $reach]
+        set down [compose::balance $dt_down $current_down $slope $reach]
+    } message]} {
+        error "code $code: $message"
+    }
+    if {abs($dt - $dt_down) > 1e-9} {
+        error "code $code lies at $dt K in the sweep up and at $dt_down K in the sweep down"
+    }
+    set apart [expr {$up - $down}]
+    if {abs($apart) > $guard} {
+        error "code $code balances at [format %.6f $up] K in the sweep up and at [format %.6f $down] K in the sweep down,\
+            [format %.3f [expr {1e3 * abs($apart)}]] mK apart, beyond the guard of [format %.3g [expr {1e3 * $guard}]] mK"
+    }
+    return [expr {($up + $down) / 2}]
+}
+
+# Every step between two closed-loop codes next to each other against the
+# composed step, both dicts of code and T_bal. Returns {CODE APART}, the
+# largest difference and the code it steps from, and fails when it passes
+# GUARD. A shifted point moves the steps on both its sides.
+proc dac::steps {closed composed guard} {
+    set worst {}
+    foreach code [lsort -integer [dict keys $closed]] {
+        set next [expr {$code + 1}]
+        if {![dict exists $closed $next]} {
+            continue
+        }
+        foreach key [list $code $next] {
+            if {![dict exists $composed $key]} {
+                error "dac: code $key has no composed balance"
+            }
+        }
+        set apart [expr {([dict get $closed $next] - [dict get $closed $code])
+            - ([dict get $composed $next] - [dict get $composed $code])}]
+        if {![llength $worst] || abs($apart) > abs([lindex $worst 1])} {
+            set worst [list $code $apart]
+        }
+    }
+    if {![llength $worst]} {
+        error "dac: no two closed-loop codes lie next to each other"
+    }
+    lassign $worst code apart
+    if {abs($apart) > $guard} {
+        error "dac: the closed-loop step from code $code differs from the composed step by\
+            [format %.4f [expr {1e3 * $apart}]] mK, beyond the guard of [format %.3g [expr {1e3 * $guard}]] mK"
+    }
+    return $worst
 }
 
 # Supply current in uA at the worse of codes 0 and 1023, from SUPPLIES, a
@@ -245,6 +308,10 @@ proc dac::main {arguments} {
         dict for {code balance} $closed {
             puts "dac: code $code closed [format %.6f $balance] K composed [format %.6f [dict get $composed $code]] K"
         }
+        if {[catch {steps $closed $composed $dac::guard} worst]} {
+            run::fail $worst
+        }
+        puts "dac: closed-loop and composed steps [format %.4f [expr {1e3 * [lindex $worst 1]}]] mK apart at most, from code [lindex $worst 0]"
         set lower [expr {$form eq "long" ? [lrange [lsort -integer [dict keys $closed]] 0 end-1] : [dict get $plan lower]}]
         set measured {}
         foreach code $carries {

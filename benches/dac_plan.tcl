@@ -254,16 +254,21 @@ proc plan::main {} {
     }
     run::spill dac_plan.txt "$first\n"
 
-    set lines [list *ng_script]
+    # Each batch is swept up and then down, and each sweep starts from its
+    # own cold operating point, so that every point is reached from two
+    # starts (dac testbench note, Second states).
+    set lines [list *ng_script "delete all" "save vforce#branch vdd#branch v(path_dt)"]
     set index 0
     foreach batch $batches {
         set points [lmap point $batch {
             lassign $point code dt
             dict create dt $dt out [dict get $first level] code $code test 0
         }]
+        set last [expr {[llength $batch] - 1}]
         lappend lines {*}[alters $layout $points]
-        lappend lines "dc vs 0 [expr {[llength $batch] - 1}] 1" "write dac_sweep_2_$index.raw" \
-            "let ops = ops + [llength $batch]" "destroy all" "echo \"dac: closed-loop batch $index of [llength $batch] points\""
+        lappend lines "dc vs 0 $last 1" "write dac_sweep_2_$index.raw" "destroy all" \
+            "dc vs $last 0 -1" "write dac_sweep_2_${index}_down.raw" "destroy all" \
+            "let ops = ops + [expr {2 * [llength $batch]}]" "echo \"dac: closed-loop batch $index of [llength $batch] points\""
         incr index
     }
     run::spill dac_sweep_2.sp "[join $lines \n]\n"

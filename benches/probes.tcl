@@ -175,8 +175,10 @@ proc probes::strip {text code} {
 # INL by under 1e-5 LSB and every unit alike by 0.12 %, and cut the time of
 # a run from 347 s to 43 s.
 proc probes::reduce {text kept} {
+    set text [string map {"\n+" " "} $text]
+    lassign [joins $text] aliases dropped
     set lines {}
-    foreach line [split [string map {"\n+" " "} $text] \n] {
+    foreach line [split $text \n] {
         set first [string tolower [string index [string trimleft $line] 0]]
         if {$first eq "c" && [regexp {^\s*\S+\s+\S+\s+\S+\s+\S} $line]} {
             continue
@@ -200,14 +202,67 @@ proc probes::reduce {text kept} {
         }
         for {set index 1} {$index <= $count} {incr index} {
             set node [lindex $words $index]
+            if {[dict exists $aliases [string tolower $node]]} {
+                set node [dict get $aliases [string tolower $node]]
+                lset words $index $node
+            }
             if {![regexp $kept [net $node]]} {
                 lset words $index [net $node]
             }
         }
-        if {$first eq "r" && [lindex $words 1] eq [lindex $words 2]} {
+        if {$first eq "r" && ([lindex $words 1] eq [lindex $words 2]
+                || [dict exists $dropped [string tolower [lindex $words 0]]])} {
             continue
         }
         lappend lines [join $words]
     }
     return [join $lines \n]
+}
+
+# Pieces of one net that a resistor of under FLOOR ohms joins. Returns
+# {ALIASES DROPPED}: ALIASES a dict of a joined piece's name in lower case
+# and the name of the piece that stands for it, DROPPED a dict whose keys
+# are the joining resistors' names in lower case. The extraction writes a
+# piece of no resistance as 1 mOhm, and on the whole block three such
+# pieces on BLEED, C1 and VB put conductances of 1,000 S beside the 1e-12 S
+# of gmin. Newton then stopped wherever round-off let it, up to 0.1 mV away
+# on the gate lines, and a sweep carried that state on after a fallback
+# (dac testbench note, Second states). A net is never joined to another.
+proc probes::joins {text {floor 0.01}} {
+    set parent [dict create]
+    set names [dict create]
+    set dropped [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([rR]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b value]
+                || ![string is double -strict $value] || $value >= $floor || [net $a] ne [net $b]} {
+            continue
+        }
+        foreach piece [list $a $b] {
+            if {![dict exists $names [string tolower $piece]]} {
+                dict set names [string tolower $piece] $piece
+            }
+        }
+        set a [root $parent [string tolower $a]]
+        set b [root $parent [string tolower $b]]
+        # the bare net name, which may be a port, stands for the pieces
+        if {$b eq [net $b]} {
+            lassign [list $b $a] a b
+        }
+        if {$a ne $b} {
+            dict set parent $b $a
+        }
+        dict set dropped [string tolower $name] 1
+    }
+    set aliases [dict create]
+    foreach key [dict keys $parent] {
+        dict set aliases $key [dict get $names [root $parent $key]]
+    }
+    return [list $aliases $dropped]
+}
+
+proc probes::root {parent key} {
+    while {[dict exists $parent $key]} {
+        set key [dict get $parent $key]
+    }
+    return $key
 }

@@ -31,7 +31,7 @@ A deck cannot change a code or a temperature between operating points without a 
 
 The bench runs ngspice with reltol = 1e-5. With the default 1e-3 the clamp's response to the 20 nA test current scattered by about 5 % between the three test temperatures of a fast_cold sample.
 
-Magic names and orders the pieces of the extracted wires differently in each extraction, so every signoff run simulates a slightly different netlist. On one of six extractions made while the rows of the third review were added, the first sweep of the nominal run at slow_hot with IBIAS 2.2 uA did not converge at the step from +4 K to +5 K at code 511. Dynamic and true gmin stepping and source stepping failed there, the transient start that followed failed too, and the bench failed. The same deck failed again when it was run alone, and in the same way with 40 source steps, with the direct Newton start allowed and with itl1 of 500. With 40 gmin steps it had not ended after 15 minutes. With itl1 of 500 and itl2 of 200 the sweep went on from the transient start but in another state, in which a current at BLEED moved the clamp by under 1 % of itself at +21 K, and the planner refused it. With reltol = 1e-4 it converged. On another extraction the same run needed source stepping at that point. The long form's aborts are of the same kind, and the issue of the long form takes up the cause. Until then a signoff run can fail at this point on an unlucky extraction.
+Magic names and orders the pieces of the extracted wires differently in each extraction, so every signoff run simulates a slightly different netlist. Before the wire pieces of no resistance were joined (Second states), one of six extractions made while the rows of the third review were added failed in the first sweep of the nominal run at slow_hot with IBIAS 2.2 uA, at the step from +4 K to +5 K at code 511. Gmin stepping, source stepping and the transient start all failed there, and with reltol = 1e-4 the point converged. That extraction was not kept, so the mend could not be tried on it.
 
 First sweep
 -----------
@@ -65,9 +65,99 @@ benches/dac_plan.tcl, which the deck calls through ngspice's ``shell``, turns th
 Second sweep
 ------------
 
-The nominal and IBIAS runs balance codes in closed loop. The planner picks codes 0, 1, 1022 and 1023 and both sides of four major carries: those with the largest and the smallest current step in the weights, and those with the largest and the smallest temperature step in the model. Each picked code gets one point at its modelled T_bal, in ascending order of code, and T_bal is that temperature less the clamp current over the model's slope of the clamp current there. The model misses the closed-loop balance by a few millikelvin, and the slope is good to about 1 %, so the correction adds well under 0.1 mK of error. A point more than 50 mK from the balance that it gives fails the bench.
+The nominal and IBIAS runs balance codes in closed loop. The planner picks codes 0, 1, 1022 and 1023 and both sides of four major carries: those with the largest and the smallest current step in the weights, and those with the largest and the smallest temperature step in the model. Each picked code gets one point at its modelled T_bal, and the point's T_bal is that temperature less the clamp current over the model's slope of the clamp current there. The model misses the closed-loop balance by a few millikelvin, and the slope is good to about 1 %, so the correction adds well under 0.1 mK of error. A point more than 50 mK from the balance that it gives fails the bench.
+
+Each batch of points is swept twice, up in ascending order of code and then down, and each sweep starts from its own cold operating point. Every point is thus reached from two starts, and its T_bal is the mean of the two. The guard below holds each point and each step between neighbouring codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bound
+     - What fails
+   * - T_bal of a code from the sweep up against the sweep down
+     - 0.2 mK
+     - the run, naming the code
+   * - closed-loop step between neighbouring codes against the composed step
+     - 0.2 mK
+     - the run, naming the code that the step starts from
+
+The bound is under 2 % of the smallest step, nine times the largest difference between the closed-loop and the composed steps that the long form gave after the netlist's pieces were joined, and under a ninth of the smallest shift that it gave before (Second states).
 
 A first form took two points a code, 20 mK either side of the modelled T_bal, and alternated between them. At tt, codes near T_bal = -0.2 K then gave clamp currents that moved by up to 0.5 nA, about 4 mK, when the same slot was visited twice in a row. With one point a code, the same codes visited in ascending and then descending order gave clamp currents within 1 pA of each other, about 10 uK, and so did the codes of a short-form run.
+
+Second states
+-------------
+
+The long form of the bench, which balances every code in closed loop, at first lost its balance at some codes and jumped by several millikelvin at others. The cause was the netlist's conditioning, not a second operating point of the block.
+
+The extraction writes a piece of wire of no resistance as a resistor of 1 mOhm. On the whole block three such pieces lie on BLEED, on the collector net C1 and on the base line VB. Their conductance of 1,000 S stands in the same matrix as gmin of 1e-12 S and currents of a few nanoamperes, so the solution is only as good as the round-off of each factorisation allows, and two states 0.1 mV apart on the high-impedance nets both passed Newton's test. Some points did not converge at all and fell back to gmin or source stepping, and after a fallback the sweep could go on in a state that a cold start does not reach.
+
+The smallest deck that shows it sweeps five slots, 28 to 32, of batch 4 of the long form at fast_cold with IBIAS 2.2 uA (codes 220 to 224), on one extraction of the block. Newton failed at slot 29, dynamic and true gmin stepping failed, and source stepping converged. From slot 30 on, the clamp carried -0.25 nA where the slots before it carried +0.30 nA, which moves T_bal by +3.9 mK. In the whole batch the shift held to its last slot, code 239. A sweep that started cold at slot 30 gave +0.30 nA there, and so did a cold operating point at slot 30. Between the two states the gate line GDAC differed by 0.11 mV, VB by 0.092 mV, the emitters and the tail by 0.091 mV, BLEED by 0.058 mV and IBIAS by 3 uV. With reltol = 1e-7 the operating point at slot 30 did not converge at all.
+
+The same batch, with the three pieces joined and nothing else changed, ran without a fallback, and its clamp current fell by 1.5 pA to 2.0 pA from each slot to the next with no scatter. The bench therefore joins the pieces of a net that a resistor of under 10 mOhm joins (probes::reduce). The largest current in such a piece, a few microamperes in BLEED, drops under 10 nV across it.
+
+The table compares the bench before and after the change on one extraction, the block of one signoff run of the dac bench before the change, with the long form run by hand at each corner and IBIAS value. A shift is a run of codes whose closed-loop T_bal jumps away from the model and back, and the step error is the largest difference between a closed-loop step and the composed step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Shifts before
+     - Step error before
+     - Step error after
+     - Sweeps apart after
+   * - tt
+     - none
+     - 0.151 mK
+     - 0.018 mK
+     - 0.004 mK
+   * - tt, IBIAS 1.8 uA
+     - none
+     - 0.214 mK
+     - 0.018 mK
+     - 0.008 mK
+   * - tt, IBIAS 2.2 uA
+     - codes 881 to 883 by -2.8 mK
+     - 2.853 mK
+     - 0.018 mK
+     - 0.002 mK
+   * - slow_hot
+     - none
+     - 0.131 mK
+     - 0.019 mK
+     - 0.004 mK
+   * - slow_hot, IBIAS 1.8 uA
+     - codes 526 and 527 by -1.9 mK
+     - 1.929 mK
+     - 0.022 mK
+     - 0.001 mK
+   * - slow_hot, IBIAS 2.2 uA
+     - codes 787 to 815 by -6.3 mK, 857 to 863 by -7.4 mK
+     - 7.429 mK
+     - 0.020 mK
+     - 0.001 mK
+   * - fast_cold
+     - none
+     - 0.173 mK
+     - 0.016 mK
+     - 0.006 mK
+   * - fast_cold, IBIAS 1.8 uA
+     - none
+     - 0.197 mK
+     - 0.018 mK
+     - 0.004 mK
+   * - fast_cold, IBIAS 2.2 uA
+     - codes 222 to 239 by +3.9 mK
+     - 3.862 mK
+     - 0.016 mK
+     - 0.003 mK
+
+Before the change, the runs without a shift still scattered by 0.13 mK to 0.21 mK in their steps, which a guard of a few tenths of a millikelvin could not have told from a small shift. After the change no run needed source stepping, and the sweeps up and down agreed within 0.008 mK at every code. Between none and 42 points of a run, out of 2,048, still fell back to dynamic gmin stepping, and each landed within that agreement of the other sweep's point.
+
+The long form on main 01e6618 also aborted in three runs, each at a point 0.26 K to 3.3 K from the balance that it gave. That extraction was not kept, and the extraction used here gave no abort before the change, so the aborts are not shown here.
+
+The first sweep, which gives the model, is swept once. A shift like those above moves the clamp current of the curve points after it by about 0.5 nA, where the curve changes by about 100 nA from one point to the next, and the test points by the same 0.5 nA out of responses of 0.6 uA and 1.2 uA. The composed steps within a kelvin of such a shift would move by about 0.5 %, and the rest much less. In the signoff run of ``.ci/run`` on main b50be30 and in the nine runs after the change, the third differences of every curve stayed under 56 pA, against at least 1 nA that a shift of 0.5 nA gives.
 
 Figures
 -------
@@ -204,4 +294,4 @@ Each run that balances codes in closed loop also prints the model's T_bal of the
 
 The mismatch runs' figures come from the model alone, so the long form was run once on a mismatch sample, with the deck of sample 1 at slow_hot and IBIAS 2.2 uA, and every code balanced in closed loop in the deck that also gave the model. Over the 1,023 steps the modelled step differed from the closed-loop step by at most 0.19 % (0.06 % rms). Both put the largest step at code 1021, 18.394 mK modelled and 18.400 mK in closed loop, and the worst major carry at code 359, at -0.1176 LSB modelled and -0.1175 LSB in closed loop. A factor of 2 in the step or a carry of the wrong sign would stand out by far more.
 
-The long form at tt gave a closed-loop step between 13.11 mK and 13.47 mK over all 1,023 steps, within 1.1 % of the modelled steps (0.36 % rms), and a closed-loop DNL from -0.0127 LSB to +0.0147 LSB. The dnl testbench gave -0.0042 LSB at tt for the DAC alone, in the signoff run of ``.ci/run`` on the commit before the bench. Both are far inside the specification's -0.9 LSB, and the closed loop's scatter of about 0.004 LSB rms is of the size of the DNL itself, so this comparison shows no more than that neither is near the limit.
+Before the pieces of no resistance were joined, the long form at tt gave a closed-loop step between 13.11 mK and 13.47 mK over all 1,023 steps, within 1.1 % of the modelled steps (0.36 % rms), and a closed-loop DNL from -0.0127 LSB to +0.0147 LSB, a scatter of the size of the DNL itself. After the change, on the extraction of Second states, it gave steps between 13.225 mK and 13.335 mK, within 0.14 % of the modelled steps (0.064 % rms), and a DNL from -0.0041 LSB to +0.0042 LSB. The dnl testbench gave -0.0042 LSB at tt for the DAC alone, in the signoff run of ``.ci/run`` on the commit before the bench, so the two methods now agree on the least DNL to 0.0001 LSB, and both lie far inside the specification's -0.9 LSB.

@@ -346,3 +346,147 @@ def test_netlist_merges_the_gate_line_in_a_sample_only(tmp_path, sample):
     assert "R2 bleed bleed__a_3 12" in lines
     assert not [line for line in lines if line.startswith("C0")]
     assert not [line for line in lines if "xdac_" in line]
+
+
+# pieces of one net that the extraction joins by 1 mOhm
+
+def test_reduce_joins_pieces_under_ten_milliohm(tmp_path):
+    text = (CASES / "joined_pieces.spice").read_text()
+    result = call(tmp_path, f"probes::reduce {{{text}}} {{^(?!(vdd|vss)$)}}", sources=("probes.tcl",))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "X0 d1 gdac__a_2 vss vss sg13_hv_nmos w=1u l=86u" in lines
+    assert "X2 bleed on1 d1 vss sg13_hv_nmos w=1u l=0.5u" in lines
+    assert "R0 gdac gdac__a_2 0.01" in lines
+    assert "R4 bleed out 0.001" in lines
+    assert "R5 d1 bleed 500" in lines
+    assert not [line for line in lines if line.split()[:1] in (["R1"], ["R2"], ["R3"])]
+    assert not [line for line in lines if "__a_1" in line or "__a_3" in line or "__a_4" in line]
+
+
+# the guard on every closed-loop point, from the sweep up and the sweep down
+
+def guard(tmp_path):
+    result = call(tmp_path, "set dac::guard", sources=("dac.tcl",))
+    assert result.returncode == 0, result.stderr
+    return float(result.stdout)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("ratio, fails", [(0.95, False), (1.05, True)])
+def test_two_starts_just_either_side_of_the_guard_in_both_orders(tmp_path, sense, ratio, fails):
+    slope = 1.2e-7
+    apart = sense * ratio * guard(tmp_path)
+    result = call(tmp_path, f"dac::agree 7 1.0 0.0 1.0 {-apart * slope!r} {slope} 0.05 $dac::guard", sources=("dac.tcl",))
+    assert (result.returncode != 0) == fails, result.stderr
+    if fails:
+        assert "code 7 balances" in result.stderr and "beyond the guard" in result.stderr
+    else:
+        assert float(result.stdout) == pytest.approx(1.0 + apart / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ("7 1.0 0.0 1.001 0.0 1.2e-7 0.05 2e-4", "at 1.0 K in the sweep up and at 1.001 K"),
+    ("7 1.0 0.0 1.0 1e-8 1.2e-7 0.05 2e-4", "code 7: compose: the point at 1.0 K lies"),
+    ("7 1.0 0.0 1.0 x 1.2e-7 0.05 2e-4", "code 7: compose:"),
+])
+def test_two_starts_refuse_other_temperatures_far_points_and_garbled_currents(tmp_path, arguments, message):
+    result = call(tmp_path, f"dac::agree {arguments}", sources=("dac.tcl",))
+    assert result.returncode != 0 and message in result.stderr
+
+
+# The two raw files were written by the dac bench's second sweep at tt, in
+# a short-form run on an extraction of the block.
+PLAN = [(0, -1.3503829622641206, 1.1758085082690039e-7), (1, -1.3371120980009437, 1.1758216115791185e-7),
+        (43, -0.7805119184777141, 1.176360875068989e-7), (44, -0.7672882480546832, 1.1763733820726734e-7),
+        (139, 0.49115569423884153, 1.1774905340533884e-7), (140, 0.5043642306700349, 1.1775014935178196e-7),
+        (847, 9.885208056308329, 1.1815523431330268e-7), (848, 9.898470372892916, 1.1815542481635941e-7),
+        (1011, 12.068016679026186, 1.1814911284192708e-7), (1012, 12.081304929219186, 1.1814892956834949e-7),
+        (1022, 12.214480618946254, 1.1814699845319079e-7), (1023, 12.22781376261264, 1.1814679569526138e-7)]
+
+
+def raw_points(path):
+    values = path.read_text().split("Values:")[1].split()
+    return [tuple(float(word) for word in values[index + 1:index + 5]) for index in range(0, len(values), 5)]
+
+
+def closed(tmp_path, down=None):
+    (tmp_path / "dac_sweep_2_0.raw").write_text((CASES / "dac_closed_up.raw").read_text())
+    if down is not None:
+        (tmp_path / "dac_sweep_2_0_down.raw").write_text(down)
+    plan = " ".join(f"{{{code} {dt!r} {slope!r}}}" for code, dt, slope in PLAN)
+    return call(tmp_path, f"lindex [dac::closed {{batches {{{{{plan}}}}}}} 0.05] 0", sources=("dac.tcl",))
+
+
+def test_closed_loop_balances_are_the_mean_of_both_sweeps(tmp_path):
+    result = closed(tmp_path, (CASES / "dac_closed_down.raw").read_text())
+    assert result.returncode == 0, result.stderr
+    found = dict(zip(map(int, result.stdout.split()[::2]), map(float, result.stdout.split()[1::2])))
+    up = raw_points(CASES / "dac_closed_up.raw")
+    down = raw_points(CASES / "dac_closed_down.raw")[::-1]
+    for (code, _, slope), first, second in zip(PLAN, up, down):
+        expected = (first[1] - first[3] / slope + second[1] - second[3] / slope) / 2
+        assert found[code] == pytest.approx(expected, abs=1e-9)
+    assert sorted(found) == [code for code, _, _ in PLAN]
+
+
+def test_closed_loop_point_shifted_in_one_sweep_fails(tmp_path):
+    text = (CASES / "dac_closed_down.raw").read_text()
+    points = raw_points(CASES / "dac_closed_down.raw")
+    current = points[5][3]
+    shifted = current + 1.5 * guard(tmp_path) * PLAN[6][2]
+    old = f"{current:.15e}"
+    assert text.count(old) == 1
+    result = closed(tmp_path, text.replace(old, f"{shifted:.15e}"))
+    assert result.returncode != 0 and "code 847 balances" in result.stderr and "beyond the guard" in result.stderr
+
+
+def test_closed_loop_without_the_sweep_down_or_with_a_short_one_fails(tmp_path):
+    result = closed(tmp_path)
+    assert result.returncode != 0 and "cannot read" in result.stderr
+    text = (CASES / "dac_closed_down.raw").read_text()
+    text = text.replace("No. Points: 12", "No. Points: 11").rsplit("\n 11\t", 1)[0] + "\n"
+    result = closed(tmp_path, text)
+    assert result.returncode != 0 and "has 11 points, and its plan 12" in result.stderr
+
+
+# closed-loop steps against composed steps
+
+def step_dicts(shift_code, shift, others=None):
+    shifts = dict(others or {}, **{str(shift_code): shift})
+    composed = {code: 0.015 * code for code in range(6)}
+    closed = {code: value + 0.004 + sum(extra for after, extra in shifts.items() if code > int(after))
+              for code, value in composed.items()}
+    def text(values):
+        return " ".join(f"{code} {value!r}" for code, value in values.items())
+    return text(closed), text(composed)
+
+
+@pytest.mark.parametrize("shift_code, sense", [(1, 1), (3, -1), (1, -1), (3, 1)])
+@pytest.mark.parametrize("ratio, fails", [(0.95, False), (1.05, True)])
+def test_steps_just_either_side_of_the_guard_at_either_code(tmp_path, shift_code, sense, ratio, fails):
+    shift = sense * ratio * guard(tmp_path)
+    closed, composed = step_dicts(shift_code, shift)
+    result = call(tmp_path, f"dac::steps {{{closed}}} {{{composed}}} $dac::guard", sources=("dac.tcl",))
+    assert (result.returncode != 0) == fails, result.stderr
+    if fails:
+        assert f"step from code {shift_code} differs" in result.stderr
+    else:
+        code, apart = result.stdout.split()
+        assert int(code) == shift_code and float(apart) == pytest.approx(shift, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second, code", [(1e-4, -1.5e-4, 3), (1.5e-4, -1e-4, 1)])
+def test_steps_pick_the_larger_difference_in_both_orders(tmp_path, first, second, code):
+    closed, composed = step_dicts(1, first, {"3": second})
+    result = call(tmp_path, f"dac::steps {{{closed}}} {{{composed}}} 2e-4", sources=("dac.tcl",))
+    assert result.returncode == 0, result.stderr
+    found, apart = result.stdout.split()
+    assert int(found) == code and abs(float(apart)) == pytest.approx(1.5e-4, abs=1e-12)
+
+
+def test_steps_refuse_a_missing_composed_code_and_lone_codes(tmp_path):
+    result = call(tmp_path, "dac::steps {0 0.0 1 0.015} {0 0.0} 2e-4", sources=("dac.tcl",))
+    assert result.returncode != 0 and "code 1 has no composed balance" in result.stderr
+    result = call(tmp_path, "dac::steps {0 0.0 2 0.03} {0 0.0 1 0.015 2 0.03} 2e-4", sources=("dac.tcl",))
+    assert result.returncode != 0 and "no two closed-loop codes" in result.stderr

@@ -8,7 +8,7 @@ The plan is in the architecture document of the project, and this repository fol
 
 | Command | What it does |
 |---|---|
-| `make` | writes the netlists of the pa-aging front end, DAC and whole block, lays them out in Magic and runs the long form of every testbench |
+| `make` | writes the netlists of the pa-aging front end, DAC and whole block, lays them out in Magic and runs the long form of every testbench, `JOBS` runs at a time (the number of cores by default) |
 | `make test` | what CI runs: netlist, layout, the pytest suite, the kit's KLayout LVS deck on the whole block (`make klayout-lvs`), and `signoff run signoff/pa_aging.toml` |
 | `make crossings` | every testbench at the corner crossings that the specification's ranges allow, run once outside CI |
 | `make noise-pair` | the noise of the transducer pair alone, for the comparison with the hand estimate in doc/benches.rst |
