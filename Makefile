@@ -80,11 +80,15 @@ klayout-lvs: netlist layout
 
 BENCHES := dc ac noise startup supply_step dnl dac
 
-# long forms, nominal at every corner, JOBS runs at a time; their logs stay under build/signoff
+# long forms, nominal at every corner, JOBS runs at a time; their logs stay under build/signoff.
+# signoff sim fails on any missed row, so checks/long_form.py judges each
+# bench's output as signoff run would, with the pending list.
 JOBS ?= $(shell nproc)
 bench-long: netlist layout
+	mkdir -p $(BUILD)/long
 	for bench in $(BENCHES); do \
-	  signoff sim -j $(JOBS) signoff/$(CONFIG).toml $$bench --samples 0 -D form=_long || exit 1; \
+	  signoff sim -j $(JOBS) signoff/$(CONFIG).toml $$bench --samples 0 -D form=_long 2>&1 | tee $(BUILD)/long/$$bench.log; \
+	  $(PYTHON) checks/long_form.py $(BUILD)/long/$$bench.log signoff/$(CONFIG).toml signoff/pending || exit 1; \
 	done
 
 # the crossings that the corner ranges allow, once outside CI

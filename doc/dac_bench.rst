@@ -181,7 +181,100 @@ Figures
      - current drawn from VDD at the closed-loop points of codes 0 and 1023, the larger of the two
      - not measured
 
-The mean step is range_k / 1023. A mismatch run composes its figures from that sample's DAC weights and its own core, both drawn in the deck that the sample runs (design review, finding 13). The long form, ``benches/dac_long.sp`` (``make``), balances every code in closed loop in batches of 48 codes, and takes its figures over every step and every major carry. A long-form run took 8 to 9 minutes on one core.
+The mean step is range_k / 1023. A mismatch run composes its figures from that sample's DAC weights and its own core, both drawn in the deck that the sample runs (design review, finding 13). The long form, ``benches/dac_long.sp`` (``make``), balances every code in closed loop in batches of 48 codes, and takes its figures over every step and every major carry (Long form).
+
+Long form
+---------
+
+``make`` ran the long form at every corner and IBIAS value on a clean clone of the commit that joined the wire pieces, eight runs at a time on eight cores. Every run finished, and every point and step held the guard. The step and the carry DNL are over all 1,023 steps and all 255 major carries, each with the code that it starts from. The sweeps' columns give the largest difference between the two sweeps of a code and between a closed-loop step and its composed step. The fallbacks are the points of the run's 2,048 that fell back to dynamic gmin stepping, and the time is that of the run, which shared the machine with seven others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - step_k (K)
+     - range_k (K)
+     - carry_dnl_min_lsb
+     - Sweeps apart
+     - Step against composed
+     - Fallbacks
+     - Time
+   * - tt
+     - 0.013335 (1022)
+     - 13.584
+     - -0.00406 (255)
+     - 0.008 mK
+     - 0.018 mK
+     - 25
+     - 957 s
+   * - tt, IBIAS 1.8 uA
+     - 0.012395 (1022)
+     - 12.621
+     - -0.00458 (255)
+     - 0.005 mK
+     - 0.018 mK
+     - 28
+     - 1,022 s
+   * - tt, IBIAS 2.2 uA
+     - 0.014280 (1022)
+     - 14.551
+     - -0.00365 (255)
+     - 0.007 mK
+     - 0.018 mK
+     - 2
+     - 831 s
+   * - slow_hot
+     - 0.016053 (1022)
+     - 16.076
+     - -0.01506 (3)
+     - 0.004 mK
+     - 0.019 mK
+     - 7
+     - 882 s
+   * - slow_hot, IBIAS 1.8 uA
+     - 0.014557 (1022)
+     - 14.774
+     - -0.00540 (139)
+     - 0.001 mK
+     - 0.022 mK
+     - 20
+     - 946 s
+   * - slow_hot, IBIAS 2.2 uA
+     - 0.017857 (1022)
+     - 17.681
+     - -0.02652 (3)
+     - 0.001 mK
+     - 0.020 mK
+     - 0
+     - 830 s
+   * - fast_cold
+     - 0.011524 (1022)
+     - 11.741
+     - -0.00463 (255)
+     - 0.007 mK
+     - 0.016 mK
+     - 38
+     - 1,637 s
+   * - fast_cold, IBIAS 1.8 uA
+     - 0.010677 (1010)
+     - 10.872
+     - -0.00521 (255)
+     - 0.005 mK
+     - 0.017 mK
+     - 43
+     - 1,192 s
+   * - fast_cold, IBIAS 2.2 uA
+     - 0.012375 (1022)
+     - 12.613
+     - -0.00414 (255)
+     - 0.006 mK
+     - 0.016 mK
+     - 27
+     - 1,565 s
+
+``signoff sim`` exits non-zero when any row misses its limit, and range_target misses at every corner and stands on the pending list. That ``make`` took 55 min 6 s on eight cores, and every bench's runs finished, but it ended in an error on that row alone. ``make`` therefore passes each bench's output to checks/long_form.py, which fails a run that did not finish, a row that was not measured and a missed row that is neither a stretch row nor on the pending list, as ``signoff run`` judges them.
+
+The short form, run by ``signoff sim signoff/pa_aging.toml dac --samples 0`` on the same clone right after, as the signoff run runs it, gave the same step_k within 0.0015 mK and the same range_k within 0.1 mK in every run. Its carry_dnl_min_lsb, which it takes over four carries only, lay at most 0.00014 LSB above the long form's, always on the side of a smaller error, since the long form takes the least over all 255.
 
 Results
 -------

@@ -29,7 +29,7 @@ The project needs the sign-off command `signoff`, together with Magic, Netgen, K
 |---|---|
 | config | configurations and their sizing files |
 | cells | leaf SPICE subcircuits and the Tcl netlister |
-| checks | the project's own checks: checks/klayout_lvs.py runs and judges the kit's KLayout LVS deck |
+| checks | the project's own checks: checks/klayout_lvs.py runs and judges the kit's KLayout LVS deck, and checks/long_form.py judges each long form of `make` against the pending list |
 | layout | Magic Tcl leaf cells and the tiler |
 | benches | ngspice testbenches |
 | signoff | sign-off configurations, the locked limits and the pending list |
