@@ -108,6 +108,8 @@ The commit that added the rows of the third review (each side of the window, the
 
 The dac bench's mismatch runs then took the first measure of the plan's CI-time section and merge the gate line GDAC (dac testbench note, Gate line in the mismatch runs), and the bench prepares its netlist with faster Tcl that writes the same text. On that commit ``.ci/run`` took 51 minutes 56 seconds in the same way and ended in SIGNOFF OPEN, with pytest at 254 s, the spec check at 2,302 s and the four faults at 518 s. pytest's time shows that the machine ran near the slow end of its spread in that run.
 
+The note that followed took 50 minutes 33 seconds, with pytest at 198 s, the spec check at 2,197 s and the faults at 602 s. Since the dac bench sweeps each closed-loop batch up and down (dac testbench note, Second sweep), its nine nominal and IBIAS runs solve 70 points each where they solved 58, and the 80 mismatch runs, which balance no code in closed loop, are unchanged.
+
 .. list-table::
    :header-rows: 1
 
