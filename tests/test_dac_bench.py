@@ -395,58 +395,56 @@ def test_two_starts_refuse_other_temperatures_far_points_and_garbled_currents(tm
     assert result.returncode != 0 and message in result.stderr
 
 
-# The two raw files were written by the dac bench's second sweep at tt, in
-# a short-form run on an extraction of the block.
-PLAN = [(0, -1.3503829622641206, 1.1758085082690039e-7), (1, -1.3371120980009437, 1.1758216115791185e-7),
-        (43, -0.7805119184777141, 1.176360875068989e-7), (44, -0.7672882480546832, 1.1763733820726734e-7),
-        (139, 0.49115569423884153, 1.1774905340533884e-7), (140, 0.5043642306700349, 1.1775014935178196e-7),
-        (847, 9.885208056308329, 1.1815523431330268e-7), (848, 9.898470372892916, 1.1815542481635941e-7),
-        (1011, 12.068016679026186, 1.1814911284192708e-7), (1012, 12.081304929219186, 1.1814892956834949e-7),
-        (1022, 12.214480618946254, 1.1814699845319079e-7), (1023, 12.22781376261264, 1.1814679569526138e-7)]
+# closed-loop points of a recorded run, written back as raw files
+
+def recorded():
+    rows = [line.split() for line in (CASES / "dac_closed_points.txt").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    return [(int(row[0]), *map(float, row[1:])) for row in rows]
 
 
-def raw_points(path):
-    values = path.read_text().split("Values:")[1].split()
-    return [tuple(float(word) for word in values[index + 1:index + 5]) for index in range(0, len(values), 5)]
+# the points of one sweep as ngspice writes an ascii raw file of the second sweep
+def raw_text(points):
+    lines = ["Title: dac testbench", "Plotname: DC transfer characteristic", "Flags: real",
+             "No. Variables: 4", f"No. Points: {len(points)}", "Variables:",
+             "\t0\tv(v-sweep)\tvoltage", "\t1\tv(path_dt)\tvoltage", "\t2\ti(vdd)\tcurrent",
+             "\t3\ti(vforce)\tcurrent", "Values:"]
+    for index, (slot, dt, supply, force) in enumerate(points):
+        lines += [f" {index}\t{slot:.15e}", f"\t{dt:.15e}", f"\t{supply:.15e}", f"\t{force:.15e}", ""]
+    return "\n".join(lines) + "\n"
 
 
-def closed(tmp_path, down=None):
-    (tmp_path / "dac_sweep_2_0.raw").write_text((CASES / "dac_closed_up.raw").read_text())
-    if down is not None:
-        (tmp_path / "dac_sweep_2_0_down.raw").write_text(down)
-    plan = " ".join(f"{{{code} {dt!r} {slope!r}}}" for code, dt, slope in PLAN)
+# SHIFT is added to the clamp current of code 847 in the sweep down.
+def closed(tmp_path, shift=0.0, down=True, short=False):
+    points = recorded()
+    up = [(slot, row[3], row[4], row[5]) for slot, row in enumerate(points)]
+    sweep_down = [(slot, row[6], row[7], row[8] + shift * (row[0] == 847)) for slot, row in enumerate(points)][::-1]
+    (tmp_path / "dac_sweep_2_0.raw").write_text(raw_text(up))
+    if down:
+        (tmp_path / "dac_sweep_2_0_down.raw").write_text(raw_text(sweep_down[:-1] if short else sweep_down))
+    plan = " ".join(f"{{{row[0]} {row[1]!r} {row[2]!r}}}" for row in points)
     return call(tmp_path, f"lindex [dac::closed {{batches {{{{{plan}}}}}}} 0.05] 0", sources=("dac.tcl",))
 
 
 def test_closed_loop_balances_are_the_mean_of_both_sweeps(tmp_path):
-    result = closed(tmp_path, (CASES / "dac_closed_down.raw").read_text())
+    result = closed(tmp_path)
     assert result.returncode == 0, result.stderr
     found = dict(zip(map(int, result.stdout.split()[::2]), map(float, result.stdout.split()[1::2])))
-    up = raw_points(CASES / "dac_closed_up.raw")
-    down = raw_points(CASES / "dac_closed_down.raw")[::-1]
-    for (code, _, slope), first, second in zip(PLAN, up, down):
-        expected = (first[1] - first[3] / slope + second[1] - second[3] / slope) / 2
-        assert found[code] == pytest.approx(expected, abs=1e-9)
-    assert sorted(found) == [code for code, _, _ in PLAN]
+    for code, _, slope, dt, _, force, dt_down, _, force_down in recorded():
+        assert found[code] == pytest.approx((dt - force / slope + dt_down - force_down / slope) / 2, abs=1e-9)
+    assert sorted(found) == [row[0] for row in recorded()]
 
 
 def test_closed_loop_point_shifted_in_one_sweep_fails(tmp_path):
-    text = (CASES / "dac_closed_down.raw").read_text()
-    points = raw_points(CASES / "dac_closed_down.raw")
-    current = points[5][3]
-    shifted = current + 1.5 * guard(tmp_path) * PLAN[6][2]
-    old = f"{current:.15e}"
-    assert text.count(old) == 1
-    result = closed(tmp_path, text.replace(old, f"{shifted:.15e}"))
+    slope = recorded()[6][2]
+    result = closed(tmp_path, shift=1.5 * guard(tmp_path) * slope)
     assert result.returncode != 0 and "code 847 balances" in result.stderr and "beyond the guard" in result.stderr
 
 
 def test_closed_loop_without_the_sweep_down_or_with_a_short_one_fails(tmp_path):
-    result = closed(tmp_path)
+    result = closed(tmp_path, down=False)
     assert result.returncode != 0 and "cannot read" in result.stderr
-    text = (CASES / "dac_closed_down.raw").read_text()
-    text = text.replace("No. Points: 12", "No. Points: 11").rsplit("\n 11\t", 1)[0] + "\n"
-    result = closed(tmp_path, text)
+    result = closed(tmp_path, short=True)
     assert result.returncode != 0 and "has 11 points, and its plan 12" in result.stderr
 
 
