@@ -28,7 +28,7 @@ $(BUILD)/$(DAC).spice: $(SIZING) cells/dac.tcl cells/netlist.tcl cells/sizing.tc
 $(BUILD)/$(TOP).spice: $(SIZING) cells/top.tcl cells/dac.tcl cells/netlist.tcl cells/sizing.tcl cells/dtmon_quad.spice
 	tclsh cells/top.tcl $(SIZING) $@
 
-layout: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(BUILD)/$(DAC).places $(BUILD)/dtmon_quad.gds $(BUILD)/$(TOP).gds
+layout: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(BUILD)/$(DAC).places $(BUILD)/dtmon_quad.gds $(BUILD)/$(TOP).gds $(BUILD)/$(TOP).places
 
 $(BUILD)/dtmon_quad.gds: layout/quad.tcl
 	mkdir -p $(BUILD)
@@ -59,14 +59,19 @@ $(BUILD)/$(DAC).gds: $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dac.tcl 
 $(BUILD)/$(DAC).places: $(BUILD)/$(DAC).gds
 	test -s $@
 
-# the whole block from the two cells' GDS, which it reads as they are
+# the whole block from the two cells' GDS, which it reads as they are, and
+# the placement file of all its devices beside it
 $(BUILD)/$(TOP).gds: $(BUILD)/$(FRONT).gds $(BUILD)/$(DAC).gds $(SIZING) cells/sizing.tcl cells/netlist.tcl cells/dac.tcl cells/top.tcl layout/top.tcl layout/draw.tcl layout/pins.py layout/extblock.py
 	mkdir -p $(BUILD)
-	rm -f $@
+	rm -f $@ $(BUILD)/$(TOP).places
 	cd $(BUILD) && SIZING=$(CURDIR)/$(SIZING) OUT=$(CURDIR)/$@ \
 	  FRONT_GDS=$(CURDIR)/$(BUILD)/$(FRONT).gds DAC_GDS=$(CURDIR)/$(BUILD)/$(DAC).gds \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/top.tcl > top.log 2>&1 \
 	  || { tail -n 20 top.log; exit 1; }
+	test -s $@
+	test -s $(BUILD)/$(TOP).places
+
+$(BUILD)/$(TOP).places: $(BUILD)/$(TOP).gds
 	test -s $@
 
 # the kit's KLayout LVS deck on one built cell against its generated netlist,

@@ -8,10 +8,11 @@ namespace eval field {
     variable reach 2.0
 }
 
-# Reads a placement file: a header line "block WIDTH HEIGHT" and then one
-# "NAME X Y" line a device, in um from the block's lower-left corner, with
-# the hot edge at y = HEIGHT.  Returns {width height places}, places a dict
-# of name -> {x y} in the file's order.
+# Reads a placement file: a header line "block WIDTH HEIGHT", an optional
+# "origin X Y" line with the block's lower-left corner in the layout, and
+# then one "NAME X Y" line a device, in um from that corner, with the hot
+# edge at y = HEIGHT.  Returns {width height places origin}, places a dict
+# of name -> {x y} in the file's order and origin {0.0 0.0} when not given.
 proc field::read {path} {
     if {[catch {open $path r} handle]} {
         error "field: cannot read '$path'"
@@ -20,6 +21,7 @@ proc field::read {path} {
     close $handle
 
     set width ""
+    set origin ""
     set places [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -41,6 +43,13 @@ proc field::read {path} {
             lassign [list $x $y] width height
             continue
         }
+        if {$name eq "origin"} {
+            if {$origin ne "" || [dict size $places]} {
+                error "field: line $number of '$path' gives an origin after the devices or a second one"
+            }
+            set origin [list [expr {double($x)}] [expr {double($y)}]]
+            continue
+        }
         if {$name eq "block" || [dict exists $places $name]} {
             error "field: $name appears twice in '$path'"
         }
@@ -55,7 +64,10 @@ proc field::read {path} {
     if {![dict size $places]} {
         error "field: '$path' places no device"
     }
-    return [list [expr {double($width)}] [expr {double($height)}] $places]
+    if {$origin eq ""} {
+        set origin {0.0 0.0}
+    }
+    return [list [expr {double($width)}] [expr {double($height)}] $places $origin]
 }
 
 # a finite decimal number

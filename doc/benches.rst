@@ -117,7 +117,7 @@ The pair's 28 % in this table agrees with the 27 % above.
 Gradient fields
 ---------------
 
-The gradient testbench, which is not built yet, will give every device of the extracted block the temperature of its placed centre under a heat source 10 um outside the hot edge. benches/field.tcl computes the temperature rise of each device from a placement file for three fields. The hot edge is the block's top edge, y = H, so the source lies at y = H + 10 um.
+The gradient testbench gives every device of the extracted block the temperature of its placed centre under a heat source 10 um outside the hot edge. benches/field.tcl computes the temperature rise of each device from a placement file for three fields. The hot edge is the block's top edge, y = H, so the source lies at y = H + 10 um.
 
 .. list-table::
    :header-rows: 1
@@ -142,13 +142,151 @@ For a position inside the block, the nearest point of the line source lies strai
 Placement files
 ~~~~~~~~~~~~~~~
 
-A placement file starts with the line ``block WIDTH HEIGHT`` and then holds one line ``NAME X Y`` for each device, in um, from the lower-left corner of the block with y pointing to the hot edge. NAME is the device's instance name in the schematic, and its position is the centre of its gate, or of its drawn box for a device without a gate. The reader refuses a file that it cannot open, a file that does not begin with the header, a line that is not three fields with two decimal numbers, a name given twice, a file without devices, and a position past any of the four edges. A position on an edge is accepted.
+A placement file starts with the line ``block WIDTH HEIGHT``, may give the block's lower-left corner in the layout's coordinates on a line ``origin X Y`` before the devices, and then holds one line ``NAME X Y`` for each device, in um, from the lower-left corner of the block with y pointing to the hot edge. NAME is the device's instance name in the schematic, and its position is the centre of its gate, or of its drawn box for a device without a gate. The reader refuses a file that it cannot open, a file that does not begin with the header, a second origin or one after the devices, a line that is not three fields with two decimal numbers, a name given twice, a file without devices, and a position past any of the four edges. A position on an edge is accepted.
 
 The DAC tiler writes build/pa_aging/dtmon_pa_aging_dac.places beside the cell's GDS. Its origin is the lower-left corner of the cell's bounding box, which lies at (-0.70 um, -0.32 um) in the cell's own coordinates, as dac.log prints. Units of one net are parallel and alike, so the sinks of a net in the array take that net's unit instances in the order of their names. The 254 dummy sinks of the ring and the spare slots have no schematic name and are listed as dummy1 to dummy254. Built by ``make build/pa_aging/dtmon_pa_aging_dac.gds`` on the commit that added it, the file held 4677 centres, 4423 of them schematic devices. A Magic run on the flattened layout, once for this note, found every centre on a channel of its device's type. The tiler fails, and writes neither file, when a device of the schematic gets no position or two, or when a position names no device of the schematic.
 
 For inspection, ``tclsh benches/field.tcl PLACEMENTS FIELD`` prints one ``NAME RISE`` line a device, with the rise in kelvin. The Q1 and Q2 units are the devices whose names match ``xq1_*`` and ``xq2_*``, the front end's quads, unless two other glob patterns follow the field. The DAC's file alone holds no transducer, so it needs two patterns of its own, for example ``'xmg*' 'xmref*'``, which puts the segments' local gates at the top of the cell 10 K above the mean of the reference diode's units. Two groups with nearly the same mean position, such as a segment's units and the reference diode's, give a factor that is far too large to be useful.
 
-Not done yet
-~~~~~~~~~~~~
+The top cell's tiler writes build/pa_aging/dtmon_pa_aging.places beside the block's GDS. It lists the DAC's entries as ``xdac.NAME`` and the front end's as ``xfront.NAME``, each moved by its cell's place in the block, with the origin of the block's bounding box, (-0.70 um, -0.32 um). The front end's entries name its quads, not their units.
 
-The front end's and the top cell's tilers do not write placement files yet, so no file holds the transducers. The testbench itself is not written. The extracted netlist names its devices X0, X1 and so on, not by their schematic names, so the testbench will also have to match each extracted device to its schematic instance, for example from the LVS comparison or from the devices' nets, before it can look up a position.
+Gradient testbench
+------------------
+
+benches/gradient.tcl runs on the extracted whole block under signoff at each corner. It reads signoff's extraction of the cell to place every device, computes each field, and runs two decks a field, the whole field and its reference. The decks are those of the dac testbench, with its slot sources, stripped decoder and clamped core output, and with the gate line GDAC merged as in the dac bench's mismatch runs, since the field does not act through the gate line's resistance.
+
+Device centres
+~~~~~~~~~~~~~~
+
+benches/centres.tcl finds the placed centre of each device of signoff's netlist. Signoff writes that netlist from its resistance extraction, flat.spice and flat.res.ext in build/signoff/pa_aging/cells/dtmon_pa_aging/rc, which the testbench reaches from its run folder. Signoff renumbers the devices, writes the npn13G2 units last and names each net piece NET__PIECE, so the two netlists are paired device by device in their order, kind by kind, and each pair must agree in model, parameters and net pieces. The npn13G2 units of one collector net share all their terminals in signoff's netlist, so they are interchangeable there and are paired in order within each collector net (Q1's, Q2's and the dummies').
+
+Each device of the extraction is found in flat.res.ext by its model and terminal names, which give the lower-left corner of its channel. A MOS or rppd device takes the placement entry within 0.25 um of its channel's centre, trying both orientations, and no entry is taken twice. On the CI run of main 0fd8136, whose layout this commit leaves as it was, all 4770 MOS and rppd devices matched an entry within 0.095 um. The placement file names quads, not npn13G2 units, so each unit takes the centre of its emitter from the extraction, with the unit unrotated as the quad leaf places it. That is within 0.45 um of the unit's own centre. A device without a match, two devices on one entry, a device outside the block, a garbled line and a missing file are errors.
+
+Runs
+~~~~
+
+In the run of a whole field every device takes its rise, the kit's MOS and rppd subcircuits as trise and the npn13G2 as dtemp. The bench holds each transducer unit's thermal node at its side's half of the sweep's difference, as the dac bench does, so the swept difference adds to the field's 10 K. The first sweep of the dac bench, lowered by 10 K, gives the composed balance of every code and the DAC weights (dac testbench note). The planner picks the code whose composed balance lies nearest the field's own difference, which is the +10 K reading, and then balances it in closed loop from five points swept up and down. Two points move the clamp by 30 mV each way at the modelled balance and give the follower's gain and the core's output conductance. Three at the clamp level of the first sweep, 0.1 K apart, give the slope. T_bal is the temperature at which the clamp current, moved to the clamp that puts VOUT at VDD/2, is zero. The sweeps up and down must agree within 0.2 mK.
+
+The reference run heats the transducer units alone, each at its own rise, with every other device at ambient, and balances the same code from the same five points. When its reading lies more than 0.5 K from the start, it runs once more from the reading.
+
+The figures are taken over the three fields.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Worst over the fields
+   * - error_k
+     - T_bal with every device heated less T_bal of the reference run, at the +10 K code
+     - the largest absolute value, printed unsigned
+   * - step_k
+     - the largest step between adjacent codes composed from the first sweep
+     - the largest
+   * - dnl_min_lsb
+     - the least DNL composed from the DAC weights of the first sweep
+     - the least
+
+A field under which no code reads the field's own difference within two steps is noted in the log, and the error is measured at the nearest code. A third argument to the bench, a regular expression, heats only the units and the devices whose lines in the prepared netlist match it, where the DAC's nets have lost their xdac\_ prefix and the front end's keep xfront\_. Signoff never passes one. It splits the error by hand.
+
+Results
+~~~~~~~
+
+The figures below come from ``tclsh benches/gradient.tcl benches/gradient.sp dtmon_pa_aging`` run by hand on signoff's netlists and headers of the CI run of main 0fd8136 at each corner. No run reached the end field's reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Field
+     - Code
+     - error_k
+     - step_k
+     - dnl_min_lsb
+   * - tt
+     - line
+     - 852
+     - -18.6 mK
+     - 0.01342 K
+     - -0.0029
+   * - tt
+     - middle
+     - 982
+     - -35.2 mK
+     - 0.01346 K
+     - -0.0070
+   * - slow_hot
+     - line
+     - 759
+     - +3.7 mK
+     - 0.01601 K
+     - -0.0023
+   * - slow_hot
+     - middle
+     - 847
+     - -24.5 mK
+     - 0.01606 K
+     - -0.0065
+   * - fast_cold
+     - line
+     - 943
+     - -26.2 mK
+     - 0.01162 K
+     - -0.0037
+   * - fast_cold
+     - middle
+     - 1023
+     - -39.5 mK
+     - 0.01168 K
+     - -0.0075
+
+The end field, a point over the left end of the hot edge, cannot be measured on this floorplan. The front end sits in the middle of the 1,830 um hot edge, so the source lies about 850 um from Q1 and Q2 and its 1 / r differs little between them. Scaled to put Q1's units 10 K above Q2's, it heats the devices by 107 K to 575 K, the DAC corner nearest the source most, and the first sweep's planner stops at every corner because a current at BLEED no longer moves the clamp. The bench then fails with that message, so none of the three rows has a figure, and all three stay on signoff/pending with the figures above.
+
+Under the middle field at fast_cold, code 1023 balances 1.19 K below the field's own difference in both runs, since the transducers' common rise of 7.6 K lowers the top of the range there. The error in that row is measured at code 1023.
+
+The error is the small remainder of large parts that cancel. Runs at tt with the third argument, made by hand on the same netlist as the bench's runs above, heated the transducer units and one part of the block, with the rest at ambient, and gave the shifts below. The front end's IBIAS diode has no front-end net, so the pattern ``'^\S+ (?!.*xfront_)'`` takes it with the DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Heated besides the units
+     - Pattern
+     - Line field
+     - Middle field
+   * - every device (the bench's own run)
+     - none
+     - -18.6 mK
+     - -35.2 mK
+   * - every device with no front-end net: the DAC and the front end's IBIAS diode
+     - ``'^\S+ (?!.*xfront_)'``
+     - +953.5 mK
+     - +409.9 mK
+   * - every device with a front-end net: the front end without its IBIAS diode
+     - ``'xfront_'``
+     - -1047.4 mK
+     - -457.5 mK
+   * - the front end's IBIAS diode xmbias
+     - ``'(?i)^\S+ vss ibias\S* ibias'``
+     - +187.9 mK
+     - +31.8 mK
+   * - the DAC's IBIAS mirror xmrn
+     - ``'(?i)^\S+ pref\S* ibias'``
+     - -153.3 mK
+     - -73.9 mK
+   * - the DAC's PMOS reference mirror xmrp1, xmrp2 and xmrpout
+     - ``'(?i)^\S+ \S+ pref'``
+     - +0.01 mK
+     - -0.09 mK
+   * - the DAC's reference diode and array units
+     - ``'^\S+ \S+ gdac '``
+     - -0.89 mK
+     - +4.05 mK
+
+Every current of the block is mirrored from IBIAS, and each mirror's output moves with its temperature against the diode's. The front end's mirrors set the pair's current and the offset sink, and the DAC's set the DAC's reference, so a part heated alone moves the reading by up to 1 K, and the whole field leaves tens of millikelvin. The DAC's own mirrors, each within the DAC, add under 5 mK. The pattern runs went on through all three fields and stopped at the end field, as the bench's own runs do.
+
+Second method
+~~~~~~~~~~~~~
+
+The plan compares error_k of the line field with a hand estimate from the mean temperatures of the DAC's reference diode and array and the unit's measured current change per kelvin. In the tt run above, the diode's 528 units average 3.7513 K and the array's 1023 units 3.7470 K under the line field. benches/unit_temperature.sp, run by hand at tt with the kit's .spiceinit beside it, mirrors one sg13_hv_nmos unit (1 um by 86 um) from a diode of the same size at 1.91 nA, the bench's weight of bit 0 at tt. It gave 1.9545 nA with both at 27 C and 1.9916 nA with the unit 1 K warmer, +1.89 % per kelvin. Code 852 lies 852 x 0.01342 K = 11.43 K above code 0, so the estimate is -0.0043 K x 1.89 %/K x 11.43 K = -0.93 mK.
+
+The pattern run that heated only the diode's and the array's units besides the transducers gave -0.89 mK, within 5 % of the estimate and of the same sense. Under the middle field the diode averages 1.0478 K and the array 1.0649 K, so the estimate at code 979 is +0.0171 K x 1.89 %/K x 13.18 K = +4.26 mK against the run's +4.05 mK. The whole line field's error of -18.6 mK is twenty times the estimate, because the estimate leaves out the IBIAS mirrors between the front end and the DAC. That comparison fails, and it stands on signoff/pending as a miss.

@@ -53,14 +53,14 @@ The front end lies on top, so that its Q1 quads along its top edge form the bloc
    * - strip
      - -0.70 to 1827.58
      - 465.11 to 481.51
-   * - front end, its origin at (766.26, 483.54)
-     - 753.16 to 1075.37
-     - 483.51 to 751.96
+   * - front end, its origin at (763.63, 483.54)
+     - 752.13 to 1076.40
+     - 483.51 to 767.71
    * - block
      - -0.70 to 1829.23
-     - -0.32 to 751.96
+     - -0.32 to 767.71
 
-The block is 1829.9 um by 752.3 um, 1.377 mm2, of which the DAC's extent takes 62 % and the front end's 6 %. The output follower stays inside the front-end cell, in its follower NMOS row and the PMOS row of M1a and M1b, between Q2 and Q1, and not beside the DAC as the plan's layout section has it. Moving it would take it out of the front end's cell and netlist.
+The block is 1829.9 um by 768.0 um, 1.405 mm2, of which the DAC's extent takes 60 % and the front end's 7 %. The figures are from the GDS that ``make layout`` builds on the commit that added the gradient bench. The tiler also writes build/pa_aging/dtmon_pa_aging.places, the placement of every device for the gradient bench (gradient testbench note). The output follower stays inside the front-end cell, in its follower NMOS row and the PMOS row of M1a and M1b, between Q2 and Q1, and not beside the DAC as the plan's layout section has it. Moving it would take it out of the front end's cell and netlist.
 
 Wiring
 ------

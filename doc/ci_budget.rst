@@ -93,11 +93,13 @@ The top cell dtmon_pa_aging joins the front end and the DAC (block note). Its dr
    * - dac_step, dac_range, dnl_carry, dac_step_ibias, dac_range_ibias, dac_step_mismatch, goal dac_range_margin
      - the extracted whole block, with the decoder stripped and the core output clamped (dac testbench note)
      - the step and range need the front end and the DAC together, and the clamp lets one dc sweep step through codes and temperatures from one converged point to the next
-   * - gradient rows
-     - not measured yet (signoff/pending)
-     - the bench is not built
+   * - gradient_error, gradient_step, gradient_dnl
+     - the extracted whole block, as the dac bench prepares it with the gate line GDAC merged (gradient testbench note)
+     - the field reaches every device, and the error comes from the parts' mirrors against each other
 
 The dac bench runs on the whole block (dac testbench note). A change of code or temperature inside one dc sweep costs a few Newton iterations once the core output is clamped, where the first form, with a servo on BLEED, fell back to gmin stepping at every change of code. Its 89 runs, 9 nominal and IBIAS runs and 80 mismatch samples, took 49 s and 29 s each in ``signoff sim`` with six runs at a time, about 2,740 s of processor time, so they add about 23 minutes to the spec check on two cores, most of it in the mismatch samples.
+
+The gradient bench runs once a corner and solves two decks for each of the line and middle fields and the first deck of the end field, where it stops (gradient testbench note). Run by hand on one core each, on the netlists of the CI run of main 0fd8136, it took 109 s at tt, 119 s at slow_hot and 105 s at fast_cold, 333 s in all. With two runs at a time that adds about 3 minutes to the spec check on two cores.
 
 Steps measured so far
 ---------------------

@@ -80,7 +80,7 @@ Layout
 
 The cell is 324.3 um by 284.1 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the bias row (tail sinks, bias diode and base sink), the group of M3a and M3b, the two offset-sink rows, the group of M2a and M2b, the group of R_E1 and R_E2, the group of M1a and M1b with the follower's load at the end of its upper row, the follower's NMOS row, and the base-reference row. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
 
-Each matched pair, M1a and M1b, M2a and M2b, M3a and M3b, and R_E1 and R_E2, is a common-centroid group of two rows, A B B A over B A A B. Every column holds one finger (or segment) of each device and every row half of each, so both devices have the same centroid, and with four a device their second moments along and across the rows agree too, which the tiler's test checks on the positions that the tiler writes beside the GDS (dtmon_pa_aging_front.placement, one instance centre a line). The two row ends of each row belong to one device, A in the upper row and B in the lower, so each device has two fingers at a row end, and each row of a mirror group ends in a dummy finger at both sides, of the same size and shorted to the row's supply (layout only, as the quads' dummies are, so they are not in the device table; lvs drops them as shorted devices). The base-reference chains R_XA and R_XB alternate A B B A along their row. A field from the hot edge is steepest and most curved next to Q1, where a group cancels only its linear and quadratic parts, so the follower and the tall base-reference row lie there and the mirror groups below them. With the placement file and the fields of the plan (a source 10 um outside the hot edge, scaled to 10 K between the means of Q1's and Q2's units), the mean temperatures of M1a's and M1b's fingers differ by at most 0.03 K over the three fields (the end source at either end), and those of M2, M3, R_E and the base-reference chains by less than 0.01 K; the two side-by-side devices of the earlier layout differed by up to 7 K in the same reckoning. The bias diode, the tail sinks and the offset sink form no group: under the end source the offset sink's mean lies 1.8 K and the tail's 0.5 K from the bias diode. These are hand calculations from instance centres; the gradient bench is to give the shift of the reading.
+Each matched pair, M1a and M1b, M2a and M2b, M3a and M3b, and R_E1 and R_E2, is a common-centroid group of two rows, A B B A over B A A B. Every column holds one finger (or segment) of each device and every row half of each, so both devices have the same centroid, and with four a device their second moments along and across the rows agree too, which the tiler's test checks on the positions that the tiler writes beside the GDS (dtmon_pa_aging_front.placement, one instance centre a line). The two row ends of each row belong to one device, A in the upper row and B in the lower, so each device has two fingers at a row end, and each row of a mirror group ends in a dummy finger at both sides, of the same size and shorted to the row's supply (layout only, as the quads' dummies are, so they are not in the device table; lvs drops them as shorted devices). The base-reference chains R_XA and R_XB alternate A B B A along their row. A field from the hot edge is steepest and most curved next to Q1, where a group cancels only its linear and quadratic parts, so the follower and the tall base-reference row lie there and the mirror groups below them. With the placement file and the fields of the plan (a source 10 um outside the hot edge, scaled to 10 K between the means of Q1's and Q2's units), the mean temperatures of M1a's and M1b's fingers differ by at most 0.03 K over the three fields (the end source at either end), and those of M2, M3, R_E and the base-reference chains by less than 0.01 K; the two side-by-side devices of the earlier layout differed by up to 7 K in the same reckoning. The bias diode, the tail sinks and the offset sink form no group: under the end source the offset sink's mean lies 1.8 K and the tail's 0.5 K from the bias diode. These are hand calculations from instance centres. The gradient bench gives the shift of the reading on the whole block, and its split runs show that the IBIAS mirrors' temperatures against the bias diode's dominate it (gradient testbench note).
 
 The emitter paths of Q1 and Q2 have the same resistance. The emitter strap of each transducer row leaves at the row's right end onto a metal3 trunk right of the cell, with three via stacks at each end, and reaches the outer end of its chain's rightmost segment in the resistor group, which sits at the right end of its row. The Q1 trunk is 122.0 um long and the Q2 trunk 111.7 um, so the tiler draws the longer one wider (2.19 um against 2.00 um) to give both the same number of squares. In the group the wiring of R_E2 is the mirror image of R_E1's about the axis between its rows: joints within a row run on metal1 at the segments' outer heads, and joints across the rows cross in the gap, one chain on metal1 and the other on metal2, alternating so that each chain has one of each. The chains leave at the outer heads of the leftmost column and meet on the axis, where the one TAIL wire leaves for the tail sinks. The extraction puts every npn13G2 emitter of a net at one point, the place of the label that names the net, so the tiler labels E1 and E2 at the middle of each transducer row's emitter strap; without the labels that point fell on a unit chosen by label order, mid-row for Q1 and the left end for Q2, 26 Ohm apart. In the extracted netlist (signoff pex, parasitics "rc") the wiring from the emitters to R_E is 44.41 Ohm on Q1's side and 44.39 Ohm on Q2's, each chain's three joints 33.1 Ohm, and with the tail wiring, which both sides share, a nodal solution of the extracted resistors with every tail sink drawing its seventh of 2 I_Q gives V(E1) - V(E2) = 0.01 Ohm x I_Q. The layout before the groups had 144.8 Ohm from Q1's emitters to R_E1 against 91.7 Ohm on Q2's side and 51 Ohm more from R_E2 to the tail, 52 Ohm x I_Q in all. A run of the extracted netlist at tt had shown about 4.4 mK of offset per ohm, and the extracted front end's offset at the zero code fell from +0.181 K to +0.034 K, against +0.019 K on the schematic.
 

@@ -205,6 +205,50 @@ proc top::label_ports {names spots} {
     }
 }
 
+# Reads one subcell's placement file: {width height origin places}, with
+# the DAC's header "block WIDTH HEIGHT" giving positions from the cell's
+# lower-left corner, or without it positions in the cell's own coordinates.
+proc top::placed {path} {
+    if {[catch {open $path r} handle]} {
+        draw::fail "cannot read $path, the placement file of a subcell: build it first"
+    }
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header {}
+    if {[lindex $lines 0 0] eq "block"} {
+        set header [lrange [lindex $lines 0] 1 2]
+        set lines [lrange $lines 1 end]
+    }
+    set places {}
+    foreach line $lines {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]]
+                || ![string is double -strict [lindex $line 2]]} {
+            draw::fail "$path holds the line '$line', and a placement is 'NAME X Y'"
+        }
+        lappend places $line
+    }
+    return [list $header $places]
+}
+
+# Writes the whole block's placement file: "block WIDTH HEIGHT", "origin X
+# Y" (the block's lower-left corner in the top cell) and one line an
+# instance, INSTANCE.NAME and its centre from that corner, in um.
+proc top::placement {path box parts} {
+    lassign $box x1 y1 x2 y2
+    set lines [list [format "block %.4f %.4f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]] \
+        [format "origin %.4f %.4f" $x1 $y1]]
+    foreach {instance file dx dy} $parts {
+        foreach place [lindex [placed $file] 1] {
+            lassign $place name x y
+            lappend lines [format "%s.%s %.4f %.4f" $instance $name \
+                [expr {$x + $dx - $x1}] [expr {$y + $dy - $y1}]]
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
 # sizing, schematic and the subcells' pins
 foreach name {PYTHON_EXE FRONT_GDS DAC_GDS} {
     if {![info exists env($name)]} {
@@ -368,7 +412,19 @@ foreach shape $top::shapes {
 }
 puts [format "top: %s %.1f x %.1f um, %.3f mm2; front end at %.3f, %.3f; BLEED wire about %.0f um" \
     $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1) * 1e-6}] $ox $oy $bleed]
+# placement of every device, for the gradient testbench
+# The DAC's file gives positions from the DAC's lower-left corner, and the
+# front end's file positions in the front end's own coordinates.
+set dac_places [file rootname $env(DAC_GDS)].places
+lassign [top::placed $dac_places] dac_header
+if {[llength $dac_header] != 2
+        || abs([lindex $dac_header 0] - ($dx2 - $dx1)) > 0.01
+        || abs([lindex $dac_header 1] - ($dy2 - $dy1)) > 0.01} {
+    draw::fail "$dac_places gives the block '$dac_header', and the DAC's GDS measures [expr {$dx2 - $dx1}] by [expr {$dy2 - $dy1}] um"
+}
 file mkdir [file dirname $env(OUT)]
+top::placement [file rootname $env(OUT)].places [list $x1 $y1 $x2 $y2] \
+    [list xdac $dac_places $dx1 $dy1 xfront [file rootname $env(FRONT_GDS)].placement $ox $oy]
 gds write $env(OUT)
 
 # Magic writes rppd without EXTBlock, which the kit's rules need to see it

@@ -25,6 +25,17 @@ def run(command, cwd=ROOT, env=None, timeout=300):
                           text=True, timeout=timeout)
 
 
+# Runs BODY in tclsh after sourcing SOURCES from benches/ and prints its
+# result; an error goes to stderr with exit status 1.
+def tcl(tmp_path, body, sources):
+    script = tmp_path / "call.tcl"
+    lines = [f"source {ROOT / 'benches' / name}" for name in sources]
+    lines.append(f"if {{[catch {{{body}}} result]}} {{puts stderr $result; exit 1}}")
+    lines.append("puts $result")
+    script.write_text("\n".join(lines) + "\n")
+    return run([tool("tclsh"), str(script)], cwd=tmp_path)
+
+
 @pytest.fixture
 def pdk_root():
     if not (PDK_ROOT / "ihp-sg13g2" / "libs.tech").is_dir():

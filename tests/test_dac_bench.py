@@ -2,18 +2,13 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT, run, tool
+from conftest import CASES, ROOT, run, tcl, tool
 
 BENCHES = ROOT / "benches"
 
 
 def call(tmp_path, body, sources=("compose.tcl",)):
-    script = tmp_path / "call.tcl"
-    lines = [f"source {BENCHES / name}" for name in sources]
-    lines.append(f"if {{[catch {{{body}}} result]}} {{puts stderr $result; exit 1}}")
-    lines.append("puts $result")
-    script.write_text("\n".join(lines) + "\n")
-    return run([tool("tclsh"), str(script)], cwd=tmp_path)
+    return tcl(tmp_path, body, sources)
 
 
 def numbers(text):

@@ -154,3 +154,23 @@ def test_dac_tiler_refuses_a_device_placed_twice_or_not_at_all(tmp_path):
     assert result.returncode != 0
     assert "devices of the schematic without a position: xmu1_2" in result.stderr
     assert not path.exists()
+
+
+def test_origin_line_is_read(tmp_path):
+    path = tmp_path / "origin.places"
+    path.write_text("block 200 100\norigin -0.7 -0.32\nxq1_1 60 95\nxq2_1 60 5\n")
+    result = call(tmp_path, f"lindex [field::read {path}] 3")
+    assert result.returncode == 0, result.stderr
+    assert [float(value) for value in result.stdout.split()] == [-0.7, -0.32]
+    result = call(tmp_path, f"lindex [field::read {placement(tmp_path / 'plain.places', BLOCK)}] 3")
+    assert result.returncode == 0 and [float(value) for value in result.stdout.split()] == [0.0, 0.0]
+
+
+@pytest.mark.parametrize("text", ["block 200 100\norigin 0 0\norigin 1 1\nxq1_1 60 95\n",
+                                  "block 200 100\nxq1_1 60 95\norigin 0 0\n"])
+def test_second_or_late_origin_fails(tmp_path, text):
+    path = tmp_path / "late.places"
+    path.write_text(text)
+    result = command_line(path, "line")
+    assert result.returncode != 0
+    assert "gives an origin after the devices or a second one" in result.stderr

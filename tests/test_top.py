@@ -78,7 +78,7 @@ def test_top_netlister_refuses_a_bad_sizing_file(tmp_path, case, message):
 
 # Two small stand-in cells with every pin that the top tiler reads, written
 # by KLayout: each pin a square of metal under its label, the front end's at
-# heights of their own. A shared leaf cell, a missing label or a metal4 bar
+# heights of their own, and a placement file beside each. A shared leaf cell, a missing label or a metal4 bar
 # across the front end's pins is left to the case.
 STAND_INS = textwrap.dedent("""
     import sys
@@ -98,6 +98,7 @@ STAND_INS = textwrap.dedent("""
         if bar:
             top.shapes(layout.layer(50, 0)).insert(db.DBox(4, 0, 5, 30))
         layout.write(path)
+        return top.dbbox()
 
     folder, drop, leaf_front, leaf_dac, bar = sys.argv[1:6]
     front = [(pin, 30, 10 * index, 5 + 5 * index)
@@ -105,7 +106,11 @@ STAND_INS = textwrap.dedent("""
     dac = [(pin, 30, 10 * index, 10) for index, pin in enumerate(["VDD", "VSS", "IBIAS", "BLEED"])]
     dac += [(f"CODE{bit}", 10, 50 + 3 * bit, 10) for bit in range(10)]
     cell(f"{folder}/front.gds", "dtmon_pa_aging_front", [p for p in front if p[0] != drop], leaf_front, bar)
-    cell(f"{folder}/dac.gds", "dtmon_pa_aging_dac", [p for p in dac if p[0] != drop], leaf_dac, "")
+    box = cell(f"{folder}/dac.gds", "dtmon_pa_aging_dac", [p for p in dac if p[0] != drop], leaf_dac, "")
+    with open(f"{folder}/front.placement", "w") as handle:
+        handle.write("xq1_1 2.0 3.0\\n")
+    with open(f"{folder}/dac.places", "w") as handle:
+        handle.write(f"block {box.width():.4f} {box.height():.4f}\\nxmref1 1.0 1.5\\n")
 """)
 
 
@@ -132,6 +137,47 @@ def test_top_layout_joins_stand_in_cells(tmp_path, pdk_root):
     assert result.returncode == 0, result.stderr[-2000:]
     assert output.stat().st_size > 0
     assert "top: dtmon_pa_aging" in result.stdout
+
+
+# By hand: the front end's entry moves by the place of the front end that
+# the log prints, and both move by the block's lower-left corner. The DAC's
+# entry is already from the DAC's corner, which the tiler leaves at the
+# block's lower-left x and at y = 0.
+def test_top_placement_moves_each_part_by_its_place(tmp_path, pdk_root):
+    front, dac = stand_ins(tmp_path)
+    result, output = top_layout(tmp_path, front, dac, pdk_root)
+    assert result.returncode == 0, result.stderr[-2000:]
+    lines = (tmp_path / "top.places").read_text().splitlines()
+    width, height = map(float, lines[0].split()[1:])
+    x1, y1 = map(float, lines[1].split()[1:])
+    assert lines[0].startswith("block ") and lines[1].startswith("origin ")
+    places = {words[0]: (float(words[1]), float(words[2])) for words in map(str.split, lines[2:])}
+    assert sorted(places) == ["xdac.xmref1", "xfront.xq1_1"]
+    fx, fy = map(float, re.search(r"front end at (\S+), (\S+);", result.stdout).groups())
+    assert places["xfront.xq1_1"] == pytest.approx((2.0 + fx - x1, 3.0 + fy - y1), abs=1e-4)
+    assert 0 < places["xdac.xmref1"][0] < width and 0 < places["xdac.xmref1"][1] < height
+    top_width, top_height = map(float, re.search(r"top: dtmon_pa_aging (\S+) x (\S+) um", result.stdout).groups())
+    assert (width, height) == pytest.approx((top_width, top_height), abs=0.06)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "the placement file of a subcell"),
+    ("garbled", "and a placement is 'NAME X Y'"),
+    ("resized", "and the DAC's GDS measures"),
+])
+def test_top_layout_refuses_a_bad_placement_file(tmp_path, pdk_root, damage, message):
+    front, dac = stand_ins(tmp_path)
+    places = tmp_path / "dac.places"
+    if damage == "missing":
+        places.unlink()
+    elif damage == "garbled":
+        places.write_text(places.read_text() + "xmref2 1.0\n")
+    else:
+        places.write_text("block 1.0 1.0\nxmref1 0.5 0.5\n")
+    result, output = top_layout(tmp_path, front, dac, pdk_root)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "top.places").exists() and not output.exists()
 
 
 def test_top_layout_fails_on_subcell_metal_in_its_way(tmp_path, pdk_root):
