@@ -99,7 +99,7 @@ The top cell dtmon_pa_aging joins the front end and the DAC (block note). Its dr
 
 The dac bench runs on the whole block (dac testbench note). A change of code or temperature inside one dc sweep costs a few Newton iterations once the core output is clamped, where the first form, with a servo on BLEED, fell back to gmin stepping at every change of code. Its 89 runs, 9 nominal and IBIAS runs and 80 mismatch samples, took 49 s and 29 s each in ``signoff sim`` with six runs at a time, about 2,740 s of processor time, so they add about 23 minutes to the spec check on two cores, most of it in the mismatch samples.
 
-The gradient bench runs once a corner and solves two decks for each of the line and middle fields and the first deck of the end field, where it stops (gradient testbench note). Run by hand on one core each, on the netlists of the CI run of main 0fd8136, it took 109 s at tt, 119 s at slow_hot and 105 s at fast_cold, 333 s in all. With two runs at a time that adds about 3 minutes to the spec check on two cores.
+The gradient bench runs once a corner and solves two decks for each of the line and middle fields and the first deck of the end field, where it stops (gradient testbench note). Run by hand on one core each, on the netlists of the CI run of main 0fd8136, it took 109 s at tt, 119 s at slow_hot and 105 s at fast_cold, 333 s in all. In the signoff run of ``.ci/run`` on the commit that added it, its three runs took 291 s of the spec check's processor time, about 2.5 minutes of the check's wall time on two cores.
 
 Steps measured so far
 ---------------------
@@ -162,7 +162,43 @@ The spec check's processor time in that run divided among the benches as below, 
      - 105 s
      - 3 %
 
-On the commit that added the dac bench the pa_aging run was over the plan's 25 minutes by about 20, and the whole of CI was within the 60-minute limit by about 11. The dac bench's 80 mismatch samples are the largest single part. The lna_bias run and the gradient bench do not fit in what is left as things stand, so the next issue that adds them has to find the time first, for instance in a cheaper first sweep of the dac bench's mismatch runs or fewer points a run of the dc bench's samples. .ci/run prints the wall time of each of its steps, and those lines are the figures to compare with this table in later runs.
+The commit that added the gradient bench took 51 minutes 3 seconds in the same way and ended in SIGNOFF OPEN, with pytest at 235 s, the spec check at 2,199 s and the four faults at 590 s. The spec check took about as long as on the commit before it, 2,197 s, although the gradient bench added 291 s of processor time, so the spread between runs on this machine is as large as the bench. The same sums over its runs came to 3,936 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Measured on
+     - Runs
+     - Time
+     - Share of the spec check
+   * - dac
+     - the whole block
+     - 89
+     - 1,737 s
+     - 44 %
+   * - dc
+     - the front end
+     - 129
+     - 1,239 s
+     - 31 %
+   * - dnl
+     - the DAC
+     - 43
+     - 564 s
+     - 14 %
+   * - gradient
+     - the whole block
+     - 3
+     - 291 s
+     - 7 %
+   * - ac, noise, startup, supply_step
+     - the front end
+     - 12
+     - 105 s
+     - 3 %
+
+On the commit that added the dac bench the pa_aging run was over the plan's 25 minutes by about 20, and the whole of CI was within the 60-minute limit by about 11. The dac bench's 80 mismatch samples are the largest single part. With the gradient bench in, CI was within the limit by about 9 minutes. The lna_bias run does not fit in what is left as things stand, so the issue that adds it has to find the time first, for instance in a cheaper first sweep of the dac bench's mismatch runs or fewer points a run of the dc bench's samples. .ci/run prints the wall time of each of its steps, and those lines are the figures to compare with this table in later runs.
 
 Thermal transconductance
 ------------------------
