@@ -1,12 +1,18 @@
 source [file join [file dirname [file normalize [info script]]] run.tcl]
 source [file join [file dirname [file normalize [info script]]] probes.tcl]
 source [file join [file dirname [file normalize [info script]]] dac_plan.tcl]
+source [file join [file dirname [file normalize [info script]]] prepared.tcl]
 
 namespace eval dac {
     variable slots 48
     variable curve_low -5
     variable curve_high 21
     variable test_at {-5 8 21}
+
+    # A mismatch run, which balances no code in closed loop, takes its curve
+    # every 2 K. On four samples at slow_hot and fast_cold that moved the
+    # composed step by at most 1.3 uK and the carry DNL by 4e-5 LSB.
+    variable sample_step 2
     variable test_currents {-1.2e-6 -6e-7 2e-8 6e-7 1.2e-6}
     variable calibration 0.03
     variable reach 0.05
@@ -42,21 +48,38 @@ proc dac::netlist {text cell {sample 0}} {
     return [list $text $gates $probes]
 }
 
-# The first sweep, at code 511: the curve, and at three of its temperatures
-# points with test currents at BLEED and one with the clamp raised, which
-# give the clamp's response to BLEED and the core's output conductance. A
-# first point with the clamp lowered joins the raised ones in the
+# The units and the netlist of dac::netlist as a dict {units text gates
+# probes}, from the signoff run's prepared netlists when another run of
+# BENCH has made them from the same netlist with the same options.
+proc dac::prepare {path folder cell sample bench form} {
+    set options [dict create cell $cell gdac [expr {$sample ? "merged" : "kept"}] decoder stripped]
+    set key [prepared::key $path $bench $form $options {dac.tcl probes.tcl units.tcl prepared.tcl}]
+    return [prepared::get [prepared::folder $folder] $key {
+        set units [units::find $path $cell xdut]
+        lassign [dac::netlist [run::slurp $path] $cell $sample] text gates probes
+        dict create units $units text $text gates $gates probes $probes
+    }]
+}
+
+# The first sweep, at code 511: the curve every STEP kelvin, and at three
+# of its temperatures points with test currents at BLEED and one with the
+# clamp raised, which give the clamp's response to BLEED and the core's
+# output conductance. Each test temperature moves up to the curve's next
+# point. A first point with the clamp lowered joins the raised ones in the
 # follower's calibration.
-proc dac::first {} {
+proc dac::first {{step 1}} {
     variable curve_low
     variable curve_high
     variable test_at
     variable test_currents
     variable calibration
+    set tested [lmap dt $test_at {
+        expr {$curve_low + int(ceil(double($dt - $curve_low) / $step)) * $step}
+    }]
     set points [list [dict create role calibration dt $curve_low out -$calibration code 511 test 0]]
-    for {set dt $curve_low} {$dt <= $curve_high} {incr dt} {
+    for {set dt $curve_low} {$dt <= $curve_high} {incr dt $step} {
         lappend points [dict create role curve dt $dt out 0 code 511 test 0]
-        if {$dt in $test_at} {
+        if {$dt in $tested} {
             foreach current $test_currents {
                 lappend points [dict create role test dt $dt out 0 code 511 test $current]
             }
@@ -256,10 +279,10 @@ proc dac::main {arguments} {
     set sample [run::sample [run::slurp $env(SIGNOFF_HEADER)]]
 
     if {[catch {
-        set units [units::find $env(SIGNOFF_NETLIST) $cell xdut]
-        lassign [netlist [run::slurp $env(SIGNOFF_NETLIST)] $cell $sample] text gates probes
+        set prepared [prepare $env(SIGNOFF_NETLIST) $folder $cell $sample dac $form]
+        dict with prepared {}
         lassign [probes::extent $gates] segments binary
-        set points [first]
+        set points [first [expr {$sample ? $dac::sample_step : 1}]]
         run::spill [file join $folder dac_block.spice] "$text\n"
         run::spill [file join $folder dac_elements.sp] "* written by benches/dac.tcl\n[elements $gates $units $binary]\n"
         run::spill [file join $folder dac_sweep_1.sp] "* written by benches/dac.tcl\n[sweep_lines $points $probes $binary]\n"

@@ -3,6 +3,9 @@
 .include bench_run.sp
 .include search.sp
 
+* A mismatch sample measures no VCE figure, so its points skip the read.
+let point_vce_wanted = (mismatch_sample eq 0)
+
 * figure settings
 let dc_span = 10
 let dc_common = 1

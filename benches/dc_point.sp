@@ -24,12 +24,14 @@ let point_idd = -i(vdd)
 
 * largest VCE of any unit
 * VCE is taken from the device's own junction voltages, which differ from its terminal voltages by the drop on its series resistances, well under a millivolt here. @$unit[vbe] would read [vbe] as an index into the list unit, so the brackets come from a variable.
+if point_vce_wanted
 set vbe_key = "[vbe]"
 set vbc_key = "[vbc]"
 foreach unit $q1_units $q2_units
 let point_unit_vce = @$unit$vbe_key - @$unit$vbc_key
 if point_unit_vce gt point_vce
 let point_vce = point_unit_vce
+end
 end
 end
 destroy all

@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] run.tcl]
 source [file join [file dirname [file normalize [info script]]] probes.tcl]
 source [file join [file dirname [file normalize [info script]]] weights.tcl]
+source [file join [file dirname [file normalize [info script]]] prepared.tcl]
 
 lassign $argv deck cell
 foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -14,20 +15,30 @@ foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
 # wire resistance a fast_cold sample took 118 s against 36 s merged, nearly
 # all of it in KLU's factorisations, and the nominal corners measure what
 # the line's resistance does to the weights.
-if {[info exists env(SIGNOFF_HEADER)] && [file readable $env(SIGNOFF_HEADER)]
-        && [run::sample [run::slurp $env(SIGNOFF_HEADER)]]} {
+set sample [expr {[info exists env(SIGNOFF_HEADER)] && [file readable $env(SIGNOFF_HEADER)]
+    && [run::sample [run::slurp $env(SIGNOFF_HEADER)]]}]
+if {$sample} {
     set kept {^(bleed|dump|pref|ibias|d[0-9]+|db[0-9]+)$}
 } else {
     set kept {^(gdac|bleed|dump|pref|ibias|d[0-9]+|db[0-9]+)$}
 }
+
 # The short form weighs the segments at one code, so it drops the decoder
 # and ties the switch gates for code 511. The long form steps the code, so
-# it keeps the decoder.
-set netlist [probes::reduce [run::slurp $env(SIGNOFF_NETLIST)] $kept]
-if {[file tail [lindex $argv 0]] ne "dnl_long.sp" && [catch {probes::strip $netlist 511} netlist]} {
-    run::fail $netlist
-}
-if {[catch {probes::insert $netlist $cell} result]} {
+# it keeps the decoder. Each preparation is made once a signoff run.
+set long [expr {[file tail [lindex $argv 0]] eq "dnl_long.sp"}]
+set options [dict create cell $cell gdac [expr {$sample ? "merged" : "kept"}] decoder [expr {$long ? "kept" : "stripped"}]]
+if {[catch {
+    set key [prepared::key $env(SIGNOFF_NETLIST) dnl [expr {$long ? "long" : "short"}] $options \
+        {dnl.tcl probes.tcl prepared.tcl}]
+    set result [prepared::get [prepared::folder $env(SIGNOFF_DIR)] $key {
+        set netlist [probes::reduce [run::slurp $env(SIGNOFF_NETLIST)] $kept]
+        if {!$long} {
+            set netlist [probes::strip $netlist 511]
+        }
+        probes::insert $netlist $cell
+    }]
+} result]} {
     run::fail $result
 }
 lassign $result text probes

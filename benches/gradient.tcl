@@ -295,10 +295,11 @@ proc gradient::main {arguments} {
     set places [file normalize [file join $run::benches .. build [regsub {^dtmon_} $cell {}] $cell.places]]
     if {[catch {
         lassign [centres::find $netlist [file join $extraction flat.spice] [file join $extraction flat.res.ext] $places] width height centres
-        lassign [units::find $netlist $cell xdut] q1_units q2_units
+        set prepared [dac::prepare $netlist $folder $cell 1 gradient short]
+        dict with prepared {}
+        lassign $units q1_units q2_units
         set q1 [unit_names $q1_units]
         set q2 [unit_names $q2_units]
-        lassign [dac::netlist [run::slurp $netlist] $cell 1] text gates probes
         lassign [probes::extent $gates] segments binary
     } message]} {
         run::fail $message

@@ -7,3 +7,7 @@ let balance_vtol = 1e-6
 let balance_ttol = 1e-6
 let sens_step = 0.005
 let ops = 0
+
+* Every point reads the largest unit VCE unless a bench clears this. The read
+* took 28 % of the time of a dc mismatch run.
+let point_vce_wanted = 1

@@ -200,6 +200,89 @@ The commit that added the gradient bench took 51 minutes 3 seconds in the same w
 
 On the commit that added the dac bench the pa_aging run was over the plan's 25 minutes by about 20, and the whole of CI was within the 60-minute limit by about 11. The dac bench's 80 mismatch samples are the largest single part. With the gradient bench in, CI was within the limit by about 9 minutes. The lna_bias run does not fit in what is left as things stand, so the issue that adds it has to find the time first, for instance in a cheaper first sweep of the dac bench's mismatch runs or fewer points a run of the dc bench's samples. .ci/run prints the wall time of each of its steps, and those lines are the figures to compare with this table in later runs.
 
+Profile of the benches
+----------------------
+
+Each run below was taken from the signoff run of ``.ci/run`` on the commit that added the gradient bench. The Tcl before the deck is the mean over the bench's runs in that signoff run, from the times at which each run folder's header, composed deck, ngspice log and command log were written, with two runs at a time. The rest comes from running the composed deck again by hand on one idle core, once whole, once with its control section cut to nothing (reading the netlist) and once cut to one ``op`` with ``rusage`` (the first operating point and its Newton iterations). Further points are the whole run less the other two, and they hold the control script's own work, such as the dac planner. The Tcl after the deck took under 0.1 s in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Tcl before the deck
+     - Reading the netlist
+     - First operating point (iterations)
+     - Further points
+   * - dc, tt
+     - 0.0 s
+     - 0.26 s
+     - 0.09 s (65)
+     - 13.6 s, 63 points
+   * - dc, sample 1 at fast_cold
+     - 0.0 s
+     - 0.29 s
+     - 0.10 s (80)
+     - 10.6 s, 31 points
+   * - dnl, tt
+     - 6.4 s
+     - 3.4 s
+     - 1.4 s (53)
+     - 1.8 s, the probe currents echoed one by one
+   * - dnl, sample 1 at fast_cold
+     - 6.0 s
+     - 3.6 s
+     - 0.6 s (51)
+     - 1.7 s, the same
+   * - dac, tt
+     - 3.4 s
+     - 4.0 s
+     - 4.9 s (189)
+     - 28.1 s, 69 points with the gate line's mesh, and the planner
+   * - dac, sample 1 at fast_cold, IBIAS 2.2 uA
+     - 3.3 s
+     - 3.8 s
+     - 1.2 s (85)
+     - 5.4 s, 45 points, and the planner's 1.4 s
+   * - gradient, tt, run of the whole line field
+     - 5.0 s for the whole bench
+     - 3.6 s
+     - 1.2 s (99)
+     - 17.0 s, 55 points, and the planner
+   * - gradient, tt, reference run of the line field
+     - none
+     - 3.8 s
+     - 2.3 s (184)
+     - 5.3 s, 9 points
+
+In the dc bench's mismatch runs, the read of every unit's VCE after each point took 28 % of the run (6.36 s against 4.57 s without it on the tt sample) and the 192 alter commands of each point another 15 %, although a mismatch run measures no VCE figure. In the dac and dnl samples the netlist's preparation in Tcl is a quarter to a half of the run. The first operating point is a small part of every run but the nominal dac runs, so a warm start from the nominal solution would save at most about 1 s of a dac sample and 0.1 s of a dc sample, and it was not built.
+
+Measures
+--------
+
+The CI-cost issue asks for the pa_aging signoff run within 25 minutes on two cores. Three measures are in, each leaving every figure of the runs it touches as it was or within the step's scatter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measure
+     - Runs it touches
+     - Saving, measured by hand on one core
+     - Change of the figures
+   * - The dc bench's mismatch runs skip the VCE read of each point.
+     - 120 dc samples and the 40 of the m1b_wide fault
+     - 6.36 s to 4.81 s on the tt sample
+     - none, the printed figures are the same
+   * - Prepared netlists. Each preparation is made once a signoff run and read by every later run that asks for it.
+     - the dac, dnl and gradient runs but the first of each preparation
+     - 16.5 s to 13.7 s for a dac sample, 13.3 s to 6.8 s for a dnl sample
+     - none, the written netlists are byte for byte the same
+   * - The dac bench's mismatch runs take the first sweep's curve every 2 K, with the tests at -5 K, 9 K and 21 K, in 33 points instead of 46.
+     - 80 dac samples
+     - 13 points, about 1.6 s a run
+     - at most 1.3 uK on the step and 4e-5 LSB on the carry DNL in four samples at slow_hot and fast_cold
+
+A prepared netlist lies in build/signoff/pa_aging/prepared (or a fault run's own folder), named by its key, the sha256 of the extracted netlist's bytes, the bench, the form, the options (the cell, whether GDAC is kept or merged and whether the decoder is stripped) and the text of the scripts that prepare it. Its first line gives the key, the length and the sha256 of the body. A file whose line does not match its body is deleted and made again, never read, and a new file is written under a temporary name and renamed into place, so that two runs that start together both read the whole file. The nominal runs of the dac bench keep the gate line and the samples merge it, so they are two preparations, and the gradient bench's is a third.
+
 Thermal transconductance
 ------------------------
 

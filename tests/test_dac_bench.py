@@ -483,3 +483,16 @@ def test_steps_refuse_a_missing_composed_code_and_lone_codes(tmp_path):
     assert result.returncode != 0 and "code 1 has no composed balance" in result.stderr
     result = call(tmp_path, "dac::steps {0 0.0 2 0.03} {0 0.0 1 0.015 2 0.03} 2e-4", sources=("dac.tcl",))
     assert result.returncode != 0 and "no two closed-loop codes" in result.stderr
+
+
+# first sweep of a mismatch run
+
+def test_first_sweep_every_two_kelvin_keeps_its_ends_and_tests(tmp_path):
+    result = call(tmp_path, "lmap step {1 2} {set points [dac::first $step]; list [llength $points] "
+                            "[lmap p $points {if {[dict get $p role] eq {curve}} {dict get $p dt} else continue}] "
+                            "[lsort -unique -integer [lmap p $points {if {[dict get $p role] eq {test}} {dict get $p dt} else continue}]]}",
+                  sources=("dac.tcl",))
+    assert result.returncode == 0, result.stderr
+    full, short = re.findall(r"\{(\d+) \{([^}]*)\} \{([^}]*)\}\}", result.stdout)
+    assert int(full[0]) == 46 and full[1].split() == [str(t) for t in range(-5, 22)] and full[2] == "-5 8 21"
+    assert int(short[0]) == 33 and short[1].split() == [str(t) for t in range(-5, 22, 2)] and short[2] == "-5 9 21"

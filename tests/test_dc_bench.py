@@ -243,9 +243,17 @@ def test_unit_lists_reach_every_unit_of_the_core_on_its_own_side(core):
 def test_point_takes_the_greatest_unit_vce_in_either_order(tmp_path, kit, first, second):
     lines = [(CASES / "two_units.sp").read_text()] + control(
         f"set q1_units = ( q.x{first}.qnpn13g2 )", f"set q2_units = ( q.x{second}.qnpn13g2 )",
-        "let ops = 0", *point(0, 0), 'echo "vce = $&point_vce"')
+        "let ops = 0", "let point_vce_wanted = 1", *point(0, 0), 'echo "vce = $&point_vce"')
     result = simulate(tmp_path, kit, lines)
     assert abs(result.value("vce") - 1.4) < 0.005
+
+
+def test_point_of_a_mismatch_run_reads_no_vce(tmp_path, kit):
+    lines = [(CASES / "two_units.sp").read_text()] + control(
+        "set q1_units = ( q.xhigh.qnpn13g2 )", "set q2_units = ( q.xlow.qnpn13g2 )",
+        "let ops = 0", "let point_vce_wanted = 0", *point(0, 0), 'echo "vce = $&point_vce"')
+    result = simulate(tmp_path, kit, lines)
+    assert result.value("vce") == 0
 
 
 # ngspice in batch mode fails a deck that runs no analysis, so these control-only decks run one op first.
