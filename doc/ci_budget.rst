@@ -281,7 +281,7 @@ The CI-cost issue asks for the pa_aging signoff run within 25 minutes on two cor
      - 13 points, about 1.6 s a run
      - at most 1.3 uK on the step and 4e-5 LSB on the carry DNL in four samples at slow_hot and fast_cold
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone of the commit with these measures, with an empty HOME, took 41 minutes 26 seconds and ended in SIGNOFF OPEN, against 51 minutes 3 seconds on the commit before. The spec check fell from 2,199 s to 1,737 s and the faults from 590 s to 487 s, so the pa_aging signoff run took about 37 minutes, still 12 over the plan's 25. Between the two runs dac_step_mismatch moved from 0.0193415 K to 0.0193427 K, as the shorter first sweep predicts. Rows that no measure touches, such as bandwidth (10.761 kHz and 10.778 kHz), moved by as much, which is the spread between two extractions of the same layout.
+``taskset -c 0,1 bash .ci/run`` on a clean clone of the commit with these measures, with an empty HOME, took 41 minutes 26 seconds and ended in SIGNOFF OPEN, against 51 minutes 3 seconds on the commit before. The spec check fell from 2,199 s to 1,737 s and the faults from 590 s to 487 s, so the pa_aging signoff run took about 37 minutes, still 12 over the plan's 25. Between the two runs dac_step_mismatch moved from 0.0193415 K to 0.0193427 K, as the shorter first sweep predicts. Rows that no measure touches moved too, bandwidth from 10.761 kHz to 10.778 kHz, which is the spread between two extractions of the same layout.
 
 A prepared netlist lies in build/signoff/pa_aging/prepared (or a fault run's own folder), named by its key, the sha256 of the extracted netlist's bytes, the bench, the form, the options (the cell, whether GDAC is kept or merged and whether the decoder is stripped) and the text of the scripts that prepare it. Its first line gives the key, the length and the sha256 of the body. A file whose line does not match its body is deleted and made again, never read, and a new file is written under a temporary name and renamed into place, so that two runs that start together both read the whole file. The nominal runs of the dac bench keep the gate line and the samples merge it, so they are two preparations, and the gradient bench's is a third.
 

@@ -6,7 +6,7 @@ BENCHES = ROOT / "benches"
 CENTRES = BENCHES / "centres.tcl"
 NETLIST = CASES / "gradient_cells.spice"
 LAYOUT = CASES / "gradient_flat.spice"
-EXTRACTION = CASES / "gradient_flat.res.ext"
+EXTRACTION = CASES / "gradient_extraction.txt"
 PLACES = CASES / "gradient.places"
 
 # By hand: the extraction puts X0's channel corner at (10, 10) um, so its
