@@ -9,10 +9,13 @@ namespace eval dac {
     variable curve_high 21
     variable test_at {-5 8 21}
 
-    # A mismatch run, which balances no code in closed loop, takes its curve
-    # every 2 K. On four samples at slow_hot and fast_cold that moved the
-    # composed step by at most 1.3 uK and the carry DNL by 4e-5 LSB.
-    variable sample_step 2
+    # The curve is taken every 2 K. On four mismatch samples at slow_hot and
+    # fast_cold that moved the composed step by at most 1.3 uK and the carry
+    # DNL by 4e-5 LSB against a curve every 1 K, and in the nominal runs at
+    # tt, fast_cold and slow_hot with IBIAS 1.8 uA it left the closed-loop
+    # step, range and supply current as they were and moved the carry DNL
+    # by at most 3e-6 LSB.
+    variable curve_step 2
     variable test_currents {-1.2e-6 -6e-7 2e-8 6e-7 1.2e-6}
     variable calibration 0.03
     variable reach 0.05
@@ -282,7 +285,7 @@ proc dac::main {arguments} {
         set prepared [prepare $env(SIGNOFF_NETLIST) $folder $cell $sample dac $form]
         dict with prepared {}
         lassign [probes::extent $gates] segments binary
-        set points [first [expr {$sample ? $dac::sample_step : 1}]]
+        set points [first $dac::curve_step]
         run::spill [file join $folder dac_block.spice] "$text\n"
         run::spill [file join $folder dac_elements.sp] "* written by benches/dac.tcl\n[elements $gates $units $binary]\n"
         run::spill [file join $folder dac_sweep_1.sp] "* written by benches/dac.tcl\n[sweep_lines $points $probes $binary]\n"

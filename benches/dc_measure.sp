@@ -1,7 +1,20 @@
 * dc figures of the front end, shared by the short and the long form
+
 .include pa_aging_units.sp
 .include bench_run.sp
 .include search.sp
+
+* A mismatch run solves with KLU, which took one at fast_cold from 10.8 s
+* to 4.8 s against the sparse solver. At KLU's default pivot threshold the
+* first point of one sample of 120 failed every fallback, and a threshold
+* of 1e-2 cured it. The nominal and IBIAS runs keep the sparse solver,
+* since under KLU at either threshold a point of one of the slow_hot runs
+* failed every fallback. The noise bench fails under KLU and the ac
+* bench's bandwidth moves by 0.5 %, so the front end's circuit keeps the
+* sparse solver for the other benches.
+if mismatch_sample ne 0
+option klu pivrel=1e-2
+end
 
 * A mismatch sample measures no VCE figure, so its points skip the read.
 let point_vce_wanted = (mismatch_sample eq 0)

@@ -2,6 +2,7 @@ source [file join [file dirname [file normalize [info script]]] run.tcl]
 source [file join [file dirname [file normalize [info script]]] probes.tcl]
 source [file join [file dirname [file normalize [info script]]] weights.tcl]
 source [file join [file dirname [file normalize [info script]]] prepared.tcl]
+source [file join [file dirname [file normalize [info script]]] raw.tcl]
 
 lassign $argv deck cell
 foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -45,42 +46,20 @@ lassign $result text probes
 set probed [file join $env(SIGNOFF_DIR) dac_probed.spice]
 run::spill $probed "$text\n"
 
-# The probe currents go to a file of their own, because ngspice's warnings
-# on stderr can land inside a line of its output.
-set currents_path [file join $env(SIGNOFF_DIR) probe_currents.txt]
 set carries [file join $env(SIGNOFF_DIR) carry_currents.txt]
+set currents_path [file join $env(SIGNOFF_DIR) dnl_op.raw]
 file delete $currents_path $carries
-set lines {}
-set redirect >
-foreach probe $probes {
-    lassign $probe source group side
-    lappend lines "let probe = i(v.xdut.$source)" "echo \"$group $side \$&probe\" $redirect [file tail $currents_path]"
-    set redirect >>
-}
-run::spill [file join $env(SIGNOFF_DIR) dnl_probes.sp] "[join $lines \n]\n"
 
 set output [run::deck $argv [dict create netlist $probed units 0]]
 
 # weights, each the sum of its two switch currents
-if {![file readable $currents_path]} {
-    run::fail "the deck wrote no probe currents"
+if {[catch {raw::read $currents_path} vectors]} {
+    run::fail "the deck wrote no operating point: $vectors"
 }
-set printed [run::slurp $currents_path]
-set currents [dict create]
-set bleed 0.0
-foreach probe $probes {
-    lassign $probe source group side
-    if {![regexp -line "^$group $side (\\S+)\$" $printed -> current] || ![string is double -strict $current]} {
-        run::fail "the deck wrote no current for the $side switch of $group"
-    }
-    if {![dict exists $currents $group]} {
-        dict set currents $group 0.0
-    }
-    dict set currents $group [expr {[dict get $currents $group] + abs($current)}]
-    if {$side eq "bleed"} {
-        set bleed [expr {$bleed + abs($current)}]
-    }
+if {[catch {probes::currents $vectors $probes} result]} {
+    run::fail $result
 }
+lassign $result currents bleed
 set measured [run::echoed $output "code 511 bleed"]
 if {abs($bleed - $measured) > 1e-3 * abs($measured)} {
     run::fail "the BLEED switches carry [format %.6g $bleed] A in all, and BLEED [format %.6g $measured] A"

@@ -12,4 +12,8 @@ let dnl_bleed = -i(ebleed)
 echo "dnl: code 511 bleed $&dnl_bleed"
 let dnl_supply = 1e6 * (-i(vdd) - bench_supply)
 echo "dnl: code 511 supply_ua $&dnl_supply"
-.include dnl_probes.sp
+
+* The whole operating point goes to a raw file, from which the bench takes
+* every probe current. Echoing them one by one took 1.6 s a run.
+set filetype = ascii
+write dnl_op.raw

@@ -67,7 +67,7 @@ proc gradient::heat {text rises {only ""}} {
 # The dac bench's first sweep with the temperature difference lowered by
 # the field's own, so that the curve covers the same readings.
 proc gradient::first {offset} {
-    return [lmap point [dac::first] {
+    return [lmap point [dac::first $dac::curve_step] {
         dict set point dt [expr {[dict get $point dt] - $offset}]
     }]
 }

@@ -266,3 +266,29 @@ proc probes::root {parent key} {
     }
     return $key
 }
+
+# Weights from an operating point's VECTORS, a dict of vector name and
+# values as raw::read returns it, each weight the sum of its two switch
+# currents. Returns {WEIGHTS BLEED}, a dict of group and current and the
+# sum of the BLEED switches' currents.
+proc probes::currents {vectors probes} {
+    set currents [dict create]
+    set bleed 0.0
+    foreach probe $probes {
+        lassign $probe source group side
+        set name [string tolower "i(v.xdut.$source)"]
+        if {![dict exists $vectors $name] || [llength [dict get $vectors $name]] != 1
+                || ![string is double -strict [dict get $vectors $name]]} {
+            error "the deck wrote no current for the $side switch of $group"
+        }
+        set current [dict get $vectors $name]
+        if {![dict exists $currents $group]} {
+            dict set currents $group 0.0
+        }
+        dict set currents $group [expr {[dict get $currents $group] + abs($current)}]
+        if {$side eq "bleed"} {
+            set bleed [expr {$bleed + abs($current)}]
+        }
+    }
+    return [list $currents $bleed]
+}

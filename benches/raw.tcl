@@ -35,9 +35,16 @@ proc raw::read {path} {
             || $variables < 1 || $points < 1} {
         error "raw: '$path' gives $variables variables and $points points"
     }
-    if {![regexp {\nVariables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> listed values]} {
+    # The sections are found by string search. A regular expression over the
+    # whole text took 0.8 s on the first sweep of a dac sample.
+    set listed_at [string first "\nVariables:" $text]
+    set values_at [string first "\nValues:" $text [expr {$listed_at + 1}]]
+    if {$listed_at < 0 || $values_at < 0
+            || ![regexp {^[ \t\r]*\n(.*)$} [string range $text [expr {$listed_at + 11}] [expr {$values_at - 1}]] -> listed]
+            || ![regexp -indices {^[ \t\r]*\n} [string range $text [expr {$values_at + 8}] end] blank]} {
         error "raw: '$path' has no Variables and Values sections"
     }
+    set values [string range $text [expr {$values_at + 8 + [lindex $blank 1] + 1}] end]
 
     set names {}
     foreach line [split [string trim $listed] \n] {

@@ -160,6 +160,9 @@ def test_raw_file_from_ngspice(tmp_path):
     (lambda text: text.replace("Flags: real", "Flags: complex"), "only real data"),
     (lambda text: text.replace("No. Points:", "No. Pints:"), "No. Points"),
     (lambda text: re.sub(r"(?m)^\t1\.5\S*", "\tnan?", text), "not a number"),
+    (lambda text: text.replace("Values:", "Valves:"), "no Variables and Values sections"),
+    (lambda text: re.sub(r"(?m)^Variables:", "Variables: 3", text), "no Variables and Values sections"),
+    (lambda text: text.replace("Values:", "Values: 0"), "no Variables and Values sections"),
 ])
 def test_raw_file_damaged_is_refused(tmp_path, damage, message):
     path = written_raw(tmp_path)

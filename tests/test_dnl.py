@@ -327,3 +327,32 @@ def test_strip_fails_on_a_missing_netlist(tmp_path):
               f"if {{[catch {{probes::strip [read [open {{{tmp_path / 'none.spice'}}}]] 5}} result]}} {{puts stderr $result; exit 1}}\n")
     result = subprocess.run([tool("tclsh")], input=script, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
+
+
+def currents(vectors):
+    probes = "{vp1 s1 bleed} {vp2 s1 dump} {vp3 b0 bleed}"
+    script = (f"source {{{PROBES}}}\n"
+              f"if {{[catch {{probes::currents {{{vectors}}} {{{probes}}}}} result]}} {{puts stderr $result; exit 1}}\n"
+              "puts $result\n")
+    return subprocess.run([tool("tclsh")], input=script, capture_output=True, text=True, timeout=60)
+
+
+def test_probe_currents_sum_both_switches_of_a_weight():
+    result = currents("i(v.xdut.vp1) -3e-9 i(v.xdut.vp2) 1e-9 i(v.xdut.vp3) 2e-9 v(bleed) 1.2")
+    assert result.returncode == 0, result.stderr
+    weights, bleed = result.stdout.strip().rsplit(" ", 1)
+    values = dict(zip(*[iter(weights.strip("{}").split())] * 2))
+    assert float(values["s1"]) == pytest.approx(4e-9, rel=1e-12)
+    assert float(values["b0"]) == pytest.approx(2e-9, rel=1e-12)
+    assert float(bleed) == pytest.approx(5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("vectors", [
+    "i(v.xdut.vp1) -3e-9 i(v.xdut.vp3) 2e-9",
+    "i(v.xdut.vp1) -3e-9 i(v.xdut.vp2) {1e-9 2e-9} i(v.xdut.vp3) 2e-9",
+    "i(v.xdut.vp1) -3e-9 i(v.xdut.vp2) 1e-9x i(v.xdut.vp3) 2e-9",
+])
+def test_probe_current_missing_or_garbled_fails(vectors):
+    result = currents(vectors)
+    assert result.returncode != 0
+    assert "no current for the" in result.stderr

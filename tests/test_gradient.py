@@ -204,7 +204,7 @@ def test_reading_refuses_garbled_points(tmp_path, body, message):
 
 
 def test_first_sweep_is_lowered_by_the_field(tmp_path):
-    result = call(tmp_path, "list [llength [dac::first]] [lmap a [dac::first] b [gradient::first 10.0] "
+    result = call(tmp_path, "list [llength [dac::first $dac::curve_step]] [lmap a [dac::first $dac::curve_step] b [gradient::first 10.0] "
                             "{expr {[dict get $a dt] - [dict get $b dt]}}]")
     assert result.returncode == 0, result.stderr
     count, *shifts = result.stdout.replace("{", " ").replace("}", " ").split()
