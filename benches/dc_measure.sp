@@ -4,14 +4,14 @@
 .include bench_run.sp
 .include search.sp
 
-* A mismatch run solves with KLU, which took one at fast_cold from 10.8 s
-* to 4.8 s against the sparse solver. At KLU's default pivot threshold the
-* first point of one sample of 120 failed every fallback, and a threshold
-* of 1e-2 cured it. The nominal and IBIAS runs keep the sparse solver,
-* since under KLU at either threshold a point of one of the slow_hot runs
-* failed every fallback. The noise bench fails under KLU and the ac
-* bench's bandwidth moves by 0.5 %, so the front end's circuit keeps the
-* sparse solver for the other benches.
+* A mismatch run solves with KLU, which took sample 1 at fast_cold from
+* 10.2 s to 6.3 s against the sparse solver. At KLU's default pivot
+* threshold the first point of one sample of 120 failed every fallback,
+* and a threshold of 1e-2 cured it. The nominal and IBIAS runs keep the
+* sparse solver, since under KLU at either threshold a point of one of
+* the slow_hot runs failed every fallback. The noise bench fails under
+* KLU and the ac bench's bandwidth moves by 0.5 %, so the front end's
+* circuit keeps the sparse solver for the other benches.
 if mismatch_sample ne 0
 option klu pivrel=1e-2
 end
