@@ -254,9 +254,9 @@ proc plan::main {} {
     }
     run::spill dac_plan.txt "$first\n"
 
-    # Each batch is swept up and then down, and each sweep starts from its
-    # own cold operating point, so that every point is reached from two
-    # starts (dac testbench note, Second states).
+    # Each batch is swept up and then down, so that every point but the last
+    # is reached from two sides (dac testbench note, Second sweep). The sweep
+    # down starts from the state in which the sweep up ended.
     set lines [list *ng_script "delete all" "save vforce#branch vdd#branch v(path_dt)"]
     set index 0
     foreach batch $batches {

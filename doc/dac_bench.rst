@@ -48,17 +48,19 @@ The first sweep runs at code 511, which puts half the segments on BLEED and half
      - -5 K
      - with the raised clamp below, the follower's gain and the clamp level for VOUT = VDD/2
    * - the curve, clamp at VDD/2
-     - -5 K to +21 K in 1 K steps
+     - -5 K to +21 K in 2 K steps
      - the clamp current at code 511
    * - test currents of -1.2 uA, -0.6 uA, +20 nA, +0.6 uA and +1.2 uA at BLEED
-     - -5 K, +8 K and +21 K
+     - -5 K, +9 K and +21 K
      - the clamp's response to a change of the DAC current, large-signal
    * - clamp 30 mV above VDD/2
-     - -5 K, +8 K and +21 K
+     - -5 K, +9 K and +21 K
      - the core's output conductance at the clamp
    * - probe currents at the curve point nearest the balance of code 511
      - 
      - the weight of every segment and bit, the sum of its two switch currents
+
+The curve was taken in 1 K steps, with the tests at +8 K, until the CI-cost measures (CI budget note, Measures), which give how each figure moved with the 2 K steps.
 
 benches/dac_plan.tcl, which the deck calls through ngspice's ``shell``, turns the first sweep into a model of the balance of every code. At a temperature difference T the clamp carries C(T) at code 511, corrected to the calibrated clamp level by the output conductance. A code whose DAC current is dL away from code 511's adds R(dL), the measured response. T_bal of the code is the T at which C(T) + R(dL) is zero. C is a natural cubic spline through the curve, R a spline through the test points at each test temperature, linear between them, and dL is scaled by the DAC current of code 511 along the curve, because BLEED rises by about 4 mV/K and the DAC's current with it. The planner refuses a follower gain outside 0.5 to 1.5, a clamp gain outside 0.5 to 2 in magnitude or changing sign along the curve, and a sweep whose points do not match its plan, and the bench then fails.
 
@@ -67,7 +69,7 @@ Second sweep
 
 The nominal and IBIAS runs balance codes in closed loop. The planner picks codes 0, 1, 1022 and 1023 and both sides of four major carries: those with the largest and the smallest current step in the weights, and those with the largest and the smallest temperature step in the model. Each picked code gets one point at its modelled T_bal, and the point's T_bal is that temperature less the clamp current over the model's slope of the clamp current there. The model misses the closed-loop balance by a few millikelvin, and the slope is good to about 1 %, so the correction adds well under 0.1 mK of error. A point more than 50 mK from the balance that it gives fails the bench.
 
-Each batch of points is swept twice, up in ascending order of code and then down, and each sweep starts from its own cold operating point. Every point is thus reached from two starts, and its T_bal is the mean of the two. The guard below holds each point and each step between neighbouring codes.
+Each batch of points is swept twice, up in ascending order of code and then down, and a point's T_bal is the mean of the two. ngspice starts each sweep from the state that the analysis before it left, and falls back to a cold operating point only where Newton fails. In a deck that repeated the second sweep of the nominal run at fast_cold by hand, the sweep up took 1,297 Newton iterations with gmin stepping at its first point and at two more, and the sweep down, which starts at the point where the sweep up ended, took 522 without any. Every point but the last of a batch is thus reached from two sides, and the last from one. The guard below holds each point and each step between neighbouring codes.
 
 .. list-table::
    :header-rows: 1
