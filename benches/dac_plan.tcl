@@ -2,6 +2,7 @@ source [file join [file dirname [file normalize [info script]]] run.tcl]
 source [file join [file dirname [file normalize [info script]]] weights.tcl]
 source [file join [file dirname [file normalize [info script]]] compose.tcl]
 source [file join [file dirname [file normalize [info script]]] raw.tcl]
+source [file join [file dirname [file normalize [info script]]] probes.tcl]
 
 namespace eval plan {
     variable reference_code 511
@@ -102,19 +103,8 @@ proc plan::first {layout vectors} {
     # weights at the curve point nearest the balance of code 511, and the
     # DAC's current along the curve
     set nearest [lindex [lsort -real -index 1 [lmap point $curve {list [lindex $point 2] [expr {abs([lindex $point 1])}]}]] 0 0]
-    set currents [dict create]
-    set bleeding [lrepeat [llength $force] 0.0]
-    foreach probe [dict get $layout probes] {
-        lassign $probe source group side
-        set values [raw::vector $vectors [string tolower "i(v.xdut.$source)"]]
-        if {![dict exists $currents $group]} {
-            dict set currents $group 0.0
-        }
-        dict set currents $group [expr {[dict get $currents $group] + abs([lindex $values $nearest])}]
-        if {$side eq "bleed"} {
-            set bleeding [lmap total $bleeding value $values {expr {$total + abs($value)}}]
-        }
-    }
+    set probes [dict get $layout probes]
+    lassign [probes::currents [raw::point $vectors $nearest] $probes] currents reference_bleed
     weights::write dac_weights.txt $currents
     set levels [weights::levels [weights::read dac_weights.txt]]
 
@@ -124,7 +114,8 @@ proc plan::first {layout vectors} {
     foreach point $curve {
         lassign $point dt current index
         lappend clamped [list $dt [expr {$current + [interpolate $conductances $dt] * $level}]]
-        lappend dac [list $dt [expr {[lindex $bleeding $index] / [lindex $bleeding $nearest]}]]
+        set bleed [lindex [probes::currents [raw::point $vectors $index] $probes] 1]
+        lappend dac [list $dt [expr {$bleed / $reference_bleed}]]
     }
     return [dict create clamped $clamped response $response dac $dac levels $levels \
         reference [lindex $levels $reference_code] level $level conductances $conductances]

@@ -35,16 +35,15 @@ proc raw::read {path} {
             || $variables < 1 || $points < 1} {
         error "raw: '$path' gives $variables variables and $points points"
     }
-    # The sections are found by string search. A regular expression over the
-    # whole text took 0.8 s on the first sweep of a dac sample.
-    set listed_at [string first "\nVariables:" $text]
-    set values_at [string first "\nValues:" $text [expr {$listed_at + 1}]]
-    if {$listed_at < 0 || $values_at < 0
-            || ![regexp {^[ \t\r]*\n(.*)$} [string range $text [expr {$listed_at + 11}] [expr {$values_at - 1}]] -> listed]
-            || ![regexp -indices {^[ \t\r]*\n} [string range $text [expr {$values_at + 8}] end] blank]} {
+    # The section lines are found first and the text between them taken by
+    # index. A regular expression that captured the sections took 0.8 s on
+    # the first sweep of a dac sample.
+    if {![regexp -indices {\nVariables:[ \t\r]*\n} $text listed_line]
+            || ![regexp -indices -start [lindex $listed_line 1] {\nValues:[ \t\r]*\n} $text values_line]} {
         error "raw: '$path' has no Variables and Values sections"
     }
-    set values [string range $text [expr {$values_at + 8 + [lindex $blank 1] + 1}] end]
+    set listed [string range $text [lindex $listed_line 1]+1 [lindex $values_line 0]-1]
+    set values [string range $text [lindex $values_line 1]+1 end]
 
     set names {}
     foreach line [split [string trim $listed] \n] {
@@ -88,4 +87,14 @@ proc raw::vector {vectors name} {
         error "raw: no vector $name among [llength [dict keys $vectors]]"
     }
     return [dict get $vectors $name]
+}
+
+# The values of every vector at point INDEX, each as a vector of one point.
+proc raw::point {vectors index} {
+    return [dict map {name values} $vectors {
+        if {$index < 0 || $index >= [llength $values]} {
+            error "raw: no point $index in vector $name of [llength $values] points"
+        }
+        lindex $values $index
+    }]
 }
