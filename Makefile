@@ -13,9 +13,28 @@ FRONT := dtmon_$(CONFIG)_front
 DAC := dtmon_$(CONFIG)_dac
 TOP := dtmon_$(CONFIG)
 
-.PHONY: all netlist layout klayout-lvs bench-long crossings noise-pair reference-noise unit-mismatch carry-mismatch pytest signoff test clean
+.PHONY: all size size-short netlist layout klayout-lvs bench-long crossings noise-pair reference-noise unit-mismatch carry-mismatch pytest signoff test clean
 
 all: netlist layout bench-long
+
+# the sizing tool's measurements for every configuration: the long form
+# writes the reports under doc and the offset tables under config, the short
+# form that CI runs compares itself with them
+CONFIGS := pa_aging lna_bias
+TEMPLATE := config/pa_aging.sizing.tcl
+size:
+	for config in $(CONFIGS); do \
+	  tclsh sizer/size.tcl -jobs $(JOBS) -template $(TEMPLATE) \
+	    $$(test -f config/$$config.signoff.tcl && echo -signoff config/$$config.signoff.tcl) \
+	    config/$$config.tcl build/$$config/sizer doc/sizing_$$config.rst || exit 1; \
+	done
+
+size-short:
+	for config in $(CONFIGS); do \
+	  tclsh sizer/size.tcl -short -jobs $(JOBS) -template $(TEMPLATE) \
+	    $$(test -f config/$$config.signoff.tcl && echo -signoff config/$$config.signoff.tcl) \
+	    config/$$config.tcl build/$$config/sizer_short build/$$config/sizer_short/report.rst || exit 1; \
+	done
 
 netlist: $(BUILD)/$(FRONT).spice $(BUILD)/$(DAC).spice $(BUILD)/$(TOP).spice
 

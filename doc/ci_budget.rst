@@ -256,12 +256,21 @@ Each run below was taken from the signoff run of ``.ci/run`` on the commit that 
 
 In the dc bench's mismatch runs, the read of every unit's VCE after each point took 28 % of the run (6.36 s against 4.57 s without it on the tt sample) and the 192 alter commands of each point another 15 %, although a mismatch run measures no VCE figure. In the dac and dnl samples the netlist's preparation in Tcl is a quarter to a half of the run. The first operating point is a small part of every run but the nominal dac runs, so a warm start from the nominal solution would save at most about 1 s of a dac sample and 0.1 s of a dc sample, and it was not built.
 
+Sizing tool
+-----------
+
+CI runs the sizing tool's short form for both configurations (sizing tool note) as a step of its own, before the netlists. ``taskset -c 0,1 make size-short JOBS=2`` took 71 s for the two with the machine otherwise idle, and 73 s on two other cores while ``make size`` ran beside it. Each configuration takes nine S_BJT decks of well under a second each, fifteen unit decks and 80 offset decks of one front-end copy each, which are most of the time. Forty copies in one deck took 77 s at tt, against 26 s for forty decks of one copy, because a deck's time grows faster than its device count.
+
+The S_BJT decks draw one unit a side at I_Q / n and scale the currents by n. With all 48 units a side a deck took 19 s at 125 C, so the nine decks of the two configurations would have added about 85 s on two cores.
+
+The long form, ``make size``, took 9 minutes 14 seconds on six cores (``taskset -c 2-7``) for both configurations, with 2,000 offset decks each. It runs outside CI.
+
 Required savings
 ----------------
 
 The plan's table gives the whole of CI 60 minutes on two cores, 5 for sizing, netlists and layouts of both configurations, 8 for pytest, the layout check and the kit's KLayout LVS, 25 for the pa_aging signoff run with its faults and 17 for the lna_bias run. The estimates below for the parts not built yet come from the costs measured here, not from runs.
 
-* The sizing tool's Monte Carlo of the pair and its V_R sweep run on the pair alone, whose operating point costs a fraction of a second, so a few hundred points for each configuration fit in the 5 minutes with the netlists and layouts, which took 20 s for pa_aging.
+* The sizing tool's short form took 71 s for both configurations (Sizing tool). Its V_R sweep and the choice of the sizing point are not built yet, and run on the pair alone, so the step should stay within the 5 minutes with the netlists and layouts, which took 20 s for pa_aging.
 * The layout check reads the GDS once, as the kit's KLayout LVS does in 13 s to 17 s, so pytest, the check and the LVS stay near the 4 minutes measured.
 * An lna_bias run has the same device counts, and its dac bench sweeps the first curve to about +65 K instead of +21 K, 36 points at 2 K instead of 14. At about 0.12 s a point in a dac sample, 0.4 s in a nominal dac run and 0.3 s in a whole-field deck of the gradient bench, that adds about 350 s of processor time, and it has no faults. At the cost of the pa_aging spec check in the run with all the measures below, 1,530 s, it would take about 28 minutes against its 17.
 

@@ -228,6 +228,8 @@ The plan's levers were used in its order. Each was judged on the schematic first
      - would remove most of the 1.29 spread of S_BJT over the corners
      - not drawn. The levers above reached the margin without a second reference circuit
 
+The sizing tool's long form repeats these runs by rule (sizing report of pa-aging, ``make size``). Over 200 samples on the front end's schematic it gives an offset sigma of 0.741 K at tt and 0.603 K at fast_cold with 12 units a side, 0.521 K at tt with 24 and 0.362 K and 0.296 K with 48, each within the spread of a 200-sample sigma of the figures above. Its unit decks run at 2.39 nA, Equation 18's bound at slow_hot with IBIAS 10 % high, where the runs above used the design's 1.89 nA. At slow_hot over three seeds they give 1.47 % to 1.50 % for the 1/56 unit, 1.78 % to 1.80 % for 2/28, 1.90 % to 1.92 % for 4/14, 1.97 % to 2.03 % for 0.5/50 and 1.10 % to 1.12 % for 1/86, in the same order as the first seed above and a few percent lower at the higher current.
+
 Noise of the reference
 ~~~~~~~~~~~~~~~~~~~~~~
 

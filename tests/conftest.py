@@ -25,11 +25,11 @@ def run(command, cwd=ROOT, env=None, timeout=300):
                           text=True, timeout=timeout)
 
 
-# Runs BODY in tclsh after sourcing SOURCES from benches/ and prints its
+# Runs BODY in tclsh after sourcing SOURCES from FOLDER and prints its
 # result; an error goes to stderr with exit status 1.
-def tcl(tmp_path, body, sources):
+def tcl(tmp_path, body, sources, folder=ROOT / "benches"):
     script = tmp_path / "call.tcl"
-    lines = [f"source {ROOT / 'benches' / name}" for name in sources]
+    lines = [f"source {{{folder / name}}}" for name in sources]
     lines.append(f"if {{[catch {{{body}}} result]}} {{puts stderr $result; exit 1}}")
     lines.append("puts $result")
     script.write_text("\n".join(lines) + "\n")

@@ -10,6 +10,8 @@ The plan is in the architecture document of the project, and this repository fol
 |---|---|
 | `make` | writes the netlists of the pa-aging front end, DAC and whole block, lays them out in Magic and runs the long form of every testbench, `JOBS` runs at a time (the number of cores by default) |
 | `make test` | what CI runs: netlist, layout, the pytest suite, the kit's KLayout LVS deck on the whole block (`make klayout-lvs`), and `signoff run signoff/pa_aging.toml` |
+| `make size` | the sizing tool's long form for every configuration (pa_aging, lna_bias): its S_BJT tables, the review's Equations 18 to 21, the pair offset at 12 to 192 units a side over 200 samples and the DAC unit spread, written to doc/sizing_NAME.rst and config/NAME.montecarlo.tcl; doc/sizing_tool.rst |
+| `make size-short` | the short form that CI runs, 40 offset samples at each configuration's own unit count, compared with the long form's table; it writes only under build/ |
 | `make crossings` | every testbench at the corner crossings that the specification's ranges allow, run once outside CI |
 | `make noise-pair` | the noise of the transducer pair alone, for the comparison with the hand estimate in doc/benches.rst |
 | `make reference-noise` | the noise of the DAC's units and reference at code 1023, for the DAC note |
@@ -17,7 +19,7 @@ The plan is in the architecture document of the project, and this repository fol
 | `make klayout-lvs` | the kit's KLayout LVS deck (run_lvs.py) on the built GDS of `LVS_CELL` (the whole block dtmon_pa_aging by default) against its generated netlist, judged by checks/klayout_lvs.py; doc/klayout_lvs.rst |
 | `make carry-mismatch` | the dnl testbench on the extracted DAC over `SAMPLES` mismatch samples at slow_hot (40 by default) |
 
-All run from the repository root and write only under build/
+All run from the repository root and write only under build/, except `make size`, which writes the reports and tables named above
 
 ## Tools
 
@@ -27,7 +29,8 @@ The project needs the sign-off command `signoff`, together with Magic, Netgen, K
 
 | Folder | Contents |
 |---|---|
-| config | configurations and their sizing files |
+| config | configurations, their sizing files, the long form's offset tables and the signoff figures that the sizing report compares with |
+| sizer | the Tcl sizing tool |
 | cells | leaf SPICE subcircuits and the Tcl netlister |
 | checks | the project's own checks: checks/klayout_lvs.py runs and judges the kit's KLayout LVS deck, and checks/long_form.py judges each long form of `make` against the pending list |
 | layout | Magic Tcl leaf cells and the tiler |
