@@ -25,7 +25,7 @@ Both run every configuration, pa_aging and lna_bias, with ``JOBS`` ngspice runs 
 
 The template is the sizing file whose front-end devices the offset Monte Carlo draws. Until the tool writes sizing files of its own, both configurations use the hand-set config/pa_aging.sizing.tcl, with the units a side, the tail count and R_E set from the configuration. FIGURES is a file of set commands with the signoff figures of the extracted block that the report compares with. Only pa_aging has one, config/pa_aging.signoff.tcl, since lna-bias has no block yet.
 
-Every deck runs in a folder of its own under BUILD/runs with the kit's .spiceinit and one thread. The tool fails on an ngspice error, a run that stops before the deck's end marker, and a figure that is missing, repeated or not a number.
+Every deck runs in a folder of its own under BUILD/runs with the kit's .spiceinit and one thread. The tool fails on an ngspice error, a run that stops before the deck's end marker, a run that has not ended after 900 s, and a figure that is missing, repeated or not a number. The longest deck of the long form, one copy of the front end with 192 units a side, takes about a second.
 
 Configuration
 -------------

@@ -1,6 +1,7 @@
 namespace eval spice {
     variable errors {(?in)^\s*(error|fatal)\b|no such (device|variable|vector)|simulation\(s\) aborted|timestep too small|could not find|cannot compute|is not available|gmin stepping failed|source stepping failed}
     variable jobs 2
+    variable limit 900
     variable running 0
     variable results
 }
@@ -36,6 +37,7 @@ proc spice::models {} {
 # end marker fails the whole batch with the run's name.
 proc spice::batch {root decks} {
     variable jobs
+    variable limit
     variable running
     variable results
     global env
@@ -58,7 +60,9 @@ proc spice::batch {root decks} {
     while {[llength $queue] || $running} {
         while {$running < $jobs && [llength $queue]} {
             set queue [lassign $queue name folder]
-            set pipe [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp 2>stderr.txt} sh $folder] r]
+            # A run that hangs is stopped after limit seconds and fails, which
+            # happened once in a first operating point at hbt_typ and 125 C.
+            set pipe [open |[list sh -c {cd "$1" && exec timeout "$2" ngspice -b deck.sp 2>stderr.txt} sh $folder $limit] r]
             fconfigure $pipe -blocking 0
             set results($name) ""
             fileevent $pipe readable [list spice::collect $pipe $name $folder]
@@ -98,7 +102,9 @@ proc spice::collect {pipe name folder} {
     set messages ""
     catch {set messages [slurp [file join $folder stderr.txt]]}
     spill [file join $folder ngspice.log] $output
-    if {$status} {
+    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
+        set results($name) "failed: no end within $spice::limit s"
+    } elseif {$status} {
         set results($name) "failed: exit status, see [file join $folder ngspice.log] and stderr.txt"
     } elseif {[regexp $errors "$output\n$messages" line]} {
         set results($name) "failed: ngspice reported '[string trim $line]'"

@@ -345,3 +345,11 @@ def test_unit_spread_against_the_unit_mismatch_bench(tmp_path, pdk_root):
     limit = math.exp(3 * math.sqrt(2 / (2 * 199)))
     assert 1 / limit < tool_sigma / bench_sigma < limit
     assert 0.005 < tool_sigma < 0.05
+
+
+def test_batch_stops_a_run_that_hangs(tmp_path):
+    deck = "hanging deck\nr1 a 0 1k\n.control\nlet x = 0\nwhile x ge 0\nlet x = x + 1\nend\n.endc\n.end\n"
+    (tmp_path / "deck.sp").write_text(deck)
+    result = sizer(tmp_path, "set spice::limit 2\nspice::batch runs [dict create hanging [spice::slurp deck.sp]]")
+    assert result.returncode != 0
+    assert "hanging (no end within 2 s)" in result.stderr
