@@ -259,7 +259,7 @@ In the dc bench's mismatch runs, the read of every unit's VCE after each point t
 Sizing tool
 -----------
 
-CI runs the sizing tool's short form for both configurations (sizing tool note) as a step of its own, before the netlists. ``taskset -c 0,1 make size-short JOBS=2`` took 71 s for the two with the machine otherwise idle, and 73 s on two other cores while ``make size`` ran beside it. Each configuration takes nine S_BJT decks of well under a second each, fifteen unit decks and 80 offset decks of one front-end copy each, which are most of the time. Forty copies in one deck took 77 s at tt, against 26 s for forty decks of one copy, because a deck's time grows faster than its device count.
+CI runs the sizing tool's short form for both configurations (sizing tool note) as a step of its own, before the netlists. ``taskset -c 0,1 make size-short JOBS=2`` took 71 s for the two with the machine otherwise idle, and 73 s on two other cores while ``make size`` ran beside it. In ``taskset -c 0,1 bash .ci/run`` on a clean clone of the commit that added the tool (892d40d), with an empty HOME, the size step took 77 s, netlist and layout 18 s, and the whole run 36 minutes 10 seconds, ending in SIGNOFF OPEN. The sizing, netlists and layouts of pa_aging and the sizing of lna_bias thus took 95 s of the 5 minutes. Each configuration takes nine S_BJT decks of well under a second each, fifteen unit decks and 80 offset decks of one front-end copy each, which are most of the time. Forty copies in one deck took 77 s at tt, against 26 s for forty decks of one copy, because a deck's time grows faster than its device count.
 
 The S_BJT decks draw one unit a side at I_Q / n and scale the currents by n. With all 48 units a side a deck took 19 s at 125 C, so the nine decks of the two configurations would have added about 85 s on two cores.
 
