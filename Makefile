@@ -22,19 +22,17 @@ all: netlist layout bench-long
 # form that CI runs compares itself with them
 CONFIGS := pa_aging lna_bias
 TEMPLATE := config/pa_aging.sizing.tcl
-size:
-	for config in $(CONFIGS); do \
-	  tclsh sizer/size.tcl -jobs $(JOBS) -template $(TEMPLATE) \
+sizer = for config in $(CONFIGS); do \
+	  tclsh sizer/size.tcl $(1) -jobs $(JOBS) -template $(TEMPLATE) \
 	    $$(test -f config/$$config.signoff.tcl && echo -signoff config/$$config.signoff.tcl) \
-	    config/$$config.tcl build/$$config/sizer doc/sizing_$$config.rst || exit 1; \
+	    config/$$config.tcl build/$$config/$(2) $(3) || exit 1; \
 	done
 
+size:
+	$(call sizer,,sizer,doc/sizing_$$config.rst)
+
 size-short:
-	for config in $(CONFIGS); do \
-	  tclsh sizer/size.tcl -short -jobs $(JOBS) -template $(TEMPLATE) \
-	    $$(test -f config/$$config.signoff.tcl && echo -signoff config/$$config.signoff.tcl) \
-	    config/$$config.tcl build/$$config/sizer_short build/$$config/sizer_short/report.rst || exit 1; \
-	done
+	$(call sizer,-short,sizer_short,build/$$config/sizer_short/report.rst)
 
 netlist: $(BUILD)/$(FRONT).spice $(BUILD)/$(DAC).spice $(BUILD)/$(TOP).spice
 

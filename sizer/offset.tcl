@@ -1,26 +1,10 @@
-set offset_folder [file dirname [file normalize [info script]]]
-foreach {part probe} {spice ::spice::batch sbjt ::sbjt::sheet} {
-    if {[info procs $probe] eq ""} {
-        source [file join $offset_folder $part.tcl]
-    }
-}
-if {[info procs ::front_text] eq ""} {
-    source [file join [file dirname $offset_folder] cells netlist.tcl]
-}
-
 namespace eval offset {
-    variable cells [file join [file dirname $offset_folder] cells]
-    variable corners {
-        tt {mos mos_tt res res_typ hbt hbt_typ temperature 27 vdd 3.3}
-        fast_cold {mos mos_ff res res_bcs hbt hbt_bcs temperature -40 vdd 3.6}
-        slow_hot {mos mos_ss res res_wcs hbt hbt_wcs temperature 125 vdd 3.0}
-    }
+    variable cells [file join [file dirname [file dirname [file normalize [info script]]]] cells]
     variable step 1.0
     variable gain 1e-4
     variable miss 0.1
     variable search_limit 20
 }
-unset offset_folder
 
 # front-end sizing from the template
 proc offset::front {values template} {
@@ -84,14 +68,6 @@ proc offset::text {front} {
     return [join $lines \n]
 }
 
-proc offset::corner {corner} {
-    variable corners
-    if {![dict exists $corners $corner]} {
-        error "offset: no corner '$corner', only [join [dict keys $corners] {, }]"
-    }
-    return [dict get $corners $corner]
-}
-
 proc offset::number {value} {
     return [format %.12g $value]
 }
@@ -109,7 +85,7 @@ proc offset::units {front index {side 1}} {
 }
 
 proc offset::header {front corner seed title} {
-    set settings [corner $corner]
+    set settings [spice::corner $corner]
     dict with settings {}
     set models [file join [spice::models] models]
     return [list $title \
@@ -153,7 +129,7 @@ proc offset::deck {front corner samples seed} {
     if {![string is integer -strict $samples] || $samples < 1} {
         error "offset: sample count '$samples' is not a whole number of at least one"
     }
-    set vdd [dict get [corner $corner] vdd]
+    set vdd [dict get [spice::corner $corner] vdd]
     set sink [number [expr {[dict get $front zero_code] * [dict get $front ilsb]}]]
     set limit [expr {1023 * [dict get $front ilsb]}]
     set mid [number [expr {$vdd / 2.0}]]
@@ -205,7 +181,7 @@ proc offset::deck {front corner samples seed} {
 # servo deck, or with split 1 Q1 by +dT/2 and Q2 by -dT/2, as in the dc bench.
 proc offset::search_deck {front corner seed {split 0}} {
     variable search_limit
-    set vdd [dict get [corner $corner] vdd]
+    set vdd [dict get [spice::corner $corner] vdd]
     set mid [number [expr {$vdd / 2.0}]]
     set lines [header $front $corner $seed "sizer offset search, $corner, seed $seed"]
     lappend lines {*}[copy $front 1 0 0 $vdd]

@@ -1,7 +1,12 @@
 namespace eval report {
     variable signoff_names {run s_bjt_tt s_bjt_slow_hot s_bjt_fast_cold offset_sigma_tt offset_samples_tt}
-    variable corners {tt {hbt_typ 27} slow_hot {hbt_wcs 125} fast_cold {hbt_bcs -40}}
     variable bounds {hand 0.15 signoff 0.10 spread 3.0}
+}
+
+# the S_BJT deck of a corner of the specification
+proc report::deck {corner} {
+    set settings [spice::corner $corner]
+    return [dict get $settings hbt]_[dict get $settings temperature]
 }
 
 proc report::write {path text} {
@@ -65,7 +70,7 @@ proc report::montecarlo_read {path} {
 # large-signal figures of the configuration's pair at hbt_typ and 27 C.
 proc report::equations {values table} {
     set current [dict get $values side_current]
-    set pairs [dict get $table hbt_typ_27]
+    set pairs [dict get $table [deck tt]]
     set columns [dict create paper [dict create s $equations::paper]]
     foreach kind {plain degenerated} {
         dict set columns $kind [dict create s [expr {1e3 * [dict get [sbjt::pick $pairs $kind $current] large] / $current}]]
@@ -105,11 +110,10 @@ proc report::shift {name first second} {
 
 proc report::comparisons {values table long short signoff} {
     variable bounds
-    variable corners
     set current [dict get $values side_current]
     set rows {}
 
-    set pair [sbjt::pick [dict get $table hbt_typ_27] degenerated $current]
+    set pair [sbjt::pick [dict get $table [deck tt]] degenerated $current]
     set hand [sbjt::hand $current [dict get $pair vbe] [dict get $pair vr] 27]
     set bound [dict get $bounds hand]
     lappend rows [judge "small-signal S_BJT (nA/K) at hbt_typ, 27 C, against I_Q |dVBE/dT| / (NF Vt + V_R)" \
@@ -118,8 +122,7 @@ proc report::comparisons {values table long short signoff} {
     if {[dict size $signoff]} {
         set bound [dict get $bounds signoff]
         foreach corner {tt slow_hot fast_cold} {
-            lassign [dict get $corners $corner] hbt temperature
-            set pair [sbjt::pick [dict get $table ${hbt}_$temperature] degenerated $current]
+            set pair [sbjt::pick [dict get $table [deck $corner]] degenerated $current]
             lappend rows [judge "large-signal S_BJT (nA/K) at $corner against the dc testbench's s_bjt_na_per_k" \
                 [expr {1e9 * [dict get $pair large]}] [dict get $signoff s_bjt_$corner] [expr {1 - $bound}] [expr {1 + $bound}]]
         }
@@ -144,9 +147,9 @@ proc report::comparisons {values table long short signoff} {
     return $rows
 }
 
-proc report::checks {values table long short signoff} {
+proc report::checks {rows} {
     set lines {}
-    foreach row [comparisons $values $table $long $short $signoff] {
+    foreach row $rows {
         dict with row {}
         if {[dict exists $row ratio]} {
             lappend lines "sizer comparison: $name: [format %.4g $measured] against [format %.4g $reference], ratio [format %.3f $ratio] within [format %.3f $low] to [format %.3f $high]: $verdict"
@@ -177,8 +180,7 @@ proc report::heading {text mark} {
     return "$text\n[string repeat $mark [string length $text]]"
 }
 
-proc report::text {values options table equations spreads long short signoff lsb} {
-    variable corners
+proc report::text {values options table equations spreads long short signoff lsb comparisons} {
     set name [dict get $values config]
     set title [string map {_ -} $name]
     set config [dict get $options config]
@@ -206,8 +208,8 @@ proc report::text {values options table equations spreads long short signoff lsb
         set label [expr {$kind eq "plain" ? "Undegenerated pair" : "Pair degenerated at V_R = [dict get $values degeneration] V"}]
         set rows {}
         foreach {hbt res} $sbjt::corners {
-            set pairs0 [dict get $table ${hbt}_[lindex $sbjt::temperatures 0]]
-            foreach pair $pairs0 {
+            set first [dict get $table ${hbt}_[lindex $sbjt::temperatures 0]]
+            foreach pair $first {
                 if {[dict get $pair kind] ne $kind} {
                     continue
                 }
@@ -229,8 +231,7 @@ proc report::text {values options table equations spreads long short signoff lsb
     set high [expr {1 + [dict get $values ibias_tolerance]}]
     set steps [dict create]
     foreach corner {tt slow_hot fast_cold} {
-        lassign [dict get $corners $corner] hbt temperature
-        set pairs [dict get $table ${hbt}_$temperature]
+        set pairs [dict get $table [deck $corner]]
         set nominal [dict get [sbjt::pick $pairs end1.0] large]
         foreach end [list $low 1.0 $high] kind {end0.9 end1.0 end1.1} {
             set pair [sbjt::pick $pairs $kind]
@@ -279,7 +280,7 @@ proc report::text {values options table equations spreads long short signoff lsb
     foreach shape $unit::shapes {
         lassign $shape w l
         set row [list "$w um / $l um" [format %g [expr {$w * $l}]]]
-        foreach corner [dict keys $unit::corners] {
+        foreach corner [dict keys $spice::corners] {
             set cells {}
             dict for {key spread} $spreads {
                 if {[string match unit_${w}_${l}_${corner}_* $key]} {
@@ -294,17 +295,17 @@ proc report::text {values options table equations spreads long short signoff lsb
 
     lappend parts [heading "Comparisons" -] \
         "Each figure the tool measures is held against a second method, and the tool fails when one misses its bound. The hand figure takes dVBE/dT = (VBE - EA - XIS Vt) / T with EA, XIS and NF from the kit's npn13G2 model card. The signoff figures, where given, come from [expr {[dict size $signoff] ? [dict get $signoff run] : "no run"}]. Two sigmas agree when their ratio lies within three standard errors of a sample sigma, and two means when they lie within three standard errors of a mean."
-    set rows {}
-    foreach row [comparisons $values $table $long $short $signoff] {
+    set lines {}
+    foreach row $comparisons {
         if {[dict exists $row ratio]} {
-            lappend rows [list [dict get $row name] [format %.4g [dict get $row measured]] [format %.4g [dict get $row reference]] \
+            lappend lines [list [dict get $row name] [format %.4g [dict get $row measured]] [format %.4g [dict get $row reference]] \
                 "ratio [format %.3f [dict get $row ratio]], [format %.3f [dict get $row low]] to [format %.3f [dict get $row high]]" [dict get $row verdict]]
         } else {
-            lappend rows [list [dict get $row name] [format %.4g [dict get $row measured]] [format %.4g [dict get $row reference]] \
+            lappend lines [list [dict get $row name] [format %.4g [dict get $row measured]] [format %.4g [dict get $row reference]] \
                 "difference [format %.4f [dict get $row difference]], within [format %.4f [dict get $row limit]]" [dict get $row verdict]]
         }
     }
-    lappend parts [table {Comparison Tool Reference Bound Verdict} $rows]
+    lappend parts [table {Comparison Tool Reference Bound Verdict} $lines]
 
     lappend parts [heading Runs -]
     set seeds [dict get $size::seeds]

@@ -64,7 +64,7 @@ proc size::spread {values table root seeds} {
     set decks [dict create]
     foreach shape $unit::shapes {
         lassign $shape w l
-        foreach corner [dict keys $unit::corners] {
+        foreach corner [dict keys $spice::corners] {
             foreach seed $seeds {
                 dict set decks unit_${w}_${l}_${corner}_$seed [unit::deck $w $l $lsb $corner $seed]
             }
@@ -82,7 +82,7 @@ proc size::spread {values table root seeds} {
 # largest: slow_hot with IBIAS at its high end, referred to nominal IBIAS.
 proc size::lsb {values table} {
     set high [expr {1 + [dict get $values ibias_tolerance]}]
-    set pair [sbjt::pick [dict get $table hbt_wcs_125] end1.1]
+    set pair [sbjt::pick [dict get $table [report::deck slow_hot]] end1.1]
     return [expr {[dict get $values resolution] * [dict get $pair large] / $high}]
 }
 
@@ -104,11 +104,9 @@ proc size::offsets {front root corners units_list samples base} {
 proc size::main {argv} {
     variable seeds
     variable forms
-    global env
 
     set options [arguments $argv]
     set values [config::read [dict get $options config]]
-    set name [dict get $values config]
     set spice::jobs [dict get $options jobs]
     set form [dict get $forms [dict get $options form]]
     set signoff {}
@@ -116,6 +114,10 @@ proc size::main {argv} {
         set signoff [report::figures [dict get $options signoff]]
     }
     set front [offset::front $values [dict get $options template]]
+    set short_form [expr {[dict get $options form] eq "short"}]
+    if {$short_form} {
+        set long [report::montecarlo_read [report::montecarlo_path [dict get $options config]]]
+    }
 
     set build [dict get $options build]
     file mkdir $build
@@ -127,25 +129,24 @@ proc size::main {argv} {
 
     set units [dict get $values units_per_side]
     set corners {tt fast_cold}
-    if {[dict get $options form] eq "long"} {
+    if {!$short_form} {
         set long [offsets $front [file join $runs offset] $corners [dict get $form offset_units] \
             [dict get $form offset_samples] [dict get $seeds long]]
         set short {}
     } else {
-        set long [report::montecarlo_read [report::montecarlo_path [dict get $options config]]]
         set short [offsets $front [file join $runs short] $corners [list $units] \
             [dict get $form offset_samples] [dict get $seeds short]]
     }
 
-    set text [report::text $values $options $table $equations $spreads $long $short $signoff [lsb $values $table]]
-    set checks [report::checks $values $table $long $short $signoff]
-    report::write [dict get $options report] $text
-    if {[dict get $options form] eq "long"} {
+    set rows [report::comparisons $values $table $long $short $signoff]
+    report::write [dict get $options report] \
+        [report::text $values $options $table $equations $spreads $long $short $signoff [lsb $values $table] $rows]
+    if {!$short_form} {
         report::write [report::montecarlo_path [dict get $options config]] [report::montecarlo_text $values $long]
     }
     report::write [file join $build measured.tcl] [report::measured $values $table $equations $spreads $long $short]
-    puts [join $checks \n]
-    if {[llength [lsearch -all -glob $checks "*missed*"]]} {
+    puts [join [report::checks $rows] \n]
+    if {"missed" in [lmap row $rows {dict get $row verdict}]} {
         error "sizer: a comparison missed its bound, see [dict get $options report]"
     }
 }

@@ -1,6 +1,11 @@
 namespace eval spice {
     variable errors {(?in)^\s*(error|fatal)\b|no such (device|variable|vector)|simulation\(s\) aborted|timestep too small|could not find|cannot compute|is not available|gmin stepping failed|source stepping failed}
     variable jobs 2
+    variable corners {
+        tt {mos mos_tt res res_typ hbt hbt_typ temperature 27 vdd 3.3}
+        slow_hot {mos mos_ss res res_wcs hbt hbt_wcs temperature 125 vdd 3.0}
+        fast_cold {mos mos_ff res res_bcs hbt hbt_bcs temperature -40 vdd 3.6}
+    }
     variable limit 900
     variable running 0
     variable results
@@ -17,6 +22,14 @@ proc spice::spill {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
+}
+
+proc spice::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "sizer: no corner '$name', only [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
 }
 
 proc spice::models {} {

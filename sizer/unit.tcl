@@ -1,6 +1,5 @@
 namespace eval unit {
     variable shapes {{1 56} {2 28} {4 14} {0.5 50} {1 86}}
-    variable corners {tt {tt 27} slow_hot {ss 125} fast_cold {ff -40}}
     variable outputs 200
     variable diode 16
     variable drain 2.0
@@ -10,17 +9,14 @@ namespace eval unit {
 # on its gate, each drain held at drain. The kit draws each instance's
 # mismatch from the seed.
 proc unit::deck {w l current corner seed} {
-    variable corners
     variable outputs
     variable diode
     variable drain
-    if {![dict exists $corners $corner]} {
-        error "sizer: no unit corner '$corner'"
-    }
-    lassign [dict get $corners $corner] process temperature
+    set settings [spice::corner $corner]
+    set temperature [dict get $settings temperature]
     set models [file join [spice::models] models]
     set lines [list "sizer unit, $w um / $l um, $corner, seed $seed" \
-        ".lib [file join $models cornerMOShv.lib] mos_${process}_mismatch" \
+        ".lib [file join $models cornerMOShv.lib] [dict get $settings mos]_mismatch" \
         ".temp $temperature" ".option seed=$seed" \
         "iref 0 gate [expr {$diode * $current}]"]
     for {set index 1} {$index <= $diode} {incr index} {

@@ -6,11 +6,12 @@ from conftest import ROOT, SIZING, run, tool
 VALUES = "units_per_side 48 side_current 7e-6 degeneration 0.05"
 
 
-# Runs BODY in tclsh with sizer/offset.tcl sourced and returns what it printed.
+# Runs BODY in tclsh with the tool's parts sourced and returns what it printed.
 def offset_tcl(tmp_path, body):
     script = tmp_path / "call.tcl"
     script.write_text(
-        f"source {ROOT / 'sizer' / 'offset.tcl'}\n"
+        "".join(f"source {{{ROOT / 'sizer' / name}}}\n" for name in ("spice.tcl", "sbjt.tcl", "offset.tcl"))
+        + f"source {{{ROOT / 'cells' / 'netlist.tcl'}}}\n"
         f"if {{[catch {{{body}}} result]}} {{puts stderr $result; exit 1}}\n"
         "puts $result\n")
     return run([tool("tclsh"), str(script)], cwd=tmp_path, timeout=120)
