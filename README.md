@@ -32,7 +32,7 @@ The project needs the sign-off command `signoff`, together with Magic, Netgen, K
 | config | configurations, their sizing files, the long form's offset tables and the signoff figures that the sizing report compares with |
 | sizer | the Tcl sizing tool |
 | cells | leaf SPICE subcircuits and the Tcl netlister |
-| checks | the project's own checks: checks/klayout_lvs.py runs and judges the kit's KLayout LVS deck, and checks/long_form.py judges each long form of `make` against the pending list |
+| checks | the project's own checks: checks/klayout_lvs.py runs and judges the kit's KLayout LVS deck, and checks/long_form.py judges each long form of `make` against the pending list. It stands in for signoff sim, which reads no pending list and fails on any missed row, as the pending row long_form:* says |
 | layout | Magic Tcl leaf cells and the tiler |
 | benches | ngspice testbenches |
 | signoff | sign-off configurations, the locked limits and the pending list |
