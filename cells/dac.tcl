@@ -80,7 +80,6 @@ proc dac::thermometer {prefix bits sizes} {
 proc dac::lines {values} {
     dict with values {}
     set unit [list $dac_unit_w $dac_unit_l]
-    set bias [list $nmos_w $nmos_l]
     set mirror [list $dac_mirror_w $dac_mirror_l]
     set switch [list $dac_switch_w $dac_switch_l]
     set logic [list [list $logic_nmos_w $logic_nmos_l] [list $logic_pmos_w $logic_pmos_l]]
@@ -88,10 +87,10 @@ proc dac::lines {values} {
     set row_bits [expr {($dac_bits - $binary + 1) / 2}]
     set column_bits [expr {$dac_bits - $binary - $row_bits}]
 
-    # A PMOS diode of dac_ref_diodes devices copies one of them into the
-    # units' diode, so that parallel devices set the ratio.
-    set lines [list "* reference, IBIAS / dac_ref_diodes into the diode of the units"]
-    lappend lines [nmos mrn PREF IBIAS VSS $bias]
+    # The front end's bias group sinks one IBIAS unit's current from PREF. A
+    # PMOS diode of dac_ref_diodes devices copies one of them into the units'
+    # diode, so that parallel devices set the ratio.
+    set lines [list "* reference, the current on PREF / dac_ref_diodes into the diode of the units"]
     for {set index 1} {$index <= $dac_ref_diodes} {incr index} {
         lappend lines [pmos mrp$index PREF PREF VDD $mirror]
     }
@@ -142,9 +141,6 @@ proc dac::lines {values} {
 
     lappend lines "* dump node, a replica of the Q2 collector's load diode"
     lappend lines [pmos mdump DUMP DUMP VDD [list $dump_pmos_w $pmos_l]]
-    for {set index 1} {$index <= $dump_units} {incr index} {
-        lappend lines [nmos mdb$index DUMP IBIAS VSS $bias]
-    }
     return $lines
 }
 
@@ -153,7 +149,7 @@ proc dac::ports {values} {
     for {set bit [expr {[dict get $values dac_bits] - 1}]} {$bit >= 0} {incr bit -1} {
         lappend codes CODE$bit
     }
-    return [list VDD VSS IBIAS BLEED DUMP {*}$codes]
+    return [list VDD VSS PREF BLEED DUMP {*}$codes]
 }
 
 proc dac::netlist {values} {

@@ -31,14 +31,35 @@ proc fingers {name drain gate source bulk count size} {
     return $lines
 }
 
-proc nmos_segment {size name drain source} {
-    lassign $size w l
-    return [device $name $drain IBIAS $source VSS sg13_hv_nmos $w $l]
-}
-
 proc rppd_segment {size name first second} {
     lassign $size w l
     return "x$name $first $second VSS rppd w=[um $w] l=[um $l]"
+}
+
+# Every device with its gate on IBIAS, each made of bias_units equal units
+# in parallel, named NAME_1 to NAME_bias_units. The tiler lays them out as one
+# common-centroid group beside the diode, whose units are the same, and
+# their currents leave the group on TAIL, C1, VB, FT, PREF and DUMP.
+proc bias_lines {values} {
+    dict with values {}
+    set unit [list sg13_hv_nmos $nmos_w $nmos_l]
+    set lines [list "* bias group"]
+    lappend lines {*}[fingers mbias IBIAS IBIAS VSS VSS $bias_units $unit]
+    foreach {name count drain} [list mtail $tail_units TAIL mx $base_units VB mft $follower_tail_units FT \
+            mrn 1 PREF mdb $dump_units DUMP] {
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines {*}[fingers $name$index $drain IBIAS VSS VSS $bias_units $unit]
+        }
+    }
+
+    # the offset sink on the Q1 collector, offset_stack positions in series
+    set node C1
+    for {set index 1} {$index <= $offset_stack} {incr index} {
+        set next [expr {$index == $offset_stack ? "VSS" : "OS$index"}]
+        lappend lines {*}[fingers mos$index $node IBIAS $next VSS $bias_units $unit]
+        set node $next
+    }
+    return $lines
 }
 
 proc core_lines {values} {
@@ -46,11 +67,7 @@ proc core_lines {values} {
     set nmos [list $nmos_w $nmos_l]
     set quads [expr {$units_per_side / $units_per_quad}]
 
-    set lines [list "* bias diode and tail"]
-    lappend lines [device mbias IBIAS IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
-    for {set index 1} {$index <= $tail_units} {incr index} {
-        lappend lines [device mtail$index TAIL IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
-    }
+    set lines [bias_lines $values]
 
     lappend lines "* emitter degeneration"
     set re [list $re_w $re_l]
@@ -77,9 +94,6 @@ proc core_lines {values} {
     lappend lines {*}[fingers m3a N3 N3 VSS VSS $mirror_nmos_fingers $mirror_nmos]
     lappend lines {*}[fingers m3b OUT N3 VSS VSS $mirror_nmos_fingers $mirror_nmos]
 
-    lappend lines "* offset sink on the Q1 collector"
-    lappend lines {*}[chain mos OS C1 VSS $offset_stack [list nmos_segment $nmos]]
-
     # Both collectors feed the base node through equal drops, so the base
     # sits V_X below the collectors. The sink's current keeps both load
     # diodes on while the pair is still off in a supply ramp, which holds
@@ -88,9 +102,6 @@ proc core_lines {values} {
     set rx [list $rx_w $rx_l]
     lappend lines {*}[chain rxa XA C1 VB $rx_segments [list rppd_segment $rx]]
     lappend lines {*}[chain rxb XB BLEED VB $rx_segments [list rppd_segment $rx]]
-    for {set index 1} {$index <= $base_units} {incr index} {
-        lappend lines [device mx$index VB IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
-    }
     return $lines
 }
 
@@ -99,9 +110,6 @@ proc core_lines {values} {
 proc follower_lines {values} {
     dict with values {}
     set lines [list "* output follower, OUT to VOUT"]
-    for {set index 1} {$index <= $follower_tail_units} {incr index} {
-        lappend lines [device mft$index FT IBIAS VSS VSS sg13_hv_nmos $nmos_w $nmos_l]
-    }
     lappend lines [device mf1 FD OUT FT VSS sg13_hv_nmos $follower_input_w $follower_input_l]
     lappend lines [device mf2 VOUT VOUT FT VSS sg13_hv_nmos $follower_input_w $follower_input_l]
     lappend lines [device mf3 FD FD VDD VDD sg13_hv_pmos $follower_load_w $follower_load_l]
@@ -111,7 +119,7 @@ proc follower_lines {values} {
 
 proc front_netlist {values} {
     set cell [dict get $values front_cell]
-    set lines [list ".subckt $cell VDD VSS IBIAS BLEED VOUT"]
+    set lines [list ".subckt $cell VDD VSS IBIAS BLEED VOUT PREF DUMP"]
     lappend lines {*}[core_lines $values] {*}[follower_lines $values] ".ends $cell"
     return [join $lines \n]
 }

@@ -1,6 +1,6 @@
 namespace eval sizing {
     variable required {
-        config kit top_cell front_cell units_per_side units_per_quad ibias tail_units
+        config kit top_cell front_cell units_per_side units_per_quad ibias tail_units bias_units
         offset_stack base_units nmos_w nmos_l pmos_w pmos_l
         mirror_nmos_w mirror_nmos_l mirror_fingers mirror_nmos_fingers
         re_w re_l re_segments rx_w rx_l rx_segments
@@ -12,7 +12,7 @@ namespace eval sizing {
         logic_nmos_w logic_nmos_l logic_pmos_w logic_pmos_l
         dump_units dump_pmos_w
     }
-    variable counts {units_per_side units_per_quad tail_units offset_stack
+    variable counts {units_per_side units_per_quad tail_units bias_units offset_stack
         base_units re_segments rx_segments zero_code follower_tail_units
         mirror_fingers mirror_nmos_fingers
         dac_bits dac_binary_bits dac_segments dac_segment_units dac_ref_units

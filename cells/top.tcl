@@ -18,7 +18,7 @@ proc top::ports {values} {
 }
 
 # The whole block: one front end and one DAC, each port on the top net of
-# its own name. BLEED joins them, and DUMP stays inside the block.
+# its own name. BLEED, PREF and DUMP join them inside the block.
 proc top::netlist {values front_text dac_text} {
     set cell [dict get $values top_cell]
     set front [dict get $values front_cell]

@@ -12,8 +12,9 @@ set tail_units 7
 set offset_stack 11
 set base_units 1
 
-set nmos_w 8
-set nmos_l 16
+set nmos_w 4
+set nmos_l 8
+set bias_units 4
 set pmos_w 23
 set pmos_l 40
 set mirror_nmos_w 20

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells netlist.tcl]
 source [file join $root layout quad.tcl]
+source [file join $root layout bias.tcl]
 source [file join $root layout draw.tcl]
 
 set draw::program tiler
@@ -16,7 +17,12 @@ namespace eval tiler {
     variable tap_reach 1.5
     variable well_surround 0.62
     variable tap_span 15.0
-    variable offset_row 8
+    variable bias_rows 8
+    # Pitches of the bias group's rows within a pair and between pairs, for
+    # its moments before the router sets the rows' heights. They are those of
+    # the built group of pa_aging, which the tiler prints.
+    variable bias_pair_pitch 7.4
+    variable bias_channel_pitch 21.4
     # the narrower emitter trunk, and the via stacks at each of its ends
     variable trunk_width 2.0
     variable trunk_vias 3
@@ -299,6 +305,89 @@ proc tiler::dummies {key model count} {
         lappend names dummy_${key}_$index
     }
     return $names
+}
+
+# The bias group's rows, bottom to top: every device on the IBIAS gate line
+# as sets of four units placed by bias::plan, with a dummy unit at both ends
+# of every row and in every slot that the plan leaves free. Rows face each
+# other in pairs, the lower one's channel below it and the upper one's
+# above, so that two rows share no channel.
+proc tiler::bias_group {} {
+    variable parts
+    variable bias_rows
+    variable bias_pair_pitch
+    variable bias_channel_pitch
+    variable gap
+
+    set devices [dict create]
+    foreach name [named xm*_*] {
+        lassign [dict get $parts $name] model nets
+        if {[lindex $nets 1] ne "IBIAS"} {
+            continue
+        }
+        regexp {^(.*)_[0-9]+$} $name -> device
+        dict lappend devices $device $name
+    }
+    dict for {device units} $devices {
+        if {[llength $units] != 4} {
+            fail "the bias group places devices of four units, and $device has [llength $units]"
+        }
+    }
+    foreach device {xmbias xmrn1} {
+        if {![dict exists $devices $device]} {
+            fail "the bias group has no $device"
+        }
+    }
+    set tail [lsort -dictionary [dict keys $devices xmtail*]]
+    set stack [lsort -dictionary [dict keys $devices xmos*]]
+    set others {}
+    foreach device [lsort -dictionary [dict keys $devices]] {
+        if {$device ni [concat xmbias xmrn1 $tail $stack]} {
+            lappend others $device
+        }
+    }
+
+    set unit [lindex [dict get $devices xmbias] 0]
+    lassign [dict get $parts $unit] model nets w l
+    set sets [expr {2 + [llength $tail] + [llength $stack] + [llength $others]}]
+    set columns [expr {2 * int(ceil($sets / ($bias_rows / 2.0)))}]
+    # a unit's drawn length is its channel and its two contact strips
+    set column_pitch [expr {$l + 0.68 + $gap}]
+    set xs {}
+    for {set i 0} {$i < $columns / 2} {incr i} {
+        lappend xs [expr {($i + 0.5) * $column_pitch}]
+    }
+    set ys {}
+    set y [expr {$bias_channel_pitch / 2.0}]
+    for {set j 0} {$j < $bias_rows / 2} {incr j} {
+        lappend ys $y
+        set y [expr {$y + ($j % 2 ? $bias_channel_pitch : $bias_pair_pitch)}]
+    }
+    if {[catch {bias::plan $columns $bias_rows xmbias xmrn1 [list $tail $stack] $others [list $xs $ys]} placed]} {
+        fail $placed
+    }
+
+    set spare [expr {$columns * $bias_rows + 2 * $bias_rows - 4 * $sets}]
+    set dummies [dummies bias $unit $spare]
+    set made {}
+    for {set row 0} {$row < $bias_rows} {incr row} {
+        set names [list [lindex $dummies 0]]
+        set dummies [lrange $dummies 1 end]
+        for {set column 0} {$column < $columns} {incr column} {
+            if {[dict exists $placed [list $column $row]]} {
+                set device [dict get $placed [list $column $row]]
+                lappend names [lindex [dict get $devices $device] 0]
+                dict set devices $device [lrange [dict get $devices $device] 1 end]
+            } else {
+                lappend names [lindex $dummies 0]
+                set dummies [lrange $dummies 1 end]
+            }
+        }
+        lappend names [lindex $dummies 0]
+        set dummies [lrange $dummies 1 end]
+        lappend made [row nmos $names [expr {$row % 2 ? "up" : "down"}]]
+    }
+    return $made
 }
 
 proc tiler::chunks {items size} {
@@ -627,9 +716,10 @@ box 0 0 0 0
 # matched pair is a common-centroid group of two rows.  A field from the hot
 # edge is steepest and most curved near Q1, where the higher orders that a
 # group leaves are largest, so the follower and the tall base-reference row
-# lie next to Q1 and the mirror groups below them.  The resistor group sits near the middle,
-# so that the emitter trunks from both transducer rows are about as long.
-# The rows are made first and stacked in floorplan order.
+# lie next to Q1 and the mirror groups below them.  The bias group and then
+# the resistor group sit next to Q2, where the field is weakest and
+# flattest, since every kelvin on R_E moves the reading.  The rows are made
+# first and stacked in floorplan order.
 set made [dict create]
 dict set made q2 [tiler::row quad [tiler::named xq2_*] up]
 dict set made q1 [tiler::row quad [tiler::named xq1_*] down]
@@ -644,7 +734,7 @@ foreach first [tiler::named xrxa*] second [tiler::named xrxb*] {
     }
 }
 dict set made rx [tiler::row res $chains]
-dict set made bias [tiler::row nmos [concat [tiler::named xmtail*] xmbias [tiler::named xmx*]]]
+dict set made bias [tiler::bias_group]
 # each mirror group with a dummy finger at both ends of both rows
 foreach {key first second tail} {m3 xm3a_* xm3b_* {} m2 xm2a_* xm2b_* {} m1 xm1a_* xm1b_* {xmf3 xmf4}} {
     lassign [tiler::interleave [tiler::named $first] [tiler::named $second]] top bottom
@@ -653,19 +743,15 @@ foreach {key first second tail} {m3 xm3a_* xm3b_* {} m2 xm2a_* xm2b_* {} m1 xm1a
     dict set made ${key}_bottom [tiler::row $kind [concat $d1 $bottom $d2] down]
     dict set made ${key}_top [tiler::row $kind [concat $d3 $top $d4 $tail] up]
 }
-set offset {}
-foreach chunk [lreverse [tiler::chunks [tiler::named xmos*] $tiler::offset_row]] {
-    lappend offset [tiler::row nmos $chunk]
-}
-dict set made follower [tiler::row nmos [concat [tiler::named xmft*] xmf1 xmf2]]
+dict set made follower [tiler::row nmos {xmf1 xmf2}]
 set right 0.0
 foreach row $tiler::rows {
     set right [expr {max($right, [dict get $row width])}]
 }
 dict set made re [tiler::resistor_group [tiler::named xre1_*] [tiler::named xre2_*] $right]
-set order [concat [dict get $made q2] [dict get $made bias] \
-    [dict get $made m3_bottom] [dict get $made m3_top] $offset \
-    [dict get $made m2_bottom] [dict get $made m2_top] [dict get $made re] \
+set order [concat [dict get $made q2] [dict get $made bias] [dict get $made re] \
+    [dict get $made m3_bottom] [dict get $made m3_top] \
+    [dict get $made m2_bottom] [dict get $made m2_top] \
     [dict get $made m1_bottom] [dict get $made m1_top] [dict get $made follower] \
     [dict get $made rx] [dict get $made q1]]
 set tiler::rows [lmap index $order {lindex $tiler::rows $index}]
@@ -689,7 +775,7 @@ if {[llength $missing]} {
 lassign [tiler::route] bases spots
 tiler::finish_rows $bases
 tiler::emitters $bases
-tiler::ports {VDD VSS IBIAS BLEED VOUT} $spots
+tiler::ports {VDD VSS IBIAS BLEED VOUT PREF DUMP} $spots
 tiler::placement $bases [file rootname $env(OUT)].placement
 
 select top cell
