@@ -17,11 +17,18 @@
 * float in an off stack, and moves a segment's weight by under 1e-3 of an LSB.
 .option klu rshunt=1e12 noopiter
 
-xdut vdd 0 ibias bleed dump code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 dtmon_pa_aging_dac
+xdut vdd 0 pref bleed dump code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 dtmon_pa_aging_dac
 
-* The IBIAS pin of the DAC is a gate line. Its diode, drawn here, belongs to the front end, with the front end's bias unit size.
+* The front end's bias group sinks the DAC's reference current from PREF. Its diode and that sink are drawn here, four units each of the group's unit size.
 ibias vdd ibias {ibias}
-xbias ibias ibias 0 0 sg13_hv_nmos w=8u l=16u
+xbias1 ibias ibias 0 0 sg13_hv_nmos w=4u l=8u
+xbias2 ibias ibias 0 0 sg13_hv_nmos w=4u l=8u
+xbias3 ibias ibias 0 0 sg13_hv_nmos w=4u l=8u
+xbias4 ibias ibias 0 0 sg13_hv_nmos w=4u l=8u
+xrn1 pref ibias 0 0 sg13_hv_nmos w=4u l=8u
+xrn2 pref ibias 0 0 sg13_hv_nmos w=4u l=8u
+xrn3 pref ibias 0 0 sg13_hv_nmos w=4u l=8u
+xrn4 pref ibias 0 0 sg13_hv_nmos w=4u l=8u
 
 * BLEED and the dump node are held at the Q2 collector voltage, taken from a diode of M2a's size at the collector current.
 icollector collector 0 {collector_current}

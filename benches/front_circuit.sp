@@ -21,7 +21,8 @@
 * Transients integrate by Gear's method. With the trapezoidal rule the supply ramp at slow_hot stopped at 0.53 V on "timestep too small" in an npn13G2 unit of the extracted netlist.
 .option method=gear
 
-xdut vdd 0 ibias bleed vout dtmon_pa_aging_front
+* The bias group's sinks of the DAC reference and the dump bias draw from VDD here, in place of the DAC's PMOS diodes about a VSG below it.
+xdut vdd 0 ibias bleed vout vdd vdd dtmon_pa_aging_front
 cload vout 0 10p
 
 * bench elements: an ideal bias source, and a sink of code x ilsb on BLEED in place of the DAC

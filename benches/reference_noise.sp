@@ -2,8 +2,9 @@ noise of the DAC's units and reference at code 1023, once outside CI
 
 * Only the units and the reference are drawn. At code 1023 every unit sinks
 * from BLEED, the switches sit in series as cascodes and the decoder holds
-* still, so they add no noise of their own. The 1023 units and the 528
-* units of the diode are each one kit device with m, which ngspice scales
+* still, so they add no noise of their own. The 1023 units, the 528
+* units of the diode and the four units of each of the bias group's diode
+* and reference sink are each one kit device with m, which ngspice scales
 * exactly, so that this deck stays small enough for the noise analysis's
 * own operating point to converge.
 .param ibias=2e-6
@@ -11,8 +12,8 @@ noise of the DAC's units and reference at code 1023, once outside CI
 
 vdd vdd 0 dc {vdd} ac 1
 ibias vdd ibias {ibias}
-xbias ibias ibias 0 0 sg13_hv_nmos w=8u l=16u
-xrn pref ibias 0 0 sg13_hv_nmos w=8u l=16u
+xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=8u m=4
+xrn pref ibias 0 0 sg13_hv_nmos w=4u l=8u m=4
 xrp1 pref pref vdd vdd sg13_hv_pmos w=8u l=40u
 xrp2 pref pref vdd vdd sg13_hv_pmos w=8u l=40u
 xrpout gdac pref vdd vdd sg13_hv_pmos w=8u l=40u

@@ -30,12 +30,21 @@ The follower is a five-transistor OTA with an NMOS input pair, connected for uni
    * - xm3a_1 to xm3a_4, xm3b_1 to xm3b_4
      - output-side NMOS mirror, each device four equal fingers in parallel, 20 um / 40 um in all
      - sg13_hv_nmos 5 um / 40 um
-   * - xmbias, xmtail1 to xmtail7, xmx1, xmft1
-     - bias diode, tail sink (7 x IBIAS), base sink (IBIAS) and follower tail (IBIAS)
-     - sg13_hv_nmos 8 um / 16 um
-   * - xmos1 to xmos10
-     - offset sink, in series
-     - sg13_hv_nmos 8 um / 16 um
+   * - xmbias_1 to xmbias_4
+     - bias diode
+     - sg13_hv_nmos 4 um / 8 um
+   * - xmtail1_1 to xmtail7_4
+     - tail sink, 7 x IBIAS
+     - sg13_hv_nmos 4 um / 8 um
+   * - xmos1_1 to xmos11_4
+     - offset sink, eleven positions in series
+     - sg13_hv_nmos 4 um / 8 um
+   * - xmx1_1 to xmx1_4, xmft1_1 to xmft1_4
+     - base sink and follower tail, IBIAS each
+     - sg13_hv_nmos 4 um / 8 um
+   * - xmrn1_1 to xmrn1_4, xmdb1_1 to xmdb1_4
+     - the DAC's reference current on PREF and its dump bias on DUMP, IBIAS each
+     - sg13_hv_nmos 4 um / 8 um
    * - xrxa1 to xrxa12, xrxb1 to xrxb12
      - base-reference drops V_X, in series
      - rppd 0.5 um x 48 um
@@ -46,7 +55,7 @@ The follower is a five-transistor OTA with an NMOS input pair, connected for uni
      - follower load
      - sg13_hv_pmos 2 um / 2 um
 
-Every unit, finger and segment is its own instance; no instance carries m. The sizing file gives the counts as mirror_fingers (M1a to M2b), mirror_nmos_fingers (M3a and M3b) and re_segments, and the readers refuse an odd finger count, fingers off the kit's 5 nm grid, and a segment count that is no multiple of four.
+Every unit, finger and segment is its own instance; no instance carries m. The sizing file gives the counts as mirror_fingers (M1a to M2b), mirror_nmos_fingers (M3a and M3b) and re_segments, and the readers refuse an odd finger count, fingers off the kit's 5 nm grid, and a segment count that is no multiple of four. Each device of the bias group is bias_units equal units of nmos_w / nmos_l in parallel, four of 4 um / 8 um, which have the gate area of the single 8 um / 16 um device that each was before, so that the ratios match as well as they did.
 
 The segments of R_E replace one rppd of 1.5 um x 41.1 um. The kit's rppd has a resistance at each head, about 23 Ohm at 1.5 um width, so four segments of 41.1 / 4 um would come out about 2 % high. At 10.07 um the four segments are 0.014 % below the single resistor in an ngspice operating point at tt and 27 C with 3.5 uA (7113 Ohm against 7114 Ohm), and a netlister test holds them within 0.5 %.
 
@@ -74,6 +83,12 @@ Ports
    * - VOUT
      - output
      - the buffered core output, which crosses VDD/2 at balance and drives 10 pF
+   * - PREF
+     - output
+     - a sink of IBIAS, the DAC's reference current
+   * - DUMP
+     - output
+     - a sink of IBIAS, the bias of the DAC's dump node
 
 Layout
 ------

@@ -59,8 +59,9 @@ proc bias::pick {free count target offsets} {
 # slots, and a slot left out holds a dummy.
 #
 # DIODE and REFERENCE are two devices of four units that share the sets {a b}
-# and {b a}, the diode on one diagonal of each and the reference on the
-# other, so that both have the same mean, second moments and cross moment.
+# and {b a}. The diode takes the falling diagonal of the first and the
+# rising one of the second, and the reference the other two, so that both
+# have the same mean and second moments and no cross moment.
 # MATCHED is a list of groups whose devices each take one set and whose
 # mean second moments are brought to the diode's: the tail's devices, and
 # the offset stack's positions, whose chain carries the harmonic mean of
@@ -116,13 +117,14 @@ proc bias::plan {columns rows diode reference matched others offsets} {
     lassign $best cost first second picked free target
 
     set placed [dict create]
-    foreach set [list $first $second] {
+    foreach set [list $first $second] owners [list [list $diode $reference] [list $reference $diode]] {
         lassign [slots $set $columns $rows] one two three four
+        lassign $owners falling rising
         foreach slot [list $one $two] {
-            dict set placed $slot $diode
+            dict set placed $slot $falling
         }
         foreach slot [list $three $four] {
-            dict set placed $slot $reference
+            dict set placed $slot $rising
         }
     }
     lassign [pick $free [llength $others] $target $offsets] taken free

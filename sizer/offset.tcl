@@ -109,7 +109,7 @@ proc offset::copy {front index gain limit vdd} {
         set servo "$sink + [number $limit] * tanh([number $gain] * (v(vout$index) - [number [expr {$vdd / 2.0}]]) / [number $limit])"
     }
     return [list "* copy $index" \
-        "xdut$index vdd 0 ibias$index bleed$index vout$index $cell" \
+        "xdut$index vdd 0 ibias$index bleed$index vout$index vdd vdd $cell" \
         "ibias$index vdd ibias$index [number [dict get $front ibias]]" \
         "vservo$index bleed$index servo$index 0" \
         "bservo$index servo$index 0 i = ($servo) * (1 - exp(-max(v(servo$index), 0) / 0.026))"]

@@ -142,8 +142,10 @@ def test_dac_bench_constants_follow_the_sizing():
     for name, key in (("ibias_nominal", "ibias"), ("tail_units", "tail_units")):
         given = re.findall(rf"(?m)^\.param {name}=(\S+)$", text)
         assert given and float(given[0]) == sized(key), name
-    bias = re.search(r"(?m)^xbias ibias ibias 0 0 sg13_hv_nmos w=(\S+)u l=(\S+)u$", text)
-    assert (float(bias[1]), float(bias[2])) == (sized("nmos_w"), sized("nmos_l"))
+    for prefix, drain in (("xbias", "ibias"), ("xrn", "pref")):
+        units = re.findall(rf"(?m)^{prefix}\d+ {drain} ibias 0 0 sg13_hv_nmos w=(\S+)u l=(\S+)u$", text)
+        assert len(units) == sized("bias_units"), prefix
+        assert {(float(w), float(l)) for w, l in units} == {(sized("nmos_w"), sized("nmos_l"))}
     load = re.search(r"(?m)^xcollector collector collector vdd vdd sg13_hv_pmos w=(\S+)u l=(\S+)u$", text)
     assert (float(load[1]), float(load[2])) == (sized("pmos_w"), sized("pmos_l"))
 
@@ -242,7 +244,7 @@ def test_reference_noise_deck_follows_the_sizing():
     size = f"w={sized('dac_unit_w'):g}u l={sized('dac_unit_l'):g}u"
     assert f"xref gdac gdac 0 0 sg13_hv_nmos {size} m={sized('dac_ref_units'):g}" in text
     assert f"xunits bleed gdac 0 0 sg13_hv_nmos {size} m=1023" in text
-    bias = f"w={sized('nmos_w'):g}u l={sized('nmos_l'):g}u"
+    bias = f"w={sized('nmos_w'):g}u l={sized('nmos_l'):g}u m={sized('bias_units'):g}"
     assert f"xbias ibias ibias 0 0 sg13_hv_nmos {bias}" in text and f"xrn pref ibias 0 0 sg13_hv_nmos {bias}" in text
 
 

@@ -27,7 +27,7 @@ def named(lines, name):
 
 def test_front_end_has_pins_in_order(tmp_path):
     text = written(tmp_path)
-    assert ".subckt dtmon_pa_aging_front VDD VSS IBIAS BLEED VOUT" in text
+    assert ".subckt dtmon_pa_aging_front VDD VSS IBIAS BLEED VOUT PREF DUMP" in text
 
 
 def test_every_unit_is_its_own_instance(tmp_path):
@@ -46,21 +46,53 @@ def test_no_multiplier_on_any_instance(tmp_path):
 
 def test_chains_are_separate_devices(tmp_path):
     lines = core_lines(written(tmp_path))
-    offset = [line for line in lines if line.startswith("xmos")]
-    assert len(offset) == sized("offset_stack")
-    assert offset[0].split()[1] == "C1" and offset[-1].split()[3] == "VSS"
+    units = int(sized("bias_units"))
+    offset = [line.split() for line in lines if line.startswith("xmos")]
+    assert len(offset) == sized("offset_stack") * units
+    positions = {}
+    for words in offset:
+        positions.setdefault(int(re.match(r"xmos(\d+)_\d+$", words[0])[1]), set()).add((words[1], words[3]))
+    node = "C1"
+    for position in range(1, int(sized("offset_stack")) + 1):
+        assert len(positions[position]) == 1
+        drain, source = positions[position].pop()
+        assert drain == node
+        node = source
+    assert node == "VSS"
     for side, collector in (("a", "C1"), ("b", "BLEED")):
         base = [line for line in lines if line.startswith(f"xrx{side}")]
         assert len(base) == sized("rx_segments")
         assert base[0].split()[1] == collector and base[-1].split()[2] == "VB"
     tail = [line for line in lines if line.startswith("xmtail")]
-    assert len(tail) == sized("tail_units")
+    assert len(tail) == sized("tail_units") * units
+
+
+BIAS_GROUP = [
+    ("xmbias", "IBIAS", 1), ("xmtail", "TAIL", "tail_units"), ("xmx", "VB", "base_units"),
+    ("xmft", "FT", "follower_tail_units"), ("xmrn", "PREF", 1), ("xmdb", "DUMP", "dump_units"),
+]
+
+
+@pytest.mark.parametrize("prefix, drain, count", BIAS_GROUP)
+def test_bias_group_devices_are_equal_units_on_the_ibias_gate(tmp_path, prefix, drain, count):
+    lines = [line.split() for line in core_lines(written(tmp_path)) if re.match(rf"{prefix}\d*_\d+ ", line)]
+    devices = count if isinstance(count, int) else int(sized(count))
+    assert len(lines) == devices * sized("bias_units")
+    assert all(words[1:6] == [drain, "IBIAS", "VSS", "VSS", "sg13_hv_nmos"] for words in lines)
+    assert all(words[6:] == [f"w={sized('nmos_w'):g}u", f"l={sized('nmos_l'):g}u"] for words in lines)
+
+
+def test_every_ibias_gate_is_in_the_bias_group(tmp_path):
+    lines = [line.split() for line in core_lines(written(tmp_path))]
+    gated = {words[0] for words in lines if len(words) > 2 and words[2] == "IBIAS"}
+    group = {words[0] for words in lines if re.match(r"xm(bias|tail|os|x|ft|rn|db)\d*_\d+$", words[0])}
+    assert gated == group
 
 
 def test_base_sink_is_the_only_current_out_of_the_base_node(tmp_path):
     lines = core_lines(written(tmp_path))
     sinks = [line.split() for line in lines if line.startswith("xmx")]
-    assert len(sinks) == sized("base_units")
+    assert len(sinks) == sized("base_units") * sized("bias_units")
     assert all(words[1:5] == ["VB", "IBIAS", "VSS", "VSS"] for words in sinks)
     assert not [line for line in lines if line.startswith("xmrep")]
 
@@ -72,7 +104,7 @@ def test_follower_is_a_five_transistor_ota_closed_to_unity_gain(tmp_path):
     assert named(lines, "xmf3")[1:6] == ["FD", "FD", "VDD", "VDD", "sg13_hv_pmos"]
     assert named(lines, "xmf4")[1:6] == ["VOUT", "FD", "VDD", "VDD", "sg13_hv_pmos"]
     tail = [line.split() for line in lines if line.startswith("xmft")]
-    assert len(tail) == sized("follower_tail_units")
+    assert len(tail) == sized("follower_tail_units") * sized("bias_units")
     assert all(words[1:6] == ["FT", "IBIAS", "VSS", "VSS", "sg13_hv_nmos"] for words in tail)
     assert named(lines, "xmf1")[6:] == [f"w={sized('follower_input_w'):g}u", f"l={sized('follower_input_l'):g}u"]
     assert named(lines, "xmf3")[6:] == [f"w={sized('follower_load_w'):g}u", f"l={sized('follower_load_l'):g}u"]
@@ -207,3 +239,31 @@ def test_dac_units_are_separate_instances_that_add_up(tmp_path):
     assert len(reference) == sized("dac_ref_units")
     assert len(re.findall(r"(?m)^xmsl\d+ BLEED ON(\d+) D\1 VSS", text)) == sized("dac_segments")
     assert len(re.findall(r"(?m)^xmsd\d+ DUMP OFF(\d+) D\1 VSS", text)) == sized("dac_segments")
+
+
+def ibias_gates(text, cell="dtmon_pa_aging_dac"):
+    match = re.search(rf"(?ms)^\.subckt {cell} (.*?)$(.*?)^\.ends {cell}$", text)
+    if match is None:
+        raise ValueError(f"no subcircuit {cell}")
+    ports = match[1].split()
+    gated = [line.split()[0] for line in match[2].splitlines()
+             if line.startswith("x") and len(line.split()) > 4 and line.split()[2] == "IBIAS"]
+    return gated + (["port IBIAS"] if "IBIAS" in ports else [])
+
+
+def test_no_dac_device_has_its_gate_on_ibias(tmp_path):
+    output = tmp_path / "dac.spice"
+    result = run([tool("tclsh"), str(ROOT / "cells" / "dac.tcl"), str(SIZING), str(output)])
+    assert result.returncode == 0, result.stderr
+    assert ibias_gates(output.read_text()) == []
+
+
+def test_a_dac_device_on_ibias_is_found():
+    text = (ROOT / "tests" / "cases" / "dac_ibias_gate.spice").read_text()
+    assert ibias_gates(text) == ["xmrn"]
+    assert ibias_gates(text.replace("VSS PREF BLEED", "VSS IBIAS BLEED")) == ["xmrn", "port IBIAS"]
+
+
+def test_a_netlist_without_the_dac_is_refused():
+    with pytest.raises(ValueError, match="no subcircuit"):
+        ibias_gates("* nothing here\n")

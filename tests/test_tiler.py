@@ -140,3 +140,64 @@ def test_tiler_refuses_a_finger_that_the_kit_cannot_draw(tmp_path, pdk_root, wid
     assert output.exists() is accepted
     if not accepted:
         assert re.search(r"(xm2[ab]|dummy_m2)_\d+ is 28.05 um wide and 40 um long", result.stderr)
+
+
+BIAS = ("xmbias_", "xmrn1_", "xmtail", "xmos", "xmx", "xmft", "xmdb")
+
+
+def bias_devices(placed):
+    devices = {}
+    for name, position in placed.items():
+        match = re.match(r"(xm(?:bias|rn\d+|tail\d+|os\d+|x\d+|ft\d+|db\d+))_\d+$", name)
+        if match:
+            devices.setdefault(match[1], []).append(position)
+    return devices
+
+
+def bias_centre(placed):
+    points = [p for name, p in placed.items() if name.startswith(BIAS) or name.startswith("dummy_bias_")]
+    return [(min(p[axis] for p in points) + max(p[axis] for p in points)) / 2 for axis in (0, 1)]
+
+
+def bias_moments(points, centre):
+    d = [(x - centre[0], y - centre[1]) for x, y in points]
+    return [sum(u * u for u, v in d) / len(d), sum(v * v for u, v in d) / len(d), sum(u * v for u, v in d) / len(d)]
+
+
+def test_every_bias_device_is_four_units_centred_on_the_group(placed):
+    devices = bias_devices(placed)
+    assert len(devices) == 2 + sized("tail_units") + sized("offset_stack") + sized("base_units") \
+        + sized("follower_tail_units") + sized("dump_units")
+    centre = bias_centre(placed)
+    for device, points in devices.items():
+        assert len(points) == sized("bias_units"), device
+        for axis in (0, 1):
+            assert sum(p[axis] for p in points) / len(points) == pytest.approx(centre[axis], abs=1e-3), device
+
+
+def test_bias_diode_and_dac_reference_sink_have_the_same_moments(placed):
+    devices = bias_devices(placed)
+    centre = bias_centre(placed)
+    assert bias_moments(devices["xmbias"], centre) == pytest.approx(bias_moments(devices["xmrn1"], centre), abs=1e-3)
+
+
+@pytest.mark.parametrize("prefix, bound", [("xmtail", 0.1), ("xmos", 0.6)])
+def test_tail_and_offset_sink_moments_are_near_the_diode(placed, prefix, bound):
+    devices = bias_devices(placed)
+    centre = bias_centre(placed)
+    diode = bias_moments(devices["xmbias"], centre)
+    points = [p for device, group in devices.items() if re.fullmatch(rf"{prefix}\d+", device) for p in group]
+    moments = bias_moments(points, centre)
+    for axis in (0, 1):
+        assert abs(moments[axis] - diode[axis]) <= bound * diode[axis], (axis, moments, diode)
+
+
+def test_each_bias_row_has_a_dummy_unit_at_both_ends(placed):
+    units = [p for name, p in placed.items() if name.startswith(BIAS)]
+    dummies = [p for name, p in placed.items() if name.startswith("dummy_bias_")]
+    rows = {round(p[1], 3) for p in units}
+    assert len(rows) == 8
+    for row in rows:
+        xs = [p[0] for p in units + dummies if round(p[1], 3) == row]
+        ends = [p[0] for p in dummies if round(p[1], 3) == row]
+        assert min(xs) in ends and max(xs) in ends
