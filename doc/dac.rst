@@ -8,11 +8,11 @@ Circuit
 
 Every current of the DAC comes from one unit, an sg13_hv_nmos sink of 1 um by 86 um that runs in weak inversion at about 1.89 nA. All units share the gate line GDAC. The line's diode is built of 528 of the same units and carries I_REF, so each unit carries I_REF / 528.
 
-The two least significant bits are binary, with one and two units. The eight upper bits drive 255 unary segments of four units each. A segment or bit steers its current to BLEED or to the dump node DUMP through a pair of NMOS switches, so that no unit ever turns off and every unit sees the same drain voltage whatever the code. A PMOS diode of M2a's length, fed by one bias unit and by the dumped current, holds DUMP near the Q2 collector voltage.
+The two least significant bits are binary, with one and two units. The eight upper bits drive 255 unary segments of four units each. A segment or bit steers its current to BLEED or to the dump node DUMP through a pair of NMOS switches, so that no unit ever turns off and every unit sees the same drain voltage whatever the code. A PMOS diode of M2a's length, fed by a bias sink in the front end and by the dumped current, holds DUMP near the Q2 collector voltage.
 
 The segments are decoded by rows and columns. CODE[9:6] give 15 row lines and CODE[5:2] 15 column lines, each a thermometer line that is high when the bits' value reaches its index. Segment k sits in row r and column c of a 16 by 16 grid, with k - 1 = 16 r + c, and its local gate turns it on when row line r + 1 is high, or when row line r and column line c + 1 are both high. Segments therefore switch on in order of k as the code rises. The local gate is a static CMOS AOI21 with an inverter, and the decoders are trees of NAND and NOR gates with inverters, all drawn from sg13_hv devices. Every code input passes two inverters before it reaches a switch or a decoder.
 
-I_REF is half of IBIAS. A bias unit on the IBIAS line sinks IBIAS from a PMOS diode of two devices, and one more device of the same size copies half of that current into the units' diode. The ratio is set by parallel devices. With the front end's earlier bias unit of 2 um / 4 um, the DAC's LSB on the schematic at tt came out 3.7 % above I_REF / n_ref with a series stack of two bias units for I_REF and 3.1 % above with the parallel PMOS, and most of the error was the short bias unit's channel-length modulation. With the bias unit of 8 um / 16 um it is 0.9 % above.
+I_REF is half of IBIAS. The reference sink in the front end's bias group sinks IBIAS from PREF, the node of a PMOS diode of two devices in the DAC, and one more device of the same size copies half of that current into the units' diode. No device of the DAC has its gate on IBIAS, so only currents cross between the two cells. The ratio is set by parallel devices. With the front end's earlier bias unit of 2 um / 4 um, the DAC's LSB on the schematic at tt came out 3.7 % above I_REF / n_ref with a series stack of two bias units for I_REF and 3.1 % above with the parallel PMOS, and most of the error was the short bias unit's channel-length modulation. With the bias unit of 8 um / 16 um it is 0.9 % above.
 
 .. list-table::
    :header-rows: 1
@@ -35,12 +35,12 @@ I_REF is half of IBIAS. A bias unit on the IBIAS line sinks IBIAS from a PMOS di
    * - xmrow*, xmcol*, xmci*, xmbi*
      - thermometer decoders and code buffers
      - as the local gates
-   * - xmrn, xmrp1, xmrp2, xmrpout
-     - reference, IBIAS / 2 into the units' diode
-     - sg13_hv_nmos 8 um / 16 um, sg13_hv_pmos 8 um / 40 um
-   * - xmdump, xmdb1
-     - dump-node replica and its bias sink
-     - sg13_hv_pmos 8 um / 40 um, sg13_hv_nmos 8 um / 16 um
+   * - xmrp1, xmrp2, xmrpout
+     - reference mirror, the current on PREF / 2 into the units' diode
+     - sg13_hv_pmos 8 um / 40 um
+   * - xmdump
+     - dump-node replica
+     - sg13_hv_pmos 8 um / 40 um
 
 Every unit is its own instance, and no instance carries a multiplier.
 
@@ -59,15 +59,15 @@ Ports
    * - VSS
      - ground
      - also the substrate
-   * - IBIAS
+   * - PREF
      - input
-     - the gate line of the bias diode, which lies in the front end
+     - the reference diode's drain and gate, from which the front end sinks the reference current
    * - BLEED
      - output
      - the Q2 collector, from which the selected units sink their current
    * - DUMP
      - output
-     - the dump node, held by the replica inside the cell and brought out so that a testbench can hold it
+     - the dump node, held by the replica inside the cell, from which the front end sinks the replica's bias current
    * - CODE9 to CODE0
      - input
      - the code, static 3.3 V CMOS levels, CODE9 the MSB
@@ -272,7 +272,7 @@ The tiler layout/dac.tcl lays the cell out from the sizing file and the schemati
    * - inverter, NAND, NOR, AOI
      - static CMOS gates that abut in the logic rows
    * - bias block
-     - the reference mirror and the dump replica
+     - the reference mirror and the dump replica in one well, with PREF brought up to metal3 for the port
 
 The array lies along x, and y will point from the hot edge to the cold edge once the block is assembled, so the array is kept short along y. At the sizing point it holds 17 columns by 93 rows of units inside a ring of dummies, 19 by 95 slots and about 1655 um by 285 um. The cell is 1829.9 um by 463.4 um.
 

@@ -191,7 +191,7 @@ set lower [concat {*}$bit_slices {*}[lrange $segment_slices 0 $half-1]]
 set upper [concat {*}[lrange $segment_slices $half end] $decoder]
 set left {}
 foreach name [lsort [dict keys $parts]] {
-    if {$name ni $logic::used && ![regexp {^xm(u[0-9]|b[0-9]+_|ref|rn$|rp|dump$|db[0-9])} $name]} {
+    if {$name ni $logic::used && ![regexp {^xm(u[0-9]|b[0-9]+_|ref|rp|dump$)} $name]} {
         lappend left $name
     }
 }
@@ -319,7 +319,7 @@ set bleed_high [expr {$upper_y + $leaves::bleed_y}]
 draw::strap metal3 $bleed_x $bleed_low $bleed_x $bleed_high 0.4
 
 # bias block: DUMP up and over to its strap, GDAC down and over to the
-# array's strap, supplies to the spines
+# array's strap, PREF up to metal3 for the port, supplies to the spines
 lassign [dict get $bias dump] x y
 set x [expr {$bias_x + $x}]
 set y [expr {$bias_y + $y}]
@@ -335,6 +335,10 @@ set under [expr {$array_top - 2.0}]
 draw::strap metal4 $x $y $x $under 0.4
 draw::strap metal4 $x $under $gdac_x $under 0.4
 draw::via $gdac_x $under 2 4
+lassign [dict get $bias pref] x y
+set pref_x [expr {$bias_x + $x}]
+set pref_y [expr {$bias_y + $y}]
+draw::via $pref_x $pref_y 1 3
 foreach rail [list [dict get $bias vss] [dict get $bias vdd]] spine [list $ground_spine $power_spine] {
     set y [expr {$bias_y + $rail}]
     draw::rect metal1 $bias_right [expr {$y - 0.15}] [expr {$spine + 0.2}] [expr {$y + 0.15}]
@@ -364,11 +368,7 @@ foreach {pins heights_of} [list $lower_pins $lower_heights $upper_pins $upper_he
 # ports
 set spots [dict create VDD [list $power_spine $top metal3] VSS [list $ground_spine $top metal3] \
     BLEED [list $bleed_x $bleed_high metal3] DUMP [list $dump_x [expr {$upper_y + $leaves::dump_y}] metal3]]
-lassign [dict get $bias ibias] x y
-set x [expr {$bias_x + $x}]
-set y [expr {$bias_y + $y}]
-draw::rect metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-dict set spots IBIAS [list $x $y metal1]
+dict set spots PREF [list $pref_x $pref_y metal3]
 foreach heights_of [list $lower_heights $upper_heights] {
     dict for {net y} $heights_of {
         if {[string match CODE* $net]} {
@@ -433,14 +433,12 @@ if {[catch {
         }
     }
     set gates [dict get $bias gates]
-    foreach {part prefix} {sink xmdb diode xmrp} {
-        set index 0
-        foreach centre [dict get $gates $part] {
-            lassign $centre x y
-            place::centre $prefix[incr index] [expr {$bias_x + $x}] [expr {$bias_y + $y}]
-        }
+    set index 0
+    foreach centre [dict get $gates diode] {
+        lassign $centre x y
+        place::centre xmrp[incr index] [expr {$bias_x + $x}] [expr {$bias_y + $y}]
     }
-    foreach {part name} {reference xmrn output xmrpout replica xmdump} {
+    foreach {part name} {output xmrpout replica xmdump} {
         lassign [dict get $gates $part] x y
         place::centre $name [expr {$bias_x + $x}] [expr {$bias_y + $y}]
     }

@@ -414,60 +414,33 @@ proc leaves::switches {name} {
     return $name
 }
 
-# Reference mirror and dump replica.  In the well, the dump diode VDD,
-# DUMP and the mirror strip GDAC, VDD, PREF, VDD, ..., whose first gate
-# copies the diodes into GDAC; below them the NMOS sinks from IBIAS, DUMP
-# and VSS in turn and then PREF, whose PREF contact lies under the
-# mirror's first PREF column.  Gate lines run along the top of each strip.
-# Returns where the tiler meets the block, and under gates the centre of
-# each device's gate by its part: sink (the dump sinks), reference,
-# output (the mirror's copy into GDAC), diode and replica.
+# Reference mirror and dump replica in one well: the dump diode VDD, DUMP
+# and the mirror strip GDAC, VDD, PREF, VDD, ..., whose first gate copies
+# the diodes into GDAC, above a substrate tap. Gate lines run along the
+# top of each strip. The front end sinks the reference current from PREF
+# and the dump bias from DUMP, so no NMOS of the bias lies here. Returns
+# where the tiler meets the block, and under gates the centre of each
+# device's gate by its part: output (the mirror's copy into GDAC), diode
+# and replica.
 proc leaves::bias {name values} {
     cellname create $name
     load $name
-    set bias_w [dict get $values nmos_w]
-    set bias_l [dict get $values nmos_l]
     set mirror_w [dict get $values dac_mirror_w]
     set mirror_l [dict get $values dac_mirror_l]
     set dump_w [dict get $values dump_pmos_w]
     set dump_l [dict get $values pmos_l]
     set diodes [dict get $values dac_ref_diodes]
-    set sinks [dict get $values dump_units]
 
     # columns along x
-    set pitch [expr {$bias_l + 0.38}]
     set mirror_pitch [expr {$mirror_l + 0.38}]
     set dump_pitch [expr {$dump_l + 0.38}]
     set dump_x 1.0
     set mirror_x [expr {$dump_x + $dump_pitch + 0.66}]
-    set pref_x [expr {$mirror_x + 2 * $mirror_pitch}]
-    set sink_x [expr {$pref_x - ($sinks + 1) * $pitch}]
-    if {$sink_x < 0.5} {
-        fail "the $sinks dump sinks and the reference sink reach past the dump replica, under which they must end"
-    }
     set width [expr {$mirror_x + ($diodes + 1) * $mirror_pitch + 1.0}]
 
-    # NMOS sinks: DUMP and VSS in turn, then VSS, PREF
-    set y 0.86
+    # substrate tap, well 1 um above it, VDD tap and the PMOS strips
     ground_tap $width
-    strip n $sink_x $y $bias_w [lrepeat [expr {$sinks + 1}] $bias_l] $pitch
-    set top [expr {$y + $bias_w}]
-    set ibias [gate_line $sink_x $top $bias_l $pitch [expr {$sinks + 1}]]
-    set middle [expr {$y + $bias_w / 2.0}]
-    set dumps {}
-    for {set index 0} {$index <= $sinks} {incr index} {
-        set column [expr {$sink_x + $index * $pitch}]
-        if {($sinks - $index) % 2 == 0} {
-            rect metal1 [expr {$column - 0.15}] 0.03 [expr {$column + 0.15}] [expr {$y + 0.07}]
-        } else {
-            square via1 $column $middle 0.1
-            lappend dumps $column
-        }
-    }
-    square via1 $pref_x $middle 0.1
-
-    # well, VDD tap and the PMOS strips
-    set well [expr {$top + 1.0}]
+    set well [expr {0.36 + 1.0}]
     set tap [expr {$well + 0.62}]
     tap n 0.7 [expr {$width - 0.7}] $tap
     rect metal1 0.7 [expr {$tap + 0.03}] $width [expr {$tap + 0.33}]
@@ -477,15 +450,13 @@ proc leaves::bias {name values} {
     set high [expr {$p + max($mirror_w, $dump_w)}]
     rect nwell 0 $well $width [expr {$high + 0.62}]
     set gates [dict create]
-    for {set index 0} {$index < $sinks} {incr index} {
-        dict lappend gates sink [list [expr {$sink_x + ($index + 0.5) * $pitch}] $middle]
-    }
-    dict set gates reference [list [expr {$sink_x + ($sinks + 0.5) * $pitch}] $middle]
     dict set gates replica [list [expr {$dump_x + $dump_pitch / 2.0}] [expr {$p + $dump_w / 2.0}]]
     dict set gates output [list [expr {$mirror_x + $mirror_pitch / 2.0}] [expr {$p + $mirror_w / 2.0}]]
     for {set index 1} {$index <= $diodes} {incr index} {
         dict lappend gates diode [list [expr {$mirror_x + ($index + 0.5) * $mirror_pitch}] [expr {$p + $mirror_w / 2.0}]]
     }
+
+    # drains into the gate lines, sources down to the VDD tap
     set dump [gate_line $dump_x [expr {$p + $dump_w}] $dump_l $dump_pitch 1]
     set pref [gate_line $mirror_x [expr {$p + $mirror_w}] $mirror_l $mirror_pitch [expr {$diodes + 1}]]
     rect metal1 [expr {$dump_x - 0.15}] [expr {$tap + 0.03}] [expr {$dump_x + 0.15}] [expr {$p + 0.07}]
@@ -500,20 +471,11 @@ proc leaves::bias {name values} {
         }
     }
 
-    # PREF up to the mirror, DUMP along the sinks and up to the replica,
     # GDAC out on metal4
-    set pref_middle [expr {$p + $mirror_w / 2.0}]
-    rect metal2 [expr {$pref_x - 0.13}] [expr {$middle - 0.15}] [expr {$pref_x + 0.13}] [expr {$pref_middle + 0.15}]
-    square via1 $pref_x $pref_middle 0.1
-    set dump_middle [expr {$p + $dump_w / 2.0}]
-    rect metal2 [expr {$replica - 0.13}] [expr {$middle - 0.13}] [expr {$replica + 0.13}] [expr {$dump_middle + 0.15}]
-    square via1 $replica $dump_middle 0.1
-    rect metal2 [expr {min($replica, [lindex $dumps 0]) - 0.15}] [expr {$middle - 0.13}] \
-        [expr {max($replica, [lindex $dumps end]) + 0.15}] [expr {$middle + 0.13}]
     set gdac_y [expr {$p + $mirror_w / 2.0}]
     via $mirror_x $gdac_y 1 4
     return [dict create width $width height [expr {$high + 0.62}] \
-        gdac [list $mirror_x $gdac_y] dump [list $replica $dump] ibias [list [expr {$sink_x + $pitch / 2.0}] $ibias] \
+        gdac [list $mirror_x $gdac_y] dump [list $replica $dump] pref [list [expr {$mirror_x + 2 * $mirror_pitch}] $pref] \
         vss 0.18 vdd [expr {$tap + 0.18}] gates $gates]
 }
 

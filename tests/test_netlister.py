@@ -27,7 +27,7 @@ def named(lines, name):
 
 def test_front_end_has_pins_in_order(tmp_path):
     text = written(tmp_path)
-    assert ".subckt dtmon_pa_aging_front VDD VSS IBIAS BLEED VOUT PREF DUMP" in text
+    assert re.search(r"(?m)^\.subckt dtmon_pa_aging_front VDD VSS IBIAS BLEED VOUT PREF DUMP$", text)
 
 
 def test_every_unit_is_its_own_instance(tmp_path):
