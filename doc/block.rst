@@ -1,7 +1,7 @@
 Whole block
 ===========
 
-The cell dtmon_pa_aging is the whole block: one front end (dtmon_pa_aging_front, front-end note) and one DAC (dtmon_pa_aging_dac, DAC note) joined on BLEED, IBIAS, VDD and VSS. The netlister cells/top.tcl writes its schematic and layout/top.tcl lays it out from the two cells' GDS, both driven by config/pa_aging.sizing.tcl, which names the cell with ``top_cell``. The front end's and the DAC's own netlists and layouts are used unchanged.
+The cell dtmon_pa_aging is the whole block: one front end (dtmon_pa_aging_front, front-end note) and one DAC (dtmon_pa_aging_dac, DAC note) joined on BLEED, PREF, DUMP, VDD and VSS. The netlister cells/top.tcl writes its schematic and layout/top.tcl lays it out from the two cells' GDS, both driven by config/pa_aging.sizing.tcl, which names the cell with ``top_cell``. The front end's and the DAC's own netlists and layouts are used unchanged.
 
 Ports
 -----
@@ -23,7 +23,7 @@ Ports
      - left edge, metal4
    * - IBIAS
      - input
-     - reference current into the block, sunk by the NMOS bias diode of the front end, whose gate line also biases the DAC's reference
+     - reference current into the block, sunk by the NMOS bias diode of the front end, whose gate line biases every sink of the front end's bias group
      - left edge, metal4
    * - VOUT
      - output
@@ -34,12 +34,12 @@ Ports
      - the DAC code, static 3.3 V CMOS levels, CODE9 the MSB
      - right edge, metal2, the DAC's own pins
 
-BLEED, the Q2 collector, and DUMP, the DAC's dump node, which the replica inside the DAC holds, are internal nets of the block. The schematic is ``xfront VDD VSS IBIAS BLEED VOUT`` and ``xdac VDD VSS IBIAS BLEED DUMP CODE9 ... CODE0``, each port of a subcell on the top net of its own name.
+BLEED, the Q2 collector, PREF, the node of the DAC's reference diode, and DUMP, the DAC's dump node, which the replica inside the DAC holds, are internal nets of the block. The front end sinks the DAC's reference current from PREF and the replica's bias from DUMP, so currents, not a gate line, cross between the two cells. The schematic is ``xfront VDD VSS IBIAS BLEED VOUT PREF DUMP`` and ``xdac VDD VSS PREF BLEED DUMP CODE9 ... CODE0``, each port of a subcell on the top net of its own name.
 
 Floorplan
 ---------
 
-The front end lies on top, so that its Q1 quads along its top edge form the block's top edge, the hot edge that the integrator places against the circuit under test. The DAC lies below it, beyond the Q2 quads, at the cold end, and the front end is centred on it. Between the two runs a strip of 16.4 um that holds the wires that join them, 2 um clear of each cell.
+The front end lies on top, so that its Q1 quads along its top edge form the block's top edge, the hot edge that the integrator places against the circuit under test. The DAC lies below it, beyond the Q2 quads, at the cold end, and the front end is centred on it. Between the two runs a strip of 20.4 um that holds the wires that join them, 2 um clear of each cell.
 
 .. list-table::
    :header-rows: 1
@@ -52,20 +52,20 @@ The front end lies on top, so that its Q1 quads along its top edge form the bloc
      - -0.32 to 463.11
    * - strip
      - -0.70 to 1827.58
-     - 465.11 to 481.51
-   * - front end, its origin at (763.63, 483.54)
-     - 752.13 to 1076.40
-     - 483.51 to 767.71
+     - 465.11 to 485.51
+   * - front end, its origin at (768.39, 487.54)
+     - 747.29 to 1081.25
+     - 487.51 to 848.36
    * - block
      - -0.70 to 1829.23
-     - -0.32 to 767.71
+     - -0.32 to 848.36
 
-The block is 1829.9 um by 768.0 um, 1.405 mm2, of which the DAC's extent takes 60 % and the front end's 7 %. The figures are from the GDS that ``make layout`` builds on the commit that added the gradient bench. The tiler also writes build/pa_aging/dtmon_pa_aging.places, the placement of every device for the gradient bench (gradient testbench note). The output follower stays inside the front-end cell, in its follower NMOS row and the PMOS row of M1a and M1b, between Q2 and Q1, and not beside the DAC as the plan's layout section has it. Moving it would take it out of the front end's cell and netlist.
+The block is 1829.9 um by 848.8 um, 1.553 mm2, of which the DAC's extent takes 55 % and the front end's 8 %. The figures are from the GDS that ``make layout`` builds on the commit that brought PREF and DUMP out of the DAC, with the front end of 334.0 um by 360.8 um that holds the bias group. The tiler also writes build/pa_aging/dtmon_pa_aging.places, the placement of every device for the gradient bench (gradient testbench note). The output follower stays inside the front-end cell, in its follower NMOS row and the PMOS row of M1a and M1b, between Q2 and Q1, and not beside the DAC as the plan's layout section has it. Moving it would take it out of the front end's cell and netlist.
 
 Wiring
 ------
 
-Every net that joins the two cells runs along the strip on metal4 and up or down to its pins on metal5, so that no two nets cross on one metal. At each pin a stack of vias rises from the pin's metal. Where the pin's metal holds more than one cut, layout/pins.py gives the largest rectangle of it within 3 um of the label, and the stack is an array over that rectangle; on the front end's 0.3 um trunks that is a column of eight cuts. The front end's VDD, VSS, IBIAS and VOUT leave its pins on metal4 stubs westward to metal5 risers beside the cell, and the strip's wires of the four ports run on to the block's left edge, where they are labelled.
+Every net that joins the two cells runs along the strip on metal4 and up or down to its pins on metal5, so that no two nets cross on one metal. At each pin a stack of vias rises from the pin's metal. Where the pin's metal holds more than one cut, layout/pins.py gives the largest rectangle of it within 3 um of the label, and the stack is an array over that rectangle; on the front end's 0.3 um trunks that is a column of eight cuts. The front end's VDD, VSS, IBIAS, VOUT, PREF and DUMP leave its pins on metal4 stubs westward to metal5 risers beside the cell, and the strip's wires of the four ports run on to the block's left edge, where they are labelled. IBIAS reaches the front end only.
 
 .. list-table::
    :header-rows: 1
@@ -82,16 +82,24 @@ Every net that joins the two cells runs along the strip on metal4 and up or down
    * - IBIAS
      - 0.5
      - 471.86
+   * - PREF
+     - 0.5
+     - 473.86
    * - VSS
      - 6.0
-     - 476.61
+     - 478.61
+   * - DUMP
+     - 0.5
+     - 483.36
    * - BLEED
      - 0.4
-     - 481.31
+     - 485.31
 
-BLEED drops on metal5 straight from the front end's BLEED pin to the top wire of the strip, next to VSS, and runs east to the DAC's BLEED strap, about 549 um in all. Its length is set by the two cells' pins: the front end brings BLEED out at its west edge, 30 um above its bottom edge, and the DAC at its BLEED strap at x = 1208.9 um, 445 um east of that. No code line runs at the top level. On its way down to the strap BLEED crosses the DAC's CODE9 to CODE2 channel tracks on metal5 over their metal2, and the extracted block gives 0.013 fF to 0.014 fF between BLEED and each of those lines, against 0.027 fF and 0.076 fF for CODE1 and CODE0, whose coupling lies inside the DAC.
+BLEED drops on metal5 straight from the front end's BLEED pin to the top wire of the strip, next to DUMP, and runs east to the DAC's BLEED strap, about 550 um in all. Its length is set by the two cells' pins: the front end brings BLEED out at its west edge, 30 um above its bottom edge, and the DAC at its BLEED strap at x = 1208.9 um, 443 um east of that. No code line runs at the top level. On its way down to the strap BLEED crosses the DAC's CODE9 to CODE2 channel tracks on metal5 over their metal2, and the extracted block gives 0.013 fF to 0.014 fF between BLEED and each of those lines, against 0.027 fF and 0.076 fF for CODE1 and CODE0, whose coupling lies inside the DAC.
 
-The supplies carry some 40 uA into the front end and about 5.5 uA to 7.5 uA into the DAC. The DAC's reference sink and the front end's bias diode share IBIAS as a gate line, so a difference between their VSS potentials moves the DAC's current against the front end's. By hand, with the kit's Magic extraction values (88 mOhm per square on Metal2 to Metal5, 9 Ohm per via cut), the VSS wire from the front end's pin to the DAC's spine is about 18 Ohm and the front end's stub and riser about 2 Ohm, so the two drops are near 0.1 mV each and of opposite sign at the front end's pin. A VSS difference dV moves the DAC's current by at most dV / (n Vt), about 28 /V at 27 C, which is 0.3 % for 0.1 mV. The dac testbench does not measure it, because it merges VSS and VDD into one node each to keep its operating points affordable, as the dnl testbench does (dac testbench note). The front end's own VSS trunk, 0.3 um wide with single via2 cuts, carries its whole current and adds its own drop inside the cell.
+PREF runs from the front end's pin, 38 um above its bottom edge, along the strip to the DAC's bias block, where a via stack at x = 1782.2 um meets the drain column of the reference diode, about 1.2 mm in all. DUMP runs along the strip to the DAC's DUMP strap at x = 1209.9 um, beside BLEED's, about 0.6 mm in all.
+
+The DAC's reference current and the replica's bias leave the DAC as currents on PREF and DUMP, into sinks of the front end's bias group beside its bias diode, and no gate line crosses between the cells. A difference between the two cells' VSS potentials therefore no longer moves the DAC's current against the front end's, as it did while the DAC's reference sink took its gate from IBIAS. The drops along PREF and DUMP move only the drain voltages of those sinks. The front end's own VSS trunk, 0.3 um wide with single via2 cuts, carries its whole current and adds its own drop inside the cell.
 
 Build
 -----

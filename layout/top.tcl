@@ -22,7 +22,7 @@ namespace eval top {
     variable clearance 0.5
 
     # width of each net's wires, in the strip's order from the DAC up
-    variable wires {VOUT 0.5 VDD 3.0 IBIAS 0.5 VSS 6.0 BLEED 0.4}
+    variable wires {VOUT 0.5 VDD 3.0 IBIAS 0.5 PREF 0.5 VSS 6.0 DUMP 0.5 BLEED 0.4}
 
     # widest metal4 stub from a front-end pin to its riser
     variable stub 2.0

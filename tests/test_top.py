@@ -34,17 +34,19 @@ def test_top_names_its_ports_and_two_instances(tmp_path):
     assert body[0].split() == [".subckt", "dtmon_pa_aging"] + PORTS
     instances = {line.split()[0]: line.split()[1:] for line in body[1:-1]}
     assert instances == {
-        "xfront": ["VDD", "VSS", "IBIAS", "BLEED", "VOUT", "dtmon_pa_aging_front"],
-        "xdac": ["VDD", "VSS", "IBIAS", "BLEED", "DUMP"] + CODES + ["dtmon_pa_aging_dac"],
+        "xfront": ["VDD", "VSS", "IBIAS", "BLEED", "VOUT", "PREF", "DUMP", "dtmon_pa_aging_front"],
+        "xdac": ["VDD", "VSS", "PREF", "BLEED", "DUMP"] + CODES + ["dtmon_pa_aging_dac"],
     }
 
 
-def test_bleed_joins_the_two_and_dump_stays_inside(tmp_path):
+# Currents cross between the cells on BLEED, PREF and DUMP, and the gate
+# line IBIAS stays in the front end.
+def test_currents_join_the_two_inside_and_ibias_reaches_the_front_end_only(tmp_path):
     body = subcircuit(written(tmp_path), "dtmon_pa_aging").splitlines()
     nets = [set(line.split()[1:-1]) for line in body[1:-1]]
-    assert nets[0] & nets[1] == {"VDD", "VSS", "IBIAS", "BLEED"}
-    assert "BLEED" not in body[0].split() and "DUMP" not in body[0].split()
-    assert sum("DUMP" in line.split() for line in body) == 1
+    assert nets[0] & nets[1] == {"VDD", "VSS", "BLEED", "PREF", "DUMP"}
+    assert not {"BLEED", "PREF", "DUMP"} & set(body[0].split())
+    assert "IBIAS" in nets[0] and "IBIAS" not in nets[1]
 
 
 def test_top_holds_the_cells_as_their_own_netlisters_write_them(tmp_path):
@@ -78,8 +80,8 @@ def test_top_netlister_refuses_a_bad_sizing_file(tmp_path, case, message):
 
 # Two small stand-in cells with every pin that the top tiler reads, written
 # by KLayout: each pin a square of metal under its label, the front end's at
-# heights of their own, and a placement file beside each. A shared leaf cell, a missing label or a metal4 bar
-# across the front end's pins is left to the case.
+# heights of their own, and a placement file beside each. A shared leaf cell, a label missing from one cell
+# (drop, as CELL:PIN) or a metal4 bar across the front end's pins is left to the case.
 STAND_INS = textwrap.dedent("""
     import sys
     import klayout.db as db
@@ -100,13 +102,17 @@ STAND_INS = textwrap.dedent("""
         layout.write(path)
         return top.dbbox()
 
+    def kept(name, pins):
+        return [pin for pin in pins if (name, pin[0]) != (dropped, drop)]
+
     folder, drop, leaf_front, leaf_dac, bar = sys.argv[1:6]
+    dropped, _, drop = drop.partition(":")
     front = [(pin, 30, 10 * index, 5 + 5 * index)
-             for index, pin in enumerate(["VDD", "VSS", "IBIAS", "BLEED", "VOUT"])]
-    dac = [(pin, 30, 10 * index, 10) for index, pin in enumerate(["VDD", "VSS", "IBIAS", "BLEED"])]
+             for index, pin in enumerate(["VDD", "VSS", "IBIAS", "BLEED", "VOUT", "PREF", "DUMP"])]
+    dac = [(pin, 30, 10 * index, 10) for index, pin in enumerate(["VDD", "VSS", "PREF", "BLEED", "DUMP"])]
     dac += [(f"CODE{bit}", 10, 50 + 3 * bit, 10) for bit in range(10)]
-    cell(f"{folder}/front.gds", "dtmon_pa_aging_front", [p for p in front if p[0] != drop], leaf_front, bar)
-    box = cell(f"{folder}/dac.gds", "dtmon_pa_aging_dac", [p for p in dac if p[0] != drop], leaf_dac, "")
+    cell(f"{folder}/front.gds", "dtmon_pa_aging_front", kept("dtmon_pa_aging_front", front), leaf_front, bar)
+    box = cell(f"{folder}/dac.gds", "dtmon_pa_aging_dac", kept("dtmon_pa_aging_dac", dac), leaf_dac, "")
     with open(f"{folder}/front.placement", "w") as handle:
         handle.write("xq1_1 2.0 3.0\\n")
     with open(f"{folder}/dac.places", "w") as handle:
@@ -184,7 +190,8 @@ def test_top_layout_fails_on_subcell_metal_in_its_way(tmp_path, pdk_root):
     front, dac = stand_ins(tmp_path, bar="bar")
     result, output = top_layout(tmp_path, front, dac, pdk_root)
     assert result.returncode != 0
-    assert re.search(r"the metal4 wire of (VDD|VSS|IBIAS|VOUT) at .* runs into a subcell's metal4", result.stderr)
+    assert re.search(r"the metal4 wire of (VDD|VSS|IBIAS|VOUT|PREF|DUMP) at .* runs into a subcell's metal4",
+                     result.stderr)
     assert not output.exists()
 
 
@@ -198,9 +205,10 @@ def test_top_layout_fails_without_a_subcell_gds(tmp_path, pdk_root):
 
 
 @pytest.mark.parametrize("pin, cell", [("VOUT", "dtmon_pa_aging_front"), ("CODE3", "dtmon_pa_aging_dac"),
-                                       ("BLEED", "dtmon_pa_aging_front")])
+                                       ("BLEED", "dtmon_pa_aging_front"), ("PREF", "dtmon_pa_aging_dac"),
+                                       ("DUMP", "dtmon_pa_aging_front")])
 def test_top_layout_fails_on_a_missing_pin_label(tmp_path, pdk_root, pin, cell):
-    front, dac = stand_ins(tmp_path, drop=pin)
+    front, dac = stand_ins(tmp_path, drop=f"{cell}:{pin}")
     result, output = top_layout(tmp_path, front, dac, pdk_root)
     assert result.returncode != 0
     assert f"cell {cell} in" in result.stderr and f"has no label {pin} on metal" in result.stderr
