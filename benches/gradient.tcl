@@ -6,6 +6,7 @@ namespace eval gradient {
     variable reach 0.5
     variable guard 2e-4
     variable models {sg13_hv_nmos trise sg13_hv_pmos trise rppd trise npn13g2 dtemp}
+    variable taken {}
 }
 
 # X names of the transducer units that units::find names q.xdut.xN.qnpn13g2
@@ -227,6 +228,20 @@ proc gradient::dac_means {text rises} {
         [expr {[dict get $sums array] / [dict get $counts array]}] [dict get $counts array]]
 }
 
+# The x of the end field's source, from the block's placement file, which
+# names the front end's quads xfront.NAME, and the centres of the Q1 units.
+proc gradient::end_source {places centres q1} {
+    set quads [dict filter [lindex [field::read $places] 2] key xfront.xq1_*]
+    set units [dict create]
+    foreach unit $q1 {
+        if {![dict exists $centres $unit]} {
+            error "gradient: Q1 unit $unit has no placed centre"
+        }
+        dict set units $unit [dict get $centres $unit]
+    }
+    return [field::end_x $quads $units [field::quad_size]]
+}
+
 # Instances to heat in the run of a whole field: all of them, or with a
 # PATTERN the units and the instances whose netlist line matches it. Signoff
 # runs the bench without one; a pattern splits the error by hand.
@@ -241,6 +256,17 @@ proc gradient::heated {text pattern units} {
         }
     }
     return [lsort -unique $names]
+}
+
+# the planner's balances as a dict of code and T_bal
+proc gradient::balances {plan} {
+    set balances [dict create]
+    set code 0
+    foreach balance [dict get $plan balances] {
+        dict set balances $code $balance
+        incr code
+    }
+    return $balances
 }
 
 # The least of one figure over the fields, from a list of field and value
@@ -267,9 +293,106 @@ proc gradient::deck {arguments folder options} {
     return [run::deck $arguments $options]
 }
 
-proc gradient::main {arguments} {
+# A deck with the first sweep and the planner, and the closed loop at the
+# code that LAYOUT gives or at the one nearest its target. Returns {plan
+# reading}, the planner's dict and the code's T_bal.
+proc gradient::whole {arguments folder netlist elements layout} {
     variable reach
     variable guard
+    file mkdir $folder
+    if {[catch {
+        run::spill [file join $folder gradient_block.spice] "$netlist\n"
+        run::spill [file join $folder dac_elements.sp] "* written by benches/gradient.tcl\n$elements\n"
+        run::spill [file join $folder dac_sweep_1.sp] "* written by benches/gradient.tcl\n[dac::sweep_lines [dict get $layout first] [dict get $layout probes] [dict get $layout binary]]\n"
+        run::spill [file join $folder gradient_plan_run.sp] "* written by benches/gradient.tcl\nshell tclsh [file join $run::benches gradient_plan.tcl]\n"
+        run::spill [file join $folder gradient_layout.txt] $layout
+    } message]} {
+        run::fail $message
+    }
+    deck $arguments $folder [dict create netlist [file join $folder gradient_block.spice] units 0]
+    cd $folder
+    if {![file readable gradient_plan.txt]} {
+        run::fail "the planner of [file tail $folder] wrote no plan"
+    }
+    set plan [run::slurp gradient_plan.txt]
+    if {[catch {closed $reach $guard} reading]} {
+        run::fail "[file tail $folder]: $reading"
+    }
+    return [list $plan $reading]
+}
+
+# T_bal of CODE in a deck of its own, from five closed-loop points about
+# GUESS. A balance that lies beyond the reach of the slope from GUESS is
+# taken again from the first estimate.
+proc gradient::alone {arguments folder netlist elements layout code guess level} {
+    variable reach
+    variable guard
+    file mkdir $folder
+    foreach attempt {1 2} {
+        set points [points $code $guess $level]
+        if {[catch {
+            run::spill [file join $folder gradient_block.spice] "$netlist\n"
+            run::spill [file join $folder dac_elements.sp] "* written by benches/gradient.tcl\n$elements\n"
+            run::spill [file join $folder dac_sweep_1.sp] "* this run has no first sweep\n"
+            run::spill [file join $folder gradient_plan_run.sp] "* this run takes its code from the unheated run\n"
+            run::spill [file join $folder gradient_sweep_2.sp] [script $layout $points]
+            run::spill [file join $folder gradient_points.txt] $points
+        } message]} {
+            run::fail $message
+        }
+        deck $arguments $folder [dict create netlist [file join $folder gradient_block.spice] units 0]
+        cd $folder
+        if {[catch {closed Inf $guard} estimate]} {
+            run::fail "[file tail $folder]: $estimate"
+        }
+        if {abs($estimate - $guess) <= $reach} {
+            break
+        }
+        puts "gradient: [file tail $folder] reads [format %.4f $estimate] K, beyond the reach of its start at [format %.4f $guess] K"
+        set guess $estimate
+    }
+    if {[catch {closed $reach $guard} balance]} {
+        run::fail "[file tail $folder]: $balance"
+    }
+    return $balance
+}
+
+# The reading of the transducers alone under a field at FACTOR, the secant's
+# reader: the unheated T_bal of the +10 K code less the swept difference at
+# which that code balances with the field on the units.
+proc gradient::reference {context factor} {
+    variable taken
+    dict with context {}
+    set rises [field::scale $shape $factor]
+
+    # The secant's second step follows the line through the origin, which
+    # misses by up to 2 K under the end field, so that run starts from the
+    # guess scaled by the first reading. Later steps follow the line through
+    # two readings and start from the target.
+    switch [llength $taken] {
+        0 {
+            set expected [field::guess $rises $q1 $q2]
+        }
+        1 {
+            set first [lindex $taken 0]
+            set expected [expr {[field::guess $rises $q1 $q2] * [dict get $first reading] / [dict get $first expected]}]
+        }
+        default {
+            set expected $field::difference
+        }
+    }
+    set step [expr {[llength $taken] + 1}]
+    set balance [alone $arguments [file join $folder ${name}_reference_$step] [heat $text $rises [concat $q1 $q2]] \
+        $elements $layout $code [expr {$unheated - $expected}] $level]
+    set reading [expr {$unheated - $balance}]
+    puts "gradient: $name field, step $step, factor [format %.6g $factor]: the transducers alone read [format %.4f $reading] K,\
+        guessed [format %.4f $expected] K"
+    lappend taken [dict create factor $factor reading $reading expected $expected balance $balance]
+    return $reading
+}
+
+proc gradient::main {arguments} {
+    variable taken
     global env
     foreach name {SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_HEADER} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -301,26 +424,57 @@ proc gradient::main {arguments} {
         set q1 [unit_names $q1_units]
         set q2 [unit_names $q2_units]
         lassign [probes::extent $gates] segments binary
+        set elements [dac::elements $gates [list $q1_units $q2_units] $binary]
+        set source_x [end_source $places $centres $q1]
     } message]} {
         run::fail $message
     }
+    puts "gradient: the end field's source lies at x = [format %.3f $source_x] um, [format %.3f $field::distance] um above the hot edge"
+
+    # The +10 K code and its T_bal with no device heated, which every
+    # field's reading is taken against.
+    set layout [dict create slots $dac::slots binary $binary first [first 0.0] probes $probes target $field::difference]
+    lassign [whole $arguments [file join $folder unheated] $text $elements $layout] plan unheated
+    if {[catch {
+        set code [dict get $plan code]
+        set level [dict get $plan level]
+        set step_k [dict get [compose::figures [balances $plan] [lrange [dict keys [balances $plan]] 0 end-1] [compose::carries $binary]] step_k]
+    } message]} {
+        run::fail "unheated run: $message"
+    }
+    puts "gradient: unheated, code $code balances at [format %.6f $unheated] K"
+    if {abs($unheated - $field::difference) > $step_k} {
+        run::fail "no code reads $field::difference K: code $code, the nearest, balances at [format %.4f $unheated] K"
+    }
 
     set results [dict create]
-    set missing {}
     foreach name $field::names {
+
+        # scaling by the transducers' reading
         if {[catch {
-            set rises [field::rises $name $centres $width $height $field::distance $q1 $q2]
-            foreach side {q1 q2} {
-                set sum 0.0
-                foreach unit [set $side] {
-                    set sum [expr {$sum + [dict get $rises $unit]}]
-                }
-                set mean_$side [expr {$sum / [llength [set $side]]}]
-            }
+            set shape [field::shape $name $centres $width $height $field::distance $source_x]
+            set start [field::factor $name $shape $q1 $q2 $field::difference]
+        } message]} {
+            run::fail $message
+        }
+        set taken {}
+        set context [dict create arguments $arguments folder $folder name $name shape $shape text $text elements $elements \
+            layout $layout q1 $q1 q2 $q2 code $code level $level unheated $unheated]
+        if {[catch {
+            field::secant [list gradient::reference $context] $start $field::difference $field::tolerance $field::steps
+        } scaled]} {
+            run::fail "$name field: $scaled"
+        }
+        lassign $scaled factor reading steps
+        set reading_reference [dict get [lindex $taken end] balance]
+        puts "gradient: $name field, factor [format %.6g $factor] after $steps steps from [format %.6g $start],\
+            the transducers alone read [format %.4f $reading] K"
+
+        if {[catch {
+            set rises [field::scale $shape $factor]
+            lassign [field::means $rises $q1 $q2] mean_q1 mean_q2
             set values [lsort -real [dict values $rises]]
             lassign [dac_means $text $rises] diode diode_count array array_count
-            set layout [dict create slots $dac::slots binary $binary first [first $field::difference] \
-                probes $probes target 0.0]
         } message]} {
             run::fail $message
         }
@@ -329,76 +483,20 @@ proc gradient::main {arguments} {
         puts "gradient: $name field, DAC reference diode [format %.4f $diode] K over $diode_count units,\
             array [format %.4f $array] K over $array_count units"
 
-        # every device at its rise
-        set full [file join $folder $name]
-        file mkdir $full
+        # every device at its rise, at the +10 K code
+        set full [dict create slots $dac::slots binary $binary first [first $field::difference] probes $probes code $code]
+        lassign [whole $arguments [file join $folder $name] [heat $text $rises [heated $text $pattern [concat $q1 $q2]]] \
+            $elements $full] plan reading_full
         if {[catch {
-            run::spill [file join $full gradient_block.spice] "[heat $text $rises [heated $text $pattern [concat $q1 $q2]]]\n"
-            run::spill [file join $full dac_elements.sp] "* written by benches/gradient.tcl\n[dac::elements $gates [list $q1_units $q2_units] $binary]\n"
-            run::spill [file join $full dac_sweep_1.sp] "* written by benches/gradient.tcl\n[dac::sweep_lines [dict get $layout first] $probes $binary]\n"
-            run::spill [file join $full gradient_plan_run.sp] "* written by benches/gradient.tcl\nshell tclsh [file join $run::benches gradient_plan.tcl]\n"
-            run::spill [file join $full gradient_layout.txt] $layout
-        } message]} {
-            run::fail $message
-        }
-        deck $arguments $full [dict create netlist [file join $full gradient_block.spice] units 0]
-        cd $full
-        if {![file readable gradient_plan.txt]} {
-            run::fail "the $name field's planner wrote no plan"
-        }
-        set plan [run::slurp gradient_plan.txt]
-        if {[catch {
-            set reading_full [closed $reach $guard]
-            set balances [dict create]
-            set code 0
-            foreach balance [dict get $plan balances] {
-                dict set balances $code $balance
-                incr code
-            }
+            set balances [balances $plan]
             set composed [compose::figures $balances [lrange [dict keys $balances] 0 end-1] [compose::carries $binary]]
             set weights [weights::figures [weights::read dac_weights.txt]]
         } message]} {
             run::fail "$name field: $message"
         }
 
-        # The transducer units alone at their rise. A reading that lies
-        # beyond the reach of the slope from the code's balance under the
-        # whole field is taken again from the first one.
-        set reference [file join $folder ${name}_reference]
-        file mkdir $reference
-        set guess [dict get $plan guess]
-        foreach attempt {1 2} {
-            set points [points [dict get $plan code] $guess [dict get $plan level]]
-            if {[catch {
-                run::spill [file join $reference gradient_block.spice] "[heat $text $rises [concat $q1 $q2]]\n"
-                run::spill [file join $reference dac_elements.sp] "* written by benches/gradient.tcl\n[dac::elements $gates [list $q1_units $q2_units] $binary]\n"
-                run::spill [file join $reference dac_sweep_1.sp] "* the reference run has no first sweep\n"
-                run::spill [file join $reference gradient_plan_run.sp] "* the reference run takes its code from the run of the whole field\n"
-                run::spill [file join $reference gradient_sweep_2.sp] [script $layout $points]
-                run::spill [file join $reference gradient_points.txt] $points
-            } message]} {
-                run::fail $message
-            }
-            deck $arguments $reference [dict create netlist [file join $reference gradient_block.spice] units 0]
-            cd $reference
-            if {[catch {closed Inf $guard} estimate]} {
-                run::fail "$name field, reference run: $estimate"
-            }
-            if {abs($estimate - $guess) <= $reach} {
-                break
-            }
-            puts "gradient: $name field, the reference run reads [format %.4f $estimate] K, beyond the reach of its start at [format %.4f $guess] K"
-            set guess $estimate
-        }
-        if {[catch {closed $reach $guard} reading_reference]} {
-            run::fail "$name field, reference run: $reading_reference"
-        }
-
         set error [expr {$reading_full - $reading_reference}]
-        if {abs($reading_full) > 2 * [dict get $composed step_k]} {
-            puts "gradient: $name field, no code reads the field's own difference, and code [dict get $plan code] is the nearest"
-        }
-        puts "gradient: $name field, code [dict get $plan code] reads [format %.6f $reading_full] K with every device heated\
+        puts "gradient: $name field, code $code balances at [format %.6f $reading_full] K with every device heated\
             and [format %.6f $reading_reference] K with the transducers alone, a shift of [format %.4f [expr {1e3 * $error}]] mK"
         puts "gradient: $name field, composed step [format %.6g [dict get $composed step_k]] K from code [dict get $composed step_code],\
             DNL [format %.5f [dict get $weights dnl_min_lsb]] LSB at code [dict get $weights dnl_min_code]"

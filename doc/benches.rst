@@ -127,17 +127,43 @@ The gradient testbench gives every device of the extracted block the temperature
      - Rise at distance r from the source
    * - line
      - a line along the whole hot edge
-     - k ln(r0 / r)
+     - k ln(r0 / r), with r0 = 1 mm
    * - middle
      - a point over the middle of the hot edge
      - k / r
    * - end
-     - a point over the left end of the hot edge, x = 0
+     - a point level with the left edge of the leftmost Q1 quad
      - k / r
 
-For a position inside the block, the nearest point of the line source lies straight above it, so the line field depends on y alone. Each field's factor k is set so that the mean rise of Q1's units is 10 K above the mean rise of Q2's units, and a field that does not heat Q1's units more than Q2's, or an empty list of either, is refused. The point fields are used as they are, without an offset, so their rise falls towards zero far from the source. The line field needs a reference distance r0, because -ln(r) alone changes sign at r = 1 um. r0 is taken as twice the distance from the source to the far edge, 2 (H + 10 um), so the rise is at least k ln 2 everywhere in the block. The testbench uses the differences between devices, and the same field on the transducers alone in its reference run, so r0 only moves the common temperature of the block.
+For a position inside the block, the nearest point of the line source lies straight above it, so the line field depends on y alone. The line field needs a reference distance, because -ln(r) alone changes sign at r = 1 um. r0 is 1 mm whatever the floorplan, so that a change of floorplan does not move the field's zero and, with it, the common temperature of the block. The rise is positive up to 1 mm from the source and negative beyond, which only a block taller than 990 um reaches. The point fields are used as they are, without an offset, so their rise falls towards zero far from the source.
 
-``field::line``, ``field::middle`` and ``field::end`` each take the placements, the block's width and height, the source distance and the names of Q1's and Q2's units, and return each device's rise in kelvin. ``field::worst`` takes a list of field names and values of one figure and returns the field with the largest absolute value and that value. A tie goes to the field whose name sorts first, so the order of the list does not change the answer.
+The end field's source sits where a CUT beside the sensor, rather than over it, would be. Its x is the centre of the leftmost Q1 quad less half the quad leaf's width, 24.84 um, which benches/field.tcl takes from the quad leaf's own procedures. The testbench takes the Q1 quads from the block's placement file, where they are the entries ``xfront.xq1_*``. Every Q1 unit must lie inside one of those quads and every quad must hold a Q1 unit, so a placement without Q1 quads or units, or with quads that are not Q1's, is refused. The source that earlier versions put over the block's left corner, x = 0, is kept as the field ``corner`` for the thermal study. The testbench does not run it. On the block of main c532670, whose hot edge is 1,830 um long, that source lies about 770 um from the nearest Q1 unit and heats Q1 and Q2 almost alike.
+
+Each field is first scaled by the factor k that puts the mean rise of Q1's units 10 K above the mean rise of Q2's units. A field that does not heat Q1's units more than Q2's, or an empty list of either, is refused. This plain mean overstates what the transducers read near a point source, because the units of one side share one VBE and the warmer units carry more of the side's current. The testbench therefore corrects the factor by secant steps on the reading of its reference runs (Gradient testbench, Runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Returns
+   * - ``field::shape NAME PLACES WIDTH HEIGHT DISTANCE ?X?``
+     - each device's rise for k = 1, for NAME line, middle, end (with its source's X) or corner
+   * - ``field::end_x QUADS UNITS SIZE``
+     - the end field's source x from the Q1 quads' and units' centres and the quad's width and height
+   * - ``field::factor NAME SHAPE Q1 Q2 DIFFERENCE``
+     - the factor that puts the mean of Q1's units DIFFERENCE above that of Q2's
+   * - ``field::scale SHAPE FACTOR``
+     - each device's rise at that factor
+   * - ``field::guess RISES Q1 Q2``
+     - a guess of the transducers' reading, each side's units weighted by exp(0.05 T) with T in kelvin
+   * - ``field::secant READER START TARGET TOLERANCE LIMIT``
+     - the factor at which the command READER reads TARGET within TOLERANCE, with that reading and the number of readings taken
+   * - ``field::line``, ``field::middle``, ``field::end``, ``field::corner``
+     - each device's rise at the plain-mean factor, from the placements, the block's width and height, the source distance and the names of Q1's and Q2's units
+   * - ``field::worst RESULTS``
+     - from a list of field names and values of one figure, the field with the largest absolute value and that value
+
+``field::secant`` takes its first step along the line through the origin, since a factor of zero reads zero, and each later step along the line through its last two readings. It fails when a reading is not a number, when two readings are equal, when a step would give a factor that is not positive, and when the reading is still not within the tolerance after LIMIT readings. It never returns a factor whose reading is outside the tolerance. In ``field::worst`` a tie goes to the field whose name sorts first, so the order of the list does not change the answer.
 
 Placement files
 ~~~~~~~~~~~~~~~
@@ -146,14 +172,14 @@ A placement file starts with the line ``block WIDTH HEIGHT``, may give the block
 
 The DAC tiler writes build/pa_aging/dtmon_pa_aging_dac.places beside the cell's GDS. Its origin is the lower-left corner of the cell's bounding box, which lies at (-0.70 um, -0.32 um) in the cell's own coordinates, as dac.log prints. Units of one net are parallel and alike, so the sinks of a net in the array take that net's unit instances in the order of their names. The 254 dummy sinks of the ring and the spare slots have no schematic name and are listed as dummy1 to dummy254. Built by ``make build/pa_aging/dtmon_pa_aging_dac.gds`` on the commit that added it, the file held 4677 centres, 4423 of them schematic devices. A Magic run on the flattened layout, once for this note, found every centre on a channel of its device's type. The tiler fails, and writes neither file, when a device of the schematic gets no position or two, or when a position names no device of the schematic.
 
-For inspection, ``tclsh benches/field.tcl PLACEMENTS FIELD`` prints one ``NAME RISE`` line a device, with the rise in kelvin. The Q1 and Q2 units are the devices whose names match ``xq1_*`` and ``xq2_*``, the front end's quads, unless two other glob patterns follow the field. The DAC's file alone holds no transducer, so it needs two patterns of its own, for example ``'xmg*' 'xmref*'``, which puts the segments' local gates at the top of the cell 10 K above the mean of the reference diode's units. Two groups with nearly the same mean position, such as a segment's units and the reference diode's, give a factor that is far too large to be useful.
+For inspection, ``tclsh benches/field.tcl PLACEMENTS FIELD`` prints one ``NAME RISE`` line a device, with the rise in kelvin at the plain-mean factor. FIELD is line, middle, end or corner. The Q1 and Q2 units are the devices whose names match ``xq1_*`` and ``xq2_*``, the front end's quads, unless two other glob patterns follow the field. The end field takes the Q1 entries as quads and places its source beside the leftmost of them. For the whole block's file the patterns are ``'xfront.xq1_*' 'xfront.xq2_*'``. The DAC's file alone holds no transducer, so it needs two patterns of its own, for example ``'xmg*' 'xmref*'``, which puts the segments' local gates at the top of the cell 10 K above the mean of the reference diode's units. Two groups with nearly the same mean position, such as a segment's units and the reference diode's, give a factor that is far too large to be useful.
 
 The top cell's tiler writes build/pa_aging/dtmon_pa_aging.places beside the block's GDS. It lists the DAC's entries as ``xdac.NAME`` and the front end's as ``xfront.NAME``, each moved by its cell's place in the block, with the origin of the block's bounding box, (-0.70 um, -0.32 um). The front end's entries name its quads, not their units.
 
 Gradient testbench
 ------------------
 
-benches/gradient.tcl runs on the extracted whole block under signoff at each corner. It reads signoff's extraction of the cell to place every device, computes each field, and runs two decks a field, the whole field and its reference. The decks are those of the dac testbench, with its slot sources, stripped decoder and clamped core output, and with the gate line GDAC merged as in the dac bench's mismatch runs, since the field does not act through the gate line's resistance.
+benches/gradient.tcl runs on the extracted whole block under signoff at each corner. It reads signoff's extraction of the cell to place every device, balances the +10 K code with no device heated, and then for each field scales the field by the reading of the transducers alone and runs the whole field. The decks are those of the dac testbench, with its slot sources, stripped decoder and clamped core output, and with the gate line GDAC merged as in the dac bench's mismatch runs, since the field does not act through the gate line's resistance.
 
 Device centres
 ~~~~~~~~~~~~~~
@@ -165,9 +191,13 @@ Each device of the extraction is found in flat.res.ext by its model and terminal
 Runs
 ~~~~
 
-In the run of a whole field every device takes its rise, the kit's MOS and rppd subcircuits as trise and the npn13G2 as dtemp. The bench holds each transducer unit's thermal node at its side's half of the sweep's difference, as the dac bench does, so the swept difference adds to the field's 10 K. The first sweep of the dac bench, lowered by 10 K, gives the composed balance of every code and the DAC weights (dac testbench note). The planner picks the code whose composed balance lies nearest the field's own difference, which is the +10 K reading, and then balances it in closed loop from five points swept up and down. Two points move the clamp by 30 mV each way at the modelled balance and give the follower's gain and the core's output conductance. Three at the clamp level of the first sweep, 0.1 K apart, give the slope. T_bal is the temperature at which the clamp current, moved to the clamp that puts VOUT at VDD/2, is zero. The sweeps up and down must agree within 0.2 mK.
+A deck of the testbench either runs the dac bench's first sweep, composes from it the balance of every code and the DAC weights (dac testbench note) and balances one code in closed loop, or balances one code in closed loop alone. The bench holds each transducer unit's thermal node at its side's half of the sweep's difference, as the dac bench does, so the swept difference adds to the field's. The closed loop takes five points swept up and down. Two points move the clamp by 30 mV each way at the starting temperature and give the follower's gain and the core's output conductance. Three at the clamp level of the first sweep, 0.1 K apart, give the slope. T_bal is the temperature at which the clamp current, moved to the clamp that puts VOUT at VDD/2, is zero. The sweeps up and down must agree within 0.2 mK.
 
-The reference run heats the transducer units alone, each at its own rise, with every other device at ambient, and balances the same code from the same five points. When its reading lies more than 0.5 K from the start, it runs once more from the reading.
+The unheated run heats no device. Its first sweep runs from -5 K to +21 K, and the code whose composed balance lies nearest +10 K is the +10 K code of the corner. Its T_bal in closed loop, T_0, must lie within one composed step of +10 K, or the bench fails.
+
+The reading of the transducers alone under a field is the temperature difference that gives the same balance when it is applied nominally. A reference run heats the transducer units alone, each at its own rise, with every other device at ambient, and balances the +10 K code. When it balances at a swept difference T_ref, the field reads T_0 - T_ref. Each field starts from its plain-mean factor, and ``field::secant`` runs one reference run a step until the reading lies within 0.05 K of +10 K. After six readings outside that tolerance the bench fails. The first reference run of a field starts its five points at the reading that ``field::guess`` gives for the start factor. The second starts at the guess for its own factor, scaled by the first run's reading against its guess, since the step through the origin misses by up to 2 K under the end field. Later runs start at +10 K. When a run's balance lies more than 0.5 K from its start, it runs once more from the balance.
+
+The run of the whole field heats every device at the final factor, the kit's MOS and rppd subcircuits as trise and the npn13G2 as dtemp. Its first sweep, lowered by 10 K, gives the composed balance of every code and the DAC weights under the field, and it balances the +10 K code in closed loop. A corner thus takes one unheated run, one reference run for each step of each field and three runs of a whole field.
 
 The figures are taken over the three fields.
 
@@ -178,21 +208,21 @@ The figures are taken over the three fields.
      - Definition
      - Worst over the fields
    * - error_k
-     - T_bal with every device heated less T_bal of the reference run, at the +10 K code
+     - T_bal of the +10 K code with every device heated less T_ref of the last reference run
      - the largest absolute value, printed unsigned
    * - step_k
-     - the largest step between adjacent codes composed from the first sweep
+     - the largest step between adjacent codes composed from the first sweep of the whole field
      - the largest
    * - dnl_min_lsb
-     - the least DNL composed from the DAC weights of the first sweep
+     - the least DNL composed from the DAC weights of the first sweep of the whole field
      - the least
 
-A field under which no code reads the field's own difference within two steps is noted in the log, and the error is measured at the nearest code. A third argument to the bench, a regular expression, heats only the units and the devices whose lines in the prepared netlist match it, where the DAC's nets have lost their xdac\_ prefix and the front end's keep xfront\_. Signoff never passes one. It splits the error by hand.
+A third argument to the bench, a regular expression, heats only the units and the devices whose lines in the prepared netlist match it in the run of the whole field, where the DAC's nets have lost their xdac\_ prefix and the front end's keep xfront\_. The reference runs and their factors stay those of the transducers alone. Signoff never passes one. It splits the error by hand.
 
 Results
 ~~~~~~~
 
-The figures below come from ``tclsh benches/gradient.tcl benches/gradient.sp dtmon_pa_aging`` run by hand on signoff's netlists and headers of the CI run of main 0fd8136 at each corner. No run reached the end field's reference.
+The figures below come from ``tclsh benches/gradient.tcl benches/gradient.sp dtmon_pa_aging`` run by hand on signoff's netlists and headers of the CI run of main 0fd8136 at each corner, with the bench of that commit. Its fields were scaled by the plain mean of the units, with r0 at twice the distance from the source to the far edge and the end field's source over the block's left corner, and it picked the code whose composed balance under the whole field lay nearest the field's own difference. No run reached the end field's reference.
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +270,7 @@ The figures below come from ``tclsh benches/gradient.tcl benches/gradient.sp dtm
      - 0.01168 K
      - -0.0075
 
-The end field, a point over the left end of the hot edge, cannot be measured on this floorplan. The front end sits in the middle of the 1,830 um hot edge, so the source lies about 850 um from Q1 and Q2 and its 1 / r differs little between them. Scaled to put Q1's units 10 K above Q2's, it heats the devices by 107 K to 575 K, the DAC corner nearest the source most, and the first sweep's planner stops at every corner because a current at BLEED no longer moves the clamp. The bench then fails with that message, so none of the three rows has a figure, and all three stay on signoff/pending with the figures above.
+That bench's end field, a point over the block's left corner, could not be measured on this floorplan, and it is now the corner field (Gradient fields). The front end sits in the middle of the 1,830 um hot edge, so the source lies about 850 um from Q1 and Q2 and its 1 / r differs little between them. Scaled to put Q1's units 10 K above Q2's, it heats the devices by 107 K to 575 K, the DAC corner nearest the source most, and the first sweep's planner stops at every corner because a current at BLEED no longer moves the clamp. The bench then fails with that message, so none of the three rows has a figure, and all three stay on signoff/pending with the figures above.
 
 Under the middle field at fast_cold, code 1023 balances 1.19 K below the field's own difference in both runs, since the transducers' common rise of 7.6 K lowers the top of the range there. The error in that row is measured at code 1023.
 
@@ -282,7 +312,7 @@ The error is the small remainder of large parts that cancel. Runs at tt with the
      - -0.89 mK
      - +4.05 mK
 
-Every current of the block is mirrored from IBIAS, and each mirror's output moves with its temperature against the diode's. The front end's mirrors set the pair's current and the offset sink, and the DAC's set the DAC's reference, so a part heated alone moves the reading by up to 1 K, and the whole field leaves tens of millikelvin. The DAC's own mirrors, each within the DAC, add under 5 mK. The pattern runs went on through all three fields and stopped at the end field, as the bench's own runs do.
+Every current of the block is mirrored from IBIAS, and each mirror's output moves with its temperature against the diode's. The front end's mirrors set the pair's current and the offset sink, and the DAC's set the DAC's reference, so a part heated alone moves the reading by up to 1 K, and the whole field leaves tens of millikelvin. The DAC's own mirrors, each within the DAC, add under 5 mK. The pattern runs went on through all three fields and stopped at the end field, as the bench's own runs did.
 
 Second method
 ~~~~~~~~~~~~~

@@ -223,3 +223,38 @@ def test_pattern_heats_the_units_and_the_matching_lines(tmp_path):
     assert result.stdout.split() == ["x1", "x2", "x3"]
     result = call(tmp_path, f"gradient::heated [run::slurp {NETLIST}] {{}} {{x3 x2}}")
     assert result.returncode == 0 and result.stdout.strip() == ""
+
+
+# the end field's source
+
+def test_end_source_from_the_block_placement(tmp_path):
+    # By hand: the quad xfront.xq1_1 centres at x = 41.0 um and the leaf is
+    # 2 (3.35 + 0.05 + 0.32) + 3 x 5.8 = 24.84 um wide, so its left edge
+    # lies at 28.58 um. The Q1 unit x3 lies inside it.
+    body = (f"lassign [centres::find {NETLIST} {LAYOUT} {EXTRACTION} {PLACES}] w h c; "
+            f"gradient::end_source {PLACES} $c x3")
+    result = call(tmp_path, body)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(28.58, abs=1e-9)
+
+
+@pytest.mark.parametrize("q1, old, new, message", [
+    ("", "", "", "the placement has no Q1 unit"),
+    ("x3", "xfront.xq1_1 41.0 47.0", "xfront.xq2_1 41.0 47.0", "the placement has no Q1 quad"),
+    ("x3", "xfront.xq1_1 41.0 47.0", "xfront.xq1_1 41.0 20.0", "Q1 unit x3 at (41.035, 47.450) lies in no Q1 quad"),
+    ("x3 x9", "", "", "Q1 unit x9 has no placed centre"),
+])
+def test_end_source_refuses_a_placement_without_q1(tmp_path, q1, old, new, message):
+    places = changed(tmp_path, PLACES, old, new) if old else PLACES
+    body = (f"lassign [centres::find {NETLIST} {LAYOUT} {EXTRACTION} {PLACES}] w h c; "
+            f"gradient::end_source {places} $c {{{q1}}}")
+    result = call(tmp_path, body)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_balances_are_numbered_from_code_zero(tmp_path):
+    result = call(tmp_path, "gradient::balances {code 2 balances {-0.5 0.25 1.0}}")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["0", "-0.5", "1", "0.25", "2", "1.0"]
