@@ -1,3 +1,4 @@
+# the quad leaf's size, for the end field's source
 source [file join [file dirname [file dirname [file normalize [info script]]]] layout quad.tcl]
 
 namespace eval field {
@@ -114,7 +115,7 @@ proc field::end_x {quads units size} {
         set inside 0
         dict for {quad centre} $quads {
             lassign $centre qx qy
-            if {abs($x - $qx) <= $width / 2 && abs($y - $qy) <= $height / 2} {
+            if {abs($x - $qx) <= $width / 2.0 && abs($y - $qy) <= $height / 2.0} {
                 dict set held $quad 1
                 set inside 1
             }

@@ -344,3 +344,13 @@ def test_end_source_counts_a_unit_for_every_quad_that_holds_it(tmp_path):
     result = end_x(tmp_path, quads=quads, units=quads)
     assert result.returncode == 0, result.stderr
     assert float(result.stdout) == pytest.approx(50.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("x, accepted", [(70.5, True), (70.501, False)])
+def test_end_source_takes_half_an_odd_width_exactly(tmp_path, x, accepted):
+    # A quad 21 um wide reaches 10.5 um from its centre, which integer
+    # division of a width given as a whole number would cut to 10 um.
+    result = end_x(tmp_path, quads={"xq1_1": (60, 95)}, units={"u1": (x, 95)}, size="21 11")
+    assert (result.returncode == 0) is accepted, result.stderr
+    if accepted:
+        assert float(result.stdout) == pytest.approx(49.5, abs=1e-12)
