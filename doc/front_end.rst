@@ -93,13 +93,52 @@ Ports
 Layout
 ------
 
-The cell is 324.3 um by 284.1 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the bias row (tail sinks, bias diode and base sink), the group of M3a and M3b, the two offset-sink rows, the group of M2a and M2b, the group of R_E1 and R_E2, the group of M1a and M1b with the follower's load at the end of its upper row, the follower's NMOS row, and the base-reference row. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
+The cell is 334.0 um by 360.8 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the bias group, the group of R_E1 and R_E2, the group of M3a and M3b, the group of M2a and M2b, the group of M1a and M1b with the follower's load at the end of its upper row, the follower's input row, and the base-reference row. The bias group and R_E sit on the cold side of the pair, where a field from the hot edge is weakest and flattest. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
 
-Each matched pair, M1a and M1b, M2a and M2b, M3a and M3b, and R_E1 and R_E2, is a common-centroid group of two rows, A B B A over B A A B. Every column holds one finger (or segment) of each device and every row half of each, so both devices have the same centroid, and with four a device their second moments along and across the rows agree too, which the tiler's test checks on the positions that the tiler writes beside the GDS (dtmon_pa_aging_front.placement, one instance centre a line). The two row ends of each row belong to one device, A in the upper row and B in the lower, so each device has two fingers at a row end, and each row of a mirror group ends in a dummy finger at both sides, of the same size and shorted to the row's supply (layout only, as the quads' dummies are, so they are not in the device table; lvs drops them as shorted devices). The base-reference chains R_XA and R_XB alternate A B B A along their row. A field from the hot edge is steepest and most curved next to Q1, where a group cancels only its linear and quadratic parts, so the follower and the tall base-reference row lie there and the mirror groups below them. With the placement file and the fields of the plan (a source 10 um outside the hot edge, scaled to 10 K between the means of Q1's and Q2's units), the mean temperatures of M1a's and M1b's fingers differ by at most 0.03 K over the three fields (the end source at either end), and those of M2, M3, R_E and the base-reference chains by less than 0.01 K; the two side-by-side devices of the earlier layout differed by up to 7 K in the same reckoning. The bias diode, the tail sinks and the offset sink form no group: under the end source the offset sink's mean lies 1.8 K and the tail's 0.5 K from the bias diode. These are hand calculations from instance centres. The gradient bench gives the shift of the reading on the whole block, and its split runs show that the IBIAS mirrors' temperatures against the bias diode's dominate it (gradient testbench note).
+Each matched pair, M1a and M1b, M2a and M2b, M3a and M3b, and R_E1 and R_E2, is a common-centroid group of two rows, A B B A over B A A B. Every column holds one finger (or segment) of each device and every row half of each, so both devices have the same centroid, and with four a device their second moments along and across the rows agree too, which the tiler's test checks on the positions that the tiler writes beside the GDS (dtmon_pa_aging_front.placement, one instance centre a line). The two row ends of each row belong to one device, A in the upper row and B in the lower, so each device has two fingers at a row end, and each row of a mirror group ends in a dummy finger at both sides, of the same size and shorted to the row's supply (layout only, as the quads' dummies are, so they are not in the device table; lvs drops them as shorted devices). The base-reference chains R_XA and R_XB alternate A B B A along their row. A field from the hot edge is steepest and most curved next to Q1, where a group cancels only its linear and quadratic parts, so the follower and the tall base-reference row lie there and the mirror groups below them. With the placement file and the fields of the plan (a source 10 um outside the hot edge, scaled to 10 K between the means of Q1's and Q2's units), the mean temperatures of M1a's and M1b's fingers differ by at most 0.03 K over the three fields (the end source at either end), and those of M2, M3, R_E and the base-reference chains by less than 0.01 K; the two side-by-side devices of the earlier layout differed by up to 7 K in the same reckoning. These are hand calculations from instance centres, on the layout before the bias group. The gradient bench gives the shift of the reading on the whole block (gradient testbench note).
 
-The emitter paths of Q1 and Q2 have the same resistance. The emitter strap of each transducer row leaves at the row's right end onto a metal3 trunk right of the cell, with three via stacks at each end, and reaches the outer end of its chain's rightmost segment in the resistor group, which sits at the right end of its row. The Q1 trunk is 122.0 um long and the Q2 trunk 111.7 um, so the tiler draws the longer one wider (2.19 um against 2.00 um) to give both the same number of squares. In the group the wiring of R_E2 is the mirror image of R_E1's about the axis between its rows: joints within a row run on metal1 at the segments' outer heads, and joints across the rows cross in the gap, one chain on metal1 and the other on metal2, alternating so that each chain has one of each. The chains leave at the outer heads of the leftmost column and meet on the axis, where the one TAIL wire leaves for the tail sinks. The extraction puts every npn13G2 emitter of a net at one point, the place of the label that names the net, so the tiler labels E1 and E2 at the middle of each transducer row's emitter strap; without the labels that point fell on a unit chosen by label order, mid-row for Q1 and the left end for Q2, 26 Ohm apart. In the extracted netlist (signoff pex, parasitics "rc") the wiring from the emitters to R_E is 44.41 Ohm on Q1's side and 44.39 Ohm on Q2's, each chain's three joints 33.1 Ohm, and with the tail wiring, which both sides share, a nodal solution of the extracted resistors with every tail sink drawing its seventh of 2 I_Q gives V(E1) - V(E2) = 0.01 Ohm x I_Q. The layout before the groups had 144.8 Ohm from Q1's emitters to R_E1 against 91.7 Ohm on Q2's side and 51 Ohm more from R_E2 to the tail, 52 Ohm x I_Q in all. A run of the extracted netlist at tt had shown about 4.4 mK of offset per ohm, and the extracted front end's offset at the zero code fell from +0.181 K to +0.034 K, against +0.019 K on the schematic.
+The emitter paths of Q1 and Q2 have the same resistance. The emitter strap of each transducer row leaves at the row's right end onto a metal3 trunk right of the cell, with three via stacks at each end, and reaches the outer end of its chain's rightmost segment in the resistor group, which sits at the right end of its row. The Q1 trunk is 165.4 um long and the Q2 trunk 145.0 um, so the tiler draws the longer one wider (2.28 um against 2.00 um) to give both the same number of squares. In the group the wiring of R_E2 is the mirror image of R_E1's about the axis between its rows: joints within a row run on metal1 at the segments' outer heads, and joints across the rows cross in the gap, one chain on metal1 and the other on metal2, alternating so that each chain has one of each. The chains leave at the outer heads of the leftmost column and meet on the axis, where the one TAIL wire leaves for the tail sinks. The extraction puts every npn13G2 emitter of a net at one point, the place of the label that names the net, so the tiler labels E1 and E2 at the middle of each transducer row's emitter strap; without the labels that point fell on a unit chosen by label order, mid-row for Q1 and the left end for Q2, 26 Ohm apart. On the layout before the bias group, in the extracted netlist (signoff pex, parasitics "rc"), the wiring from the emitters to R_E is 44.41 Ohm on Q1's side and 44.39 Ohm on Q2's, each chain's three joints 33.1 Ohm, and with the tail wiring, which both sides share, a nodal solution of the extracted resistors with every tail sink drawing its seventh of 2 I_Q gives V(E1) - V(E2) = 0.01 Ohm x I_Q. The layout before the groups had 144.8 Ohm from Q1's emitters to R_E1 against 91.7 Ohm on Q2's side and 51 Ohm more from R_E2 to the tail, 52 Ohm x I_Q in all. A run of the extracted netlist at tt had shown about 4.4 mK of offset per ohm, and the extracted front end's offset at the zero code fell from +0.181 K to +0.034 K, against +0.019 K on the schematic.
 
 The kit's Magic generator loops without end on a MOS finger whose width and length both exceed 28 um, so the tiler refuses such a device instead of hanging.
+
+Bias group
+~~~~~~~~~~
+
+Every device whose gate is on the IBIAS diode's node sits in one group with the diode: the tail, the eleven positions of the offset sink, the base sink, the follower tail, and the sinks that take the DAC's reference current from PREF and bias its dump node through DUMP. The reading is set by ratios of their currents to the diode's, and a device heated against the diode moves its current by its own temperature coefficient, so each device must see the diode's mean temperature under any field. Each device is four units, and the group is a grid of 12 columns by 8 rows of unit slots with a dummy unit at both ends of every row and in the two sets that no device takes.
+
+layout/bias.tcl places the units in sets of four, one slot in each quadrant of the grid, mirrored about both axes, so that every device's mean position is the group's centre and its odd moments vanish. The diode and the DAC reference's sink share two sets, {a, b} and {b, a}. The diode takes the falling diagonal of the first and the rising diagonal of the second, and the sink the other two, so both have the same mean and the same second moments along each axis. The tail's seven sets and the offset sink's eleven are then taken one at a time, each the set that brings the group's mean second moments nearest the diode's. The offset sink's positions are in series, and in weak inversion the stack carries the harmonic mean of its positions' currents, so their mean moments are the ones that count. The base sink, the follower tail and the dump bias do not enter the reading, and they take the sets that are left. The tiler weighs the moments with the rows' pitches of the built group, which pair up about their routing channels.
+
+The table gives each member's mean second moments about the group's centre, from the placement file that ``make layout`` wrote on the commit that added the group. The cross moment of the diode and of the reference sink is 40 um2, of opposite signs, because the rows' pitch is uneven, and every other member's is zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Member
+     - Mean x2 (um2)
+     - Mean y2 (um2)
+   * - bias diode
+     - 679
+     - 1463
+   * - DAC reference sink
+     - 679
+     - 1463
+   * - tail, seven devices
+     - 693
+     - 1388
+   * - offset sink, eleven positions
+     - 1012
+     - 1445
+   * - base sink
+     - 2835
+     - 373
+   * - follower tail
+     - 1897
+     - 142
+   * - dump bias
+     - 1897
+     - 373
+
+The group spans 126 um by 101 um between unit centres, against the 30 um of the plan (architecture document, Bias). Its 92 units keep the gate area of the 23 single devices before them, 2,944 um2, which alone would fill a square of 54 um, and the rows add their taps and routing channels. Smaller units would raise the mismatch between the diode and the DAC reference's sink, which sets the step of every sample, and the largest step of the draw of seed 20261223 was within 0.7 % of the specification's 0.02 K. The size matters through the field's curvature, which the matched second moments cancel. benches/mirror_temperature.sp, run by hand at tt, gives the bias sink's current 0.80 % higher for each kelvin on the sink against its diode (2.0099 uA and 2.0260 uA), so a 10 mK difference between the diode and the DAC reference's sink moves a +10 K reading by about 0.9 mK. The gradient testbench judges the whole group on the extracted block.
 
 Figures
 -------
