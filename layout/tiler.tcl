@@ -736,12 +736,20 @@ foreach first [tiler::named xrxa*] second [tiler::named xrxb*] {
 dict set made rx [tiler::row res $chains]
 dict set made bias [tiler::bias_group]
 # each mirror group with a dummy finger at both ends of both rows
-foreach {key first second tail} {m3 xm3a_* xm3b_* {} m2 xm2a_* xm2b_* {} m1 xm1a_* xm1b_* {xmf3 xmf4}} {
+# Each mirror group with a dummy finger at both ends of both rows. The M2
+# group's rows lie between the M1 group's, each row facing its neighbour
+# outside the group, so that all four load devices share one centroid. The
+# collector voltages follow M1a's and M2a's gate-source voltages, and their
+# difference drives a difference of the base-reference chains' currents into
+# OUT, about 25 mK of reading for each kelvin between the two diodes.
+foreach {key first second tail directions} {m3 xm3a_* xm3b_* {} {down up} m2 xm2a_* xm2b_* {} {up down}
+        m1 xm1a_* xm1b_* {xmf3 xmf4} {down up}} {
     lassign [tiler::interleave [tiler::named $first] [tiler::named $second]] top bottom
     set kind [expr {$key eq "m3" ? "nmos" : "pmos"}]
     lassign [tiler::dummies $key [lindex $top 0] 4] d1 d2 d3 d4
-    dict set made ${key}_bottom [tiler::row $kind [concat $d1 $bottom $d2] down]
-    dict set made ${key}_top [tiler::row $kind [concat $d3 $top $d4 $tail] up]
+    lassign $directions lower upper
+    dict set made ${key}_bottom [tiler::row $kind [concat $d1 $bottom $d2] $lower]
+    dict set made ${key}_top [tiler::row $kind [concat $d3 $top $d4 $tail] $upper]
 }
 dict set made follower [tiler::row nmos {xmf1 xmf2}]
 set right 0.0
@@ -751,8 +759,8 @@ foreach row $tiler::rows {
 dict set made re [tiler::resistor_group [tiler::named xre1_*] [tiler::named xre2_*] $right]
 set order [concat [dict get $made q2] [dict get $made bias] [dict get $made re] \
     [dict get $made m3_bottom] [dict get $made m3_top] \
-    [dict get $made m2_bottom] [dict get $made m2_top] \
-    [dict get $made m1_bottom] [dict get $made m1_top] [dict get $made follower] \
+    [dict get $made m1_bottom] [dict get $made m2_bottom] [dict get $made m2_top] [dict get $made m1_top] \
+    [dict get $made follower] \
     [dict get $made rx] [dict get $made q1]]
 set tiler::rows [lmap index $order {lindex $tiler::rows $index}]
 
