@@ -1,4 +1,4 @@
-bias unit and DAC reference mirror against their diodes, with each output 1 K warmer in the second point
+bias unit, DAC reference mirror and load mirrors against their diodes, with each output 1 K warmer in the second point
 
 .lib cornerMOShv.lib mos_tt
 .param rise=0
@@ -24,13 +24,42 @@ xrp2 pref pref vdd vdd sg13_hv_pmos w=8u l=40u
 xrpout copy pref vdd vdd sg13_hv_pmos w=8u l=40u trise={rise}
 vcopy copy 0 1.5
 
+* load mirror M1: a diode of four 5.75 um / 40 um fingers at the Q1 branch's 8 uA and a copy into 1.5 V below VDD, and a second diode warmed with the copy for its gate-source voltage
+iload load 0 8u
+xload1 load load vdd vdd sg13_hv_pmos w=5.75u l=40u
+xload2 load load vdd vdd sg13_hv_pmos w=5.75u l=40u
+xload3 load load vdd vdd sg13_hv_pmos w=5.75u l=40u
+xload4 load load vdd vdd sg13_hv_pmos w=5.75u l=40u
+xcopy1 out load vdd vdd sg13_hv_pmos w=5.75u l=40u trise={rise}
+xcopy2 out load vdd vdd sg13_hv_pmos w=5.75u l=40u trise={rise}
+xcopy3 out load vdd vdd sg13_hv_pmos w=5.75u l=40u trise={rise}
+xcopy4 out load vdd vdd sg13_hv_pmos w=5.75u l=40u trise={rise}
+vout out 0 1.8
+iwarm warm 0 8u
+xwarm1 warm warm vdd vdd sg13_hv_pmos w=5.75u l=40u trise={rise}
+xwarm2 warm warm vdd vdd sg13_hv_pmos w=5.75u l=40u trise={rise}
+xwarm3 warm warm vdd vdd sg13_hv_pmos w=5.75u l=40u trise={rise}
+xwarm4 warm warm vdd vdd sg13_hv_pmos w=5.75u l=40u trise={rise}
+
+* output mirror M3: a diode of four 5 um / 40 um fingers at 7 uA and a copy with its drain at 1 V
+in3 vdd n3 7u
+xn3a1 n3 n3 0 0 sg13_hv_nmos w=5u l=40u
+xn3a2 n3 n3 0 0 sg13_hv_nmos w=5u l=40u
+xn3a3 n3 n3 0 0 sg13_hv_nmos w=5u l=40u
+xn3a4 n3 n3 0 0 sg13_hv_nmos w=5u l=40u
+xn3b1 n3out n3 0 0 sg13_hv_nmos w=5u l=40u trise={rise}
+xn3b2 n3out n3 0 0 sg13_hv_nmos w=5u l=40u trise={rise}
+xn3b3 n3out n3 0 0 sg13_hv_nmos w=5u l=40u trise={rise}
+xn3b4 n3out n3 0 0 sg13_hv_nmos w=5u l=40u trise={rise}
+vn3out n3out 0 1
+
 .control
 op
-print i(vsink) i(vcopy)
+print i(vsink) i(vcopy) i(vout) i(vn3out) v(vdd)-v(load) v(vdd)-v(warm)
 alterparam rise = 1
 reset
 op
-print i(vsink) i(vcopy)
+print i(vsink) i(vcopy) i(vout) i(vn3out) v(vdd)-v(load) v(vdd)-v(warm)
 .endc
 
 .end

@@ -93,7 +93,7 @@ Ports
 Layout
 ------
 
-The cell is 334.0 um by 360.8 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the bias group, the group of R_E1 and R_E2, the group of M3a and M3b, the group of M2a and M2b, the group of M1a and M1b with the follower's load at the end of its upper row, the follower's input row, and the base-reference row. The bias group and R_E sit on the cold side of the pair, where a field from the hot edge is weakest and flattest. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
+The cell is 334.0 um by 360.8 um. The Q1 quads lie together along the top edge, which is the hot edge that the integrator places against the circuit under test, and the Q2 quads lie along the bottom edge. Between them, from the bottom up, are the bias group, the group of R_E1 and R_E2, the group of M3a and M3b, the group of M1a and M1b with the group of M2a and M2b between its two rows and the follower's load at the end of its upper row, the follower's input row, and the base-reference row. The bias group and R_E sit on the cold side of the pair, where a field from the hot edge is weakest and flattest. The four load devices share one centroid because the collector voltages follow the gate-source voltages of M1a and M2a, and their difference drives a difference of the base-reference chains' currents into OUT. With the M2 group above the M1 group, the gradient bench's split run that heated the loads alone read +17.8 mK under the line field at tt, from about 0.7 K between the two diodes. A PMOS row taller than 15 um has a second well tap along its top, because the kit's latch-up rule LU.a allows no P+ diffusion in an n-well further than 20 um from a tie.
 
 Each matched pair, M1a and M1b, M2a and M2b, M3a and M3b, and R_E1 and R_E2, is a common-centroid group of two rows, A B B A over B A A B. Every column holds one finger (or segment) of each device and every row half of each, so both devices have the same centroid, and with four a device their second moments along and across the rows agree too, which the tiler's test checks on the positions that the tiler writes beside the GDS (dtmon_pa_aging_front.placement, one instance centre a line). The two row ends of each row belong to one device, A in the upper row and B in the lower, so each device has two fingers at a row end, and each row of a mirror group ends in a dummy finger at both sides, of the same size and shorted to the row's supply (layout only, as the quads' dummies are, so they are not in the device table; lvs drops them as shorted devices). The base-reference chains R_XA and R_XB alternate A B B A along their row. A field from the hot edge is steepest and most curved next to Q1, where a group cancels only its linear and quadratic parts, so the follower and the tall base-reference row lie there and the mirror groups below them. With the placement file and the fields of the plan (a source 10 um outside the hot edge, scaled to 10 K between the means of Q1's and Q2's units), the mean temperatures of M1a's and M1b's fingers differ by at most 0.03 K over the three fields (the end source at either end), and those of M2, M3, R_E and the base-reference chains by less than 0.01 K; the two side-by-side devices of the earlier layout differed by up to 7 K in the same reckoning. These are hand calculations from instance centres, on the layout before the bias group. The gradient bench gives the shift of the reading on the whole block (gradient testbench note).
 

@@ -208,3 +208,15 @@ def test_each_bias_row_has_a_dummy_unit_at_both_ends(placed):
         xs = [p[0] for p in units + dummies if round(p[1], 3) == row]
         ends = [p[0] for p in dummies if round(p[1], 3) == row]
         assert min(xs) in ends and max(xs) in ends
+
+
+def test_the_four_load_devices_share_one_centroid_with_m2_between_m1s_rows(placed):
+    groups = {name: group(placed, f"{name}_") for name in ("xm1a", "xm1b", "xm2a", "xm2b")}
+    points = [p for points in groups.values() for p in points]
+    centre = [sum(p[axis] for p in points) / len(points) for axis in (0, 1)]
+    for name, members in groups.items():
+        for axis in (0, 1):
+            assert sum(p[axis] for p in members) / len(members) == pytest.approx(centre[axis], abs=1e-3), name
+    m1_rows = {round(p[1], 3) for p in groups["xm1a"] + groups["xm1b"]}
+    m2_rows = {round(p[1], 3) for p in groups["xm2a"] + groups["xm2b"]}
+    assert min(m1_rows) < min(m2_rows) and max(m2_rows) < max(m1_rows)
