@@ -1,6 +1,7 @@
-bias unit, DAC reference mirror and load mirrors against their diodes, with each output 1 K warmer in the second point
+bias unit, DAC reference mirror and load mirrors against their diodes, R_E and a base-reference chain, with each warmed device 1 K warmer in the second point
 
 .lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
 .param rise=0
 
 vdd vdd 0 3.3
@@ -53,13 +54,33 @@ xn3b3 n3out n3 0 0 sg13_hv_nmos w=5u l=40u trise={rise}
 xn3b4 n3out n3 0 0 sg13_hv_nmos w=5u l=40u trise={rise}
 vn3out n3out 0 1
 
+* one R_E segment at the side current, warmed with the copies
+ire 0 re 7u
+xre re 0 0 rppd w=1.5u l=10.07u trise={rise}
+
+* one base-reference chain, twelve segments at its 1 uA
+irx 0 rx 1u
+xrx1 rx rx1 0 rppd w=0.5u l=48u
+xrx2 rx1 rx2 0 rppd w=0.5u l=48u
+xrx3 rx2 rx3 0 rppd w=0.5u l=48u
+xrx4 rx3 rx4 0 rppd w=0.5u l=48u
+xrx5 rx4 rx5 0 rppd w=0.5u l=48u
+xrx6 rx5 rx6 0 rppd w=0.5u l=48u
+xrx7 rx6 rx7 0 rppd w=0.5u l=48u
+xrx8 rx7 rx8 0 rppd w=0.5u l=48u
+xrx9 rx8 rx9 0 rppd w=0.5u l=48u
+xrx10 rx9 rx10 0 rppd w=0.5u l=48u
+xrx11 rx10 rx11 0 rppd w=0.5u l=48u
+xrx12 rx11 0 0 rppd w=0.5u l=48u
+
 .control
+set numdgt=8
 op
-print i(vsink) i(vcopy) i(vout) i(vn3out) v(vdd)-v(load) v(vdd)-v(warm)
+print i(vsink) i(vcopy) i(vout) i(vn3out) v(vdd)-v(load) v(vdd)-v(warm) v(re) v(rx)
 alterparam rise = 1
 reset
 op
-print i(vsink) i(vcopy) i(vout) i(vn3out) v(vdd)-v(load) v(vdd)-v(warm)
+print i(vsink) i(vcopy) i(vout) i(vn3out) v(vdd)-v(load) v(vdd)-v(warm) v(re) v(rx)
 .endc
 
 .end

@@ -222,101 +222,186 @@ A third argument to the bench, a regular expression, heats only the units and th
 Results
 ~~~~~~~
 
-The figures below come from ``tclsh benches/gradient.tcl benches/gradient.sp dtmon_pa_aging`` run by hand on signoff's netlists and headers of the CI run of main 0fd8136 at each corner, with the bench of that commit. Its fields were scaled by the plain mean of the units, with r0 at twice the distance from the source to the far edge and the end field's source over the block's left corner, and it picked the code whose composed balance under the whole field lay nearest the field's own difference. No run reached the end field's reference.
+The figures below come from ``signoff sim signoff/pa_aging.toml gradient`` on the extracted block of the commit that added the bias group and moved the M2 group between the M1 group's rows (front-end note, Bias group). The factor is the field's final one, with the number of readings of the transducers alone that the secant took, and the code is the +10 K code of the unheated run. All three rows are met at every corner, and the largest error is 15.4 mK, under the middle field at slow_hot.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Field
+     - Factor (readings)
      - Code
      - error_k
      - step_k
      - dnl_min_lsb
    * - tt
      - line
-     - 852
-     - -18.6 mK
-     - 0.01342 K
+     - 3.77349 K (1)
+     - 843
+     - +4.34 mK
+     - 0.01360 K
      - -0.0029
    * - tt
      - middle
-     - 982
-     - -35.2 mK
-     - 0.01346 K
-     - -0.0070
+     - 653.755 K um (3)
+     - 843
+     - +14.14 mK
+     - 0.01364 K
+     - -0.0051
+   * - tt
+     - end
+     - 942.232 K um (4)
+     - 843
+     - +1.12 mK
+     - 0.01371 K
+     - -0.0076
    * - slow_hot
      - line
-     - 759
-     - +3.7 mK
-     - 0.01601 K
-     - -0.0023
+     - 3.67303 K (2)
+     - 741
+     - +10.91 mK
+     - 0.01582 K
+     - -0.0022
    * - slow_hot
      - middle
-     - 847
-     - -24.5 mK
-     - 0.01606 K
-     - -0.0065
+     - 652.234 K um (3)
+     - 741
+     - +15.43 mK
+     - 0.01587 K
+     - -0.0046
+   * - slow_hot
+     - end
+     - 965.666 K um (4)
+     - 741
+     - +6.43 mK
+     - 0.01591 K
+     - -0.0071
    * - fast_cold
      - line
-     - 943
-     - -26.2 mK
-     - 0.01162 K
+     - 3.91045 K (2)
+     - 955
+     - +1.88 mK
+     - 0.01182 K
      - -0.0037
    * - fast_cold
      - middle
-     - 1023
-     - -39.5 mK
-     - 0.01168 K
-     - -0.0075
+     - 654.526 K um (3)
+     - 955
+     - +14.17 mK
+     - 0.01187 K
+     - -0.0056
+   * - fast_cold
+     - end
+     - 917.143 K um (4)
+     - 955
+     - -0.51 mK
+     - 0.01195 K
+     - -0.0079
 
-That bench's end field, a point over the block's left corner, could not be measured on this floorplan, and it is now the corner field (Gradient fields). The front end sits in the middle of the 1,830 um hot edge, so the source lies about 850 um from Q1 and Q2 and its 1 / r differs little between them. Scaled to put Q1's units 10 K above Q2's, it heats the devices by 107 K to 575 K, the DAC corner nearest the source most, and the first sweep's planner stops at every corner because a current at BLEED no longer moves the clamp. The bench then fails with that message, so none of the three rows has a figure, and all three stay on signoff/pending with the figures above.
+The same bench on the block before the bias group, main c532670, with the DAC's IBIAS mirror about 850 um from the front end's diode, gave errors of -20.4, -23.0 and -59.3 mK at tt under the line, middle and end fields, -2.7, -16.1 and -47.3 mK at slow_hot, and -30.3, -31.2 and -68.1 mK at fast_cold. With the bias group but the M2 group still above the M1 group, it gave +20.9, +25.4 and +17.2 mK at tt, and at most 25.7 mK at any corner.
 
-Under the middle field at fast_cold, code 1023 balances 1.19 K below the field's own difference in both runs, since the transducers' common rise of 7.6 K lowers the top of the range there. The error in that row is measured at code 1023.
-
-The error is the small remainder of large parts that cancel. Runs at tt with the third argument, made by hand on the same netlist as the bench's runs above, heated the transducer units and one part of the block, with the rest at ambient, and gave the shifts below. The front end's IBIAS diode has no front-end net, so the pattern ``'^\S+ (?!.*xfront_)'`` takes it with the DAC.
+The error is the sum of parts that heat different devices, and runs at tt with the third argument, made by hand on the netlist and header of the run above, split it. Each heated the transducer units and one part of the block, with the rest at ambient, and the reference runs are those of the transducers alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Heated besides the units
      - Pattern
-     - Line field
-     - Middle field
+     - Line
+     - Middle
+     - End
    * - every device (the bench's own run)
      - none
-     - -18.6 mK
-     - -35.2 mK
-   * - every device with no front-end net: the DAC and the front end's IBIAS diode
-     - ``'^\S+ (?!.*xfront_)'``
-     - +953.5 mK
-     - +409.9 mK
-   * - every device with a front-end net: the front end without its IBIAS diode
-     - ``'xfront_'``
-     - -1047.4 mK
-     - -457.5 mK
-   * - the front end's IBIAS diode xmbias
-     - ``'(?i)^\S+ vss ibias\S* ibias'``
-     - +187.9 mK
-     - +31.8 mK
-   * - the DAC's IBIAS mirror xmrn
-     - ``'(?i)^\S+ pref\S* ibias'``
-     - -153.3 mK
-     - -73.9 mK
-   * - the DAC's PMOS reference mirror xmrp1, xmrp2 and xmrpout
-     - ``'(?i)^\S+ \S+ pref'``
+     - +4.34 mK
+     - +14.14 mK
+     - +1.12 mK
+   * - the bias group, every device on the IBIAS gate line
+     - ``'(?i)^\S+ \S+ ibias'``
+     - -1.52 mK
+     - -0.43 mK
+     - -1.30 mK
+   * - R_E1 and R_E2
+     - ``'(?i) rppd l=10.07u'``
+     - +5.78 mK
+     - +2.43 mK
+     - +2.46 mK
+   * - the load mirrors M1a, M1b, M2a and M2b
+     - ``'(?i) sg13_hv_pmos .* w=5.75u l=40u'``
+     - +1.24 mK
+     - +10.79 mK
+     - -3.72 mK
+   * - the output mirror M3a and M3b
+     - ``'(?i) sg13_hv_nmos .* w=5u l=40u'``
+     - -0.58 mK
+     - -0.88 mK
+     - -0.17 mK
+   * - the DAC's units, reference diode and PMOS reference mirror
+     - ``'(?i)( w=1u l=86u|^\S+ \S+ pref)'``
+     - -0.57 mK
+     - +2.23 mK
+     - +3.86 mK
+   * - the follower and the base-reference chains
+     - ``'(?i)( w=2u l=[12]u|rppd l=48u)'``
+     - +0.00 mK
      - +0.01 mK
-     - -0.09 mK
-   * - the DAC's reference diode and array units
-     - ``'^\S+ \S+ gdac '``
-     - -0.89 mK
-     - +4.05 mK
+     - +0.00 mK
 
-Every current of the block is mirrored from IBIAS, and each mirror's output moves with its temperature against the diode's. The front end's mirrors set the pair's current and the offset sink, and the DAC's set the DAC's reference, so a part heated alone moves the reading by up to 1 K, and the whole field leaves tens of millikelvin. The DAC's own mirrors, each within the DAC, add under 5 mK. The pattern runs went on through all three fields and stopped at the end field, as the bench's own runs did.
+On this block the parts add up to the whole within 0.4 mK under each field, but that is not a rule. On the block before the bias group the two runs that divided the block between them read -1,047 mK and +954 mK against -18.6 mK for the whole, so the rows are judged on whole-field runs only. The bias group's own run is a common-mode remainder. Its members share the diode's mean temperature within 2 mK, but the offset sink's stack and the tail do not track the diode exactly as the whole group warms. R_E moves the reading by its own temperature coefficient. Under the middle field the load mirrors leave the largest part. Each pair of ABBA rows matches its devices' first and second moments, but the rows span about 250 um at about 120 um from the source, where the field's higher orders are large, and M1b's fingers average 0.14 K above M1a's there.
 
 Second method
 ~~~~~~~~~~~~~
 
-The plan compares error_k of the line field with a hand estimate from the mean temperatures of the DAC's reference diode and array and the unit's measured current change per kelvin. In the tt run above, the diode's 528 units average 3.7513 K and the array's 1023 units 3.7470 K under the line field. benches/unit_temperature.sp, run by hand at tt with the kit's .spiceinit beside it, mirrors one sg13_hv_nmos unit (1 um by 86 um) from a diode of the same size at 1.91 nA, the bench's weight of bit 0 at tt. It gave 1.9545 nA with both at 27 C and 1.9916 nA with the unit 1 K warmer, +1.89 % per kelvin. Code 852 lies 852 x 0.01342 K = 11.43 K above code 0, so the estimate is -0.0043 K x 1.89 %/K x 11.43 K = -0.93 mK.
+The line field's error at tt is compared with a hand estimate from each mirror group's mean rise against its own diode's, the measured current change per kelvin of that device at its current density, and that current's share of the reading, plus R_E's term and the difference between the two load diodes. The mean rises come from the block's places file under the line field with the final factor of the run above, and the DAC's from the bench's log. benches/mirror_temperature.sp and benches/unit_temperature.sp, run by hand at tt with the kit's .spiceinit beside them, give the coefficients. The reading at code 843 is T = (I_DAC - I_OS + I_B - I_A) / S_BJT, where I_A and I_B are the base-reference chains' currents from C1 and BLEED. I_DAC's share is therefore 10 K + I_OS / S_BJT, about 11.16 K, and I_OS's is -1.16 K. The tail's is -0.284 x 10 K, since S_BJT moved by 0.284 of IBIAS's relative change between 1.8 uA and 2.2 uA on the front end's schematic at tt.
 
-The pattern run that heated only the diode's and the array's units besides the transducers gave -0.89 mK, within 5 % of the estimate and of the same sense. Under the middle field the diode averages 1.0478 K and the array 1.0649 K, so the estimate at code 979 is +0.0171 K x 1.89 %/K x 13.18 K = +4.26 mK against the run's +4.05 mK. The whole line field's error of -18.6 mK is twenty times the estimate, because the estimate leaves out the IBIAS mirrors between the front end and the DAC. That comparison fails, and it stands on signoff/pending as a miss.
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Rise against its reference
+     - Coefficient
+     - Share or factor
+     - Estimate
+   * - tail against the bias diode
+     - -0.0019 K
+     - +0.80 %/K
+     - -2.84 K
+     - +0.04 mK
+   * - offset sink against the bias diode
+     - -0.0005 K
+     - +0.80 %/K
+     - -1.16 K
+     - +0.00 mK
+   * - DAC reference sink against the bias diode
+     - 0.0000 K
+     - +0.80 %/K
+     - 11.16 K
+     - 0.00 mK
+   * - DAC array against its diode
+     - -0.0031 K
+     - +1.89 %/K
+     - 11.16 K
+     - -0.65 mK
+   * - DAC PMOS copy against its diodes
+     - 0.0000 K
+     - -0.012 %/K
+     - 11.16 K
+     - 0.00 mK
+   * - load diode M1a against M2a
+     - +0.0274 K
+     - +0.864 mV/K of VSG
+     - 1 / (294 kOhm x 145.2 nA/K)
+     - +0.55 mK
+   * - R_E, its own rise
+     - +6.058 K
+     - +141 ppm/K
+     - 0.658 x 10 K
+     - +5.62 mK
+   * - sum
+     -
+     -
+     -
+     - +5.57 mK
+
+The load diodes' term follows from the collector voltages. Each collector sits one load diode's VSG below VDD, and the chains from C1 and BLEED share the base sink's current, so a difference of the two VSGs divides that current unequally, by the difference over one chain's resistance. That resistance is 294 kOhm, from twelve rppd segments of 0.5 um x 48 um at 1 uA in benches/mirror_temperature.sp. R_E's factor is V_R / (NF Vt + V_R), 49.8 mV over 75.7 mV, by which S_BJT falls as R_E rises, and its 141 ppm/K is one R_E segment's resistance at 28 C against 27 C at 7 uA. The load and output mirror pairs lie in the same rows as their partners, so under the line field each device sits at its partner's temperature and adds nothing.
+
+The estimate, +5.57 mK, agrees in sense with the bench's +4.34 mK and lies 1.23 mK from it, within the plan's 2 mK. It leaves out the common-mode remainder that the bias group's split run shows (-1.52 mK), the Early effect of the pair, and the output mirror (-0.58 mK in its split run).

@@ -99,7 +99,7 @@ The top cell dtmon_pa_aging joins the front end and the DAC (block note). Its dr
 
 The dac bench runs on the whole block (dac testbench note). A change of code or temperature inside one dc sweep costs a few Newton iterations once the core output is clamped, where the first form, with a servo on BLEED, fell back to gmin stepping at every change of code. Its 89 runs, 9 nominal and IBIAS runs and 80 mismatch samples, took 49 s and 29 s each in ``signoff sim`` with six runs at a time, about 2,740 s of processor time, so they add about 23 minutes to the spec check on two cores, most of it in the mismatch samples.
 
-The gradient bench runs once a corner and solves two decks for each of the line and middle fields and the first deck of the end field, where it stops (gradient testbench note). Run by hand on one core each, on the netlists of the CI run of main 0fd8136, it took 109 s at tt, 119 s at slow_hot and 105 s at fast_cold, 333 s in all. In the signoff run of ``.ci/run`` on the commit that added it, its three runs took 291 s of the spec check's processor time, about 2.5 minutes of the check's wall time on two cores.
+The gradient bench runs once a corner. It balances the +10 K code once unheated, then for each of the three fields runs one reference deck of the transducers alone for every reading of the secant, one to four a field, and one deck of the whole field (gradient testbench note). A reference deck takes about 15 s and a whole-field deck about 28 s. With ``signoff sim`` of the gradient bench on cores 4 and 5, two runs at a time, on the block of main c532670, the bench of the commit before the secant scaling took 100 s at tt, 117 s at slow_hot and 108 s at fast_cold, and stopped at the end field's first deck. The bench with the secant took 210 s, 288 s and 333 s, with 12 to 14 ngspice runs a corner, about 500 s more of processor time, which adds about 4 minutes to the spec check on two cores.
 
 Steps measured so far
 ---------------------

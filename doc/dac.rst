@@ -121,7 +121,7 @@ The carry error is sized against that margin. At a major carry one segment of fo
    * - zero code
      - I_OS / I_LSB rounded, 96
    * - bias unit
-     - sg13_hv_nmos 8 um / 16 um
+     - four sg13_hv_nmos units of 4 um / 8 um in the front end's bias group
 
 The stack of bias units sinks about 8 % less than its design value. With ten units and the front end's mirrors side by side, T_bal at the zero code sat near +0.2 K. The common-centroid mirrors removed about 0.15 K of that offset, which moved the whole window down, and at fast_cold with IBIAS 10 % low code 1023 then balanced 0.060 K short of the top of the span, a headroom of -0.060 K (``.ci/run`` on the commit that split the DAC stripping). The stack is now eleven units, which lowers I_OS by 18 nA and moves the window up by about 0.11 K at fast_cold, and the zero code is 96. ``signoff sim`` of the dc bench then gave a headroom of 0.0495 K at fast_cold with IBIAS 1.8 uA, and 0.0535 K for the worst of the 40 fast_cold samples (sample 32). The zero code keeps the plan's definition from the design values, and the offset only moves the window, whose two sides the headroom rows measure.
 
@@ -184,6 +184,8 @@ The balance window has two sides. The lower side is -T_bal(0) and the upper side
      - 2
 
 The rows of signoff's 40 samples come from ``signoff sim signoff/pa_aging.toml dc`` on the commit that added the side rows, whose seeds are those of the signoff run, and the last two from ``signoff sim signoff/pa_aging.toml dc --corner fast_cold --samples 200 --seed 20261222`` on the same design. The mean less three sigma of the 200 samples was also computed with NumPy from the 200 printed values, with the sample standard deviation, and agreed with signoff's figures to four digits.
+
+The table above comes from the design before the bias group. ``signoff run signoff/pa_aging.toml`` on the design with the group (front-end note, Design changes) drew new samples, since the instance list changed, and gave each side's mean less three sigma as 0.166 K on the lower side and +0.006 K on the upper at fast_cold, and 0.098 K and -0.790 K with IBIAS 1.8 uA. There 14 of the 40 samples miss the upper side, the worst by -0.501 K (sample 11), and the goal dac_range_margin_ibias is met at +0.010 K.
 
 The upper side binds in every case. The lower side holds more than the plan's 3.2 sigma at both conditions. The upper side holds 2.7 sigma at nominal IBIAS, so a fresh draw of 40 samples can miss balance_headroom_cold, and the draw of 200 had two such parts, samples 612220164 at -0.046 K and 612220025 at -0.023 K, both with offsets near -0.9 K. They stand on signoff/pending as heldout rows. With IBIAS 10 % low the window scales towards 0 K with I_OS and I_LSB, and the upper side's mean falls to about zero. A part without offset keeps 0.049 K there (the nominal run at fast_cold and 1.8 uA), and 17 of the 40 samples miss, against the 44 % that the plan's third review estimated. The span at that condition is 10.872 K (dac testbench note), so the goal dac_range_margin_ibias is -0.194 K.
 
@@ -251,7 +253,9 @@ At code 1023 the DAC's current reaches the reading in full, and so does the nois
      - 161 pA
      - 0.99 mK
 
-The noise bench of the front end stands the DAC in by the white estimate of the testbench note, 2q I_DAC (1 + 2 I_DAC / I_REF). At code 1023 that gives 174 pA at slow_hot, within 2 % of the analysis above, so the noise row measured with the stand-in carries the DAC's noise at about its simulated size. The DAC's noise in the closed loop is measured with the whole block.
+The table above was measured with the DAC reference's diode and sink each one device of 8 um / 16 um. With the bias group's units, four of 4 um / 8 um each, ``make reference-noise`` on the commit that added the group gave 220.7 pA at tt, 221.3 pA at slow_hot and 210.9 pA at fast_cold, 1.52 mK, 1.74 mK and 1.29 mK at the corners' S_BJT, with white parts of 117 pA to 120 pA. The units have the same gate area at a quarter of the current density, where their flicker current noise is larger for the same gate area.
+
+The noise bench of the front end stands the DAC in by the white estimate of the testbench note, 2q I_DAC (1 + 2 I_DAC / I_REF). At code 1023 that gives 174 pA at slow_hot, within 2 % of the analysis with the earlier bias devices, but 21 % below the 221.3 pA with the bias group's units. The noise row measured with the stand-in therefore leaves out part of the DAC's noise. Put in its place by hand, 221.3 pA instead of 174 pA at slow_hot's 127.4 nA/K would raise the row's 2.42 mK to about 2.65 mK against the specification's 3.3 mK. The DAC's noise in the closed loop is measured with the whole block.
 
 Layout
 ------

@@ -272,3 +272,6 @@ Start-up. With the replica reference, the long form of the startup bench at code
 Output node. In a trial with M3a and M3b drawn 12 um / 80 um, a sweep of the schematic at fast_cold found the core output jumping by 1.1 V within 0.3 mK near the balance of code 1023, and the noise bench read a sensitivity of 114 V/K there. An I-V sweep showed a negative output conductance of the hv NMOS at -40 C between VDS of about 0.5 V and 1.0 V for long channels at a few uA, which folds the core's transfer curve when OUT falls into that range. 20 um / 40 um at the design current has no such region at any corner, and it was chosen for that reason.
 
 The offset sink and the stand-in's I_LSB were scaled with S_BJT, so that the nominal step at slow_hot stays near the 0.0195 K of the earlier core. The DAC's sizing point (DAC note) has since set 48 units a side, bias units of 8 um / 16 um, I_OS of IBIAS / 10, I_LSB of 1.894 nA and the zero code 106, and the tables above are for that point. The stack is now eleven units and the zero code 96 (DAC note, Sizing point).
+
+Bias group. Every device on the IBIAS gate line moved into one group beside the diode, each as four units of 4 um / 8 um in place of one of 8 um / 16 um, the DAC's reference and dump sinks with them, and the M2 group moved between the M1 group's rows (Layout, Bias group). ``signoff run signoff/pa_aging.toml`` of this design on six cores, against the signoff run of .ci/run on main c532670, moved these figures by more than their scatter: gradient_error from no figure to 15.4 mK, the goal dac_range_margin_ibias from -0.194 K to +0.010 K, the least headroom at fast_cold (balance_headroom_cold) from 0.054 K to 0.302 K, headroom_low_3sigma from 0.301 K to 0.166 K, headroom_high_3sigma from -0.081 K to +0.006 K, the worst sample of balance_headroom_cold_ibias from -0.730 K to -0.501 K, dnl_carry from -0.0151 LSB to -0.0060 LSB and supply_step_settle from 36.7 us to 29.8 us. The span at fast_cold (dac_range) rose from 11.741 K to 11.912 K and the supply current from 45.41 uA to 45.70 uA, since the front end's sinks now carry the DAC's reference and dump currents. Every figure of a mismatch row comes from a new draw, because the kit draws each instance's mismatch in the order of the netlist and the instance list changed, so the moves of the sample rows mix the design's change with the scatter of a 40-sample draw. Every row that passed before passes, and the rows of the nominal corners (noise 2.417 mK, bandwidth 11.19 kHz, dac_step 0.01578 K, VCE at most 1.0 V) moved by under 4 %.
+

@@ -26,7 +26,7 @@ with every other option at the kit's default: simplify on (top-level pins, purge
 Conversions
 -----------
 
-**Netlist: kit devices as elements.** Our netlists call the kit's devices as subcircuits, ``xmbias IBIAS IBIAS VSS VSS sg13_hv_nmos w=8u l=16u``, which is what ngspice needs. The deck reads the schematic with KLayout's SPICE reader and the kit's ``CustomReader`` delegate (``rule_decks/custom_reader.lvs``), which builds devices only from the element letters M, R, Q, C, D and L. An X call of a subcircuit that the file does not define becomes an empty circuit, and the deck's simplify purges it and every circuit that is then empty. Run unconverted, the dtmon_quad comparison had an empty schematic section in its lvsdb and failed against the four units of the layout. The conversion writes each kit device with the letter of the kit's own LVS netlist format (the ``lvs_format`` of the kit's xschem symbols): ``Mxmbias IBIAS IBIAS VSS VSS sg13_hv_nmos w=8u l=16u``, ``Rxre1_1 E1 TAIL VSS rppd w=1.5u l=41.1u``, ``Qxu1 C B E VSS npn13G2 Nx=1 le=900e-9 we=70.0n``. Nets, their order, and every parameter stay as written. The npn13G2 lines gain ``le=900e-9 we=70.0n``, the fixed emitter of the device, which the kit's symbol writes in the same way for LVS. Without them the schematic's npn13G2 has we = le = 0 against the extracted 0.07 um by 0.9 um, and dtmon_quad fails. Calls of subcircuits that the file defines (dtmon_quad) stay X calls. A call to a model that is neither defined nor a kit device, or with the wrong number of nets, stops the run.
+**Netlist: kit devices as elements.** Our netlists call the kit's devices as subcircuits, ``xmbias_1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=8u``, which is what ngspice needs. The deck reads the schematic with KLayout's SPICE reader and the kit's ``CustomReader`` delegate (``rule_decks/custom_reader.lvs``), which builds devices only from the element letters M, R, Q, C, D and L. An X call of a subcircuit that the file does not define becomes an empty circuit, and the deck's simplify purges it and every circuit that is then empty. Run unconverted, the dtmon_quad comparison had an empty schematic section in its lvsdb and failed against the four units of the layout. The conversion writes each kit device with the letter of the kit's own LVS netlist format (the ``lvs_format`` of the kit's xschem symbols): ``Mxmbias_1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=8u``, ``Rxre1_1 E1 TAIL VSS rppd w=1.5u l=41.1u``, ``Qxu1 C B E VSS npn13G2 Nx=1 le=900e-9 we=70.0n``. Nets, their order, and every parameter stay as written. The npn13G2 lines gain ``le=900e-9 we=70.0n``, the fixed emitter of the device, which the kit's symbol writes in the same way for LVS. Without them the schematic's npn13G2 has we = le = 0 against the extracted 0.07 um by 0.9 um, and dtmon_quad fails. Calls of subcircuits that the file defines (dtmon_quad) stay X calls. A call to a model that is neither defined nor a kit device, or with the wrong number of nets, stops the run.
 
 **Layout: labels below the top cell dropped.** The built GDS carries the labels of its leaf cells: D, G and S in Magic's MOS cells, R1 and R2 in its rppd cells, and C, B, E and VSS in dtmon_quad. In flat mode the deck names each net after every label on it. On the front end as built the top ports therefore read ``S,VSS``, ``D,G,IBIAS``, ``D,G,VOUT``, ``S,VDD`` and ``BLEED,C,D,G,R1``, and ``flag_missing_ports`` reports ``Port mismatch 'S,VSS' vs. 'VSS'`` and so on. Because sg13g2.lvs sets ``success = compare && flag_missing_ports``, each of these fails the run. Worse, simplify's ``make_top_level_pins`` turns every labelled net of the pinless layout top into a pin. The 22 internal nodes of the two base-reference rppd chains (``R1,R2``) then keep the layout's 12 resistors of each chain apart, while each schematic chain combines into one resistor. The result is 79 mismatch entries on a correct layout (``--keep-labels`` shows them). The copy keeps every shape and the top cell's own labels, and drops the labels of the cells below it. Labels only name nets, and the deck joins no nets by name (no ``--implicit_nets``), so connectivity is unchanged. The top ports are still checked by name: a schematic port renamed from C to COL fails with ``Port mismatch 'C' vs. 'COL'``. The DAC's leaf cells carry no labels, so the DAC passes with or without this conversion.
 
