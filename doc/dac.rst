@@ -187,7 +187,7 @@ The rows of signoff's 40 samples come from ``signoff sim signoff/pa_aging.toml d
 
 The table above comes from the design before the bias group. ``signoff run signoff/pa_aging.toml`` on the design with the group (front-end note, Design changes) drew new samples, since the instance list changed, and gave each side's mean less three sigma as 0.166 K on the lower side and +0.006 K on the upper at fast_cold, and 0.098 K and -0.790 K with IBIAS 1.8 uA. There 14 of the 40 samples miss the upper side, the worst by -0.501 K (sample 11), and the goal dac_range_margin_ibias is met at +0.010 K.
 
-The upper side binds in every case. The lower side holds more than the plan's 3.2 sigma at both conditions. The upper side holds 2.7 sigma at nominal IBIAS, so a fresh draw of 40 samples can miss balance_headroom_cold, and the draw of 200 had two such parts, samples 612220164 at -0.046 K and 612220025 at -0.023 K, both with offsets near -0.9 K. They stand on signoff/pending as heldout rows. With IBIAS 10 % low the window scales towards 0 K with I_OS and I_LSB, and the upper side's mean falls to about zero. A part without offset keeps 0.049 K there (the nominal run at fast_cold and 1.8 uA), and 17 of the 40 samples miss, against the 44 % that the plan's third review estimated. The span at that condition is 10.872 K (dac testbench note), so the goal dac_range_margin_ibias is -0.194 K.
+The upper side binds in every case. The lower side holds more than the plan's 3.2 sigma at both conditions. The upper side holds 2.7 sigma at nominal IBIAS, so a fresh draw of 40 samples can miss balance_headroom_cold, and the draw of 200 had two such parts, samples 612220164 at -0.046 K and 612220025 at -0.023 K, both with offsets near -0.9 K. They stood on signoff/pending as heldout rows until the bias group. ``signoff sim`` of the dc bench at fast_cold with 200 samples of seed 20261222 on the design with the group met balance_headroom_cold in every sample, the least 0.016 K (sample 612220028), with 0.819 K and 0.869 K for samples 612220164 and 612220025, and the rows were removed. With IBIAS 1.8 uA the same draw missed balance_headroom_cold_ibias in 82 samples, and a draw of seed 20261223 in 86, and the worst of each stands on signoff/pending as a heldout row. With IBIAS 10 % low the window scales towards 0 K with I_OS and I_LSB, and the upper side's mean falls to about zero. A part without offset keeps 0.049 K there (the nominal run at fast_cold and 1.8 uA), and 17 of the 40 samples miss, against the 44 % that the plan's third review estimated. The span at that condition is 10.872 K (dac testbench note), so the goal dac_range_margin_ibias is -0.194 K.
 
 To give each side 3.2 sigma at fast_cold with IBIAS 1.8 uA, the span there must reach about 10 K plus 6.4 times 0.28 K, 11.8 K, with the window centred on that condition. Today's sizing point cannot reach it without a step above the specification's 0.02 K at slow_hot with IBIAS 2.2 uA (architecture document, Step and range). The offset lever and the re-centring come with the sizing tool, and until then balance_headroom_cold_ibias and the goal dac_range_margin_ibias stand on signoff/pending with these figures. The stretch rows gate nothing, and signoff refuses a pending row for one, so headroom_high_3sigma and headroom_high_3sigma_ibias are printed as missed in the notes of every signoff run and are not listed.
 
