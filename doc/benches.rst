@@ -67,7 +67,7 @@ which is zero at code 0. benches/dac_noise.sp injects it as the thermal noise cu
 Second methods
 --------------
 
-Bandwidth. The long form of the ac bench runs an ac analysis of VOUT against a small current at BLEED at every code that it steps, and prints the -3 dB frequency beside the figure from the rise time. On the extracted front end at tt, in ``make`` (the long forms) on the commit that added these testbenches, the two agreed within 2.5 %, and within 3.5 % at the other two corners.
+Bandwidth. The long form of the ac bench runs an ac analysis of VOUT against a small current at BLEED at every code that it steps, and prints the -3 dB frequency beside the figure from the rise time. On the extracted front end at tt, in ``make`` (the long forms) on the commit that added these testbenches, before the common-centroid groups, the two agreed within 2.5 %, and within 3.5 % at the other two corners.
 
 .. list-table::
    :header-rows: 1

@@ -205,11 +205,13 @@ The figures below come from ``signoff run signoff/pa_aging.toml`` in the ``.ci/r
      - 55.0
      - 47.2
 
-With the common-centroid groups and the matched emitter paths, ``signoff sim`` of the dc bench on the extracted front end at tt gave T_bal = -1.356 K at code 0, +0.034 K at the zero code and 12.085 K at code 1023 (before: -1.218 K, +0.181 K and 12.30 K), a headroom of 1.356 K (1.22 K), a sensitivity of 7.07 V/K (7.22 V/K), S_BJT of 144.3 nA/K, 40.3 uA of supply current, a largest VCE of 0.93 V and 47.0 dB of common temperature rejection. The other corners and benches have not been run again on this layout.
+The table's bandwidth and settling figures do not apply to the present layout. In the signoff run of ``.ci/run`` on main daeb9bc, with the bias group, the bandwidth is 11.76 kHz at tt, 13.16 kHz at slow_hot and 11.15 kHz at fast_cold, the start-up settling at most 30.2 us (tt) and the supply-step settling at most 29.7 us (slow_hot).
+
+With the common-centroid groups and the matched emitter paths, ``signoff sim`` of the dc bench on the extracted front end at tt gave T_bal = -1.356 K at code 0, +0.034 K at the zero code and 12.085 K at code 1023 (before: -1.218 K, +0.181 K and 12.30 K), a headroom of 1.356 K (1.22 K), a sensitivity of 7.07 V/K (7.22 V/K), S_BJT of 144.3 nA/K, 40.3 uA of supply current, a largest VCE of 0.93 V and 47.0 dB of common temperature rejection.
 
 Over 40 mismatch samples at tt the offset has a mean of +0.23 K and a three-sigma spread of 1.09 K, and the least headroom is 0.40 K at tt and 0.37 K at fast_cold. At the ends of the IBIAS tolerance (1.8 uA and 2.2 uA) the least headroom is 0.12 K, at fast_cold with 1.8 uA. The supply current leaves out the DAC's own, about 5.5 uA (DAC note). The supply_current row takes the whole block's current from the dac testbench, 45.41 uA at fast_cold against 60 uA (dac testbench note, Supply current).
 
-``make crossings`` runs every testbench nominally at the crossings that the corner ranges allow. The figures below come from its runs at this sizing point, ``signoff sim signoff/pa_aging_crossings.toml BENCH --samples 0`` for each bench of the front end. All of its rows were met there.
+``make crossings`` runs every testbench nominally at the crossings that the corner ranges allow. The figures below come from its runs on the layout before the common-centroid groups, with the ten-unit offset stack and zero code 106, ``signoff sim signoff/pa_aging_crossings.toml BENCH --samples 0`` for each bench of the front end. All of its rows were met on that layout. The crossings have not been run on the present layout.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +267,7 @@ Design changes
 
 The core of the previous issue had I_Q = 2 uA a side, mirrors of 8 um / 10 um (PMOS) and 4 um / 20 um (NMOS), and a base reference of its own, a diode-connected PMOS replica with a resistor drop fed by one bias unit. With the follower and the new testbenches it failed two rows, and the front end above is the result.
 
-Noise. The noise bench on the old core with the follower, extracted, gave 7.1 mK at slow_hot against the specification's 3.3 mK. On the schematic at tt at the zero code, ngspice's per-device noise summary put 86 % of the output noise power in the six mirror devices, 72 % as their flicker noise. A mirror's flicker current grows with its current and falls with the square of its length, while the signal grows with I_Q, so the tail went from 2 to 7 units (I_Q = 7 uA), the mirrors to 40 um length, and R_E to about 7.1 kOhm, which keeps V_R near 50 mV. The mirror widths keep every device in saturation at slow_hot. The supply current rose from 17.8 uA (the old core with the follower) to about 41 uA against 60 uA, and the bandwidth stayed above 35 kHz.
+Noise. The noise bench on the old core with the follower, extracted, gave 7.1 mK at slow_hot against the specification's 3.3 mK. On the schematic at tt at the zero code, ngspice's per-device noise summary put 86 % of the output noise power in the six mirror devices, 72 % as their flicker noise. A mirror's flicker current grows with its current and falls with the square of its length, while the signal grows with I_Q, so the tail went from 2 to 7 units (I_Q = 7 uA), the mirrors to 40 um length, and R_E to about 7.1 kOhm, which keeps V_R near 50 mV. The mirror widths keep every device in saturation at slow_hot. The supply current rose from 17.8 uA (the old core with the follower) to about 41 uA against 60 uA, and the bandwidth stayed above 35 kHz on that layout.
 
 Start-up. With the replica reference, the long form of the startup bench at code 0 gave a VCE of 1.66 V on a Q2 unit on the schematic at tt, against the specification's 1.5 V. While the supply ramps the replica carries its current before the pair conducts, and with no bleed current nothing holds M2a on, so BLEED rises to the supply less a subthreshold VSG while the emitters are still at VSS. A keeper sink on each collector helped with the old mirrors but not with the 40 um mirrors, whose VSG moves more with current. Hanging VB from the collectors themselves keeps both load diodes on through the ramp and bounds VCE by V_X + VBE plus the tail's drop. The long form now measures 1.02 V or less at codes 0, the zero code and 1023 at all three corners.
 
