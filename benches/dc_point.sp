@@ -17,6 +17,18 @@ alter idac dc = point_code * ilsb
 op
 let ops = ops + 1
 
+* second solution of a failed point
+* A point that fails every stepping of ngspice's chain is solved once more by dynamic gmin stepping in smaller steps with more iterations (testbench note, Operating points). benches/run.tcl accepts the failure's messages only against the echo below. The options go back to ngspice's defaults afterwards.
+if $sim_status ne 0
+option gminfactor=3 itl2=100
+op
+let ops = ops + 1
+option gminfactor=10 itl2=50
+if $sim_status eq 0
+echo "point: operating point solved again at code $&point_code, dt $&point_dt K, common $&point_common K"
+end
+end
+
 * IBIAS hangs on the supply source, so i(vdd) already holds the bias input current.
 let point_out = v(vout)
 let point_mid = v(vdd) / 2

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval run {
     variable benches [file dirname [file normalize [info script]]]
     variable bench [file rootname [file tail $::argv0]]
-    variable errors {(?in)^\s*(error|fatal)\b|no such (device|variable|vector)|simulation\(s\) aborted|timestep too small|could not find|cannot compute|is not available}
+    variable errors {(?in)^\s*(error|fatal)\y|no such (device|variable|vector)|simulation\(s\) aborted|timestep too small|could not find|cannot compute|is not available}
     variable units {}
 }
 
@@ -64,8 +64,12 @@ proc run::deck {arguments {options {}}} {
     spill [file join $folder pa_aging_units.sp] "* written by benches/[file tail $::argv0] from $env(SIGNOFF_NETLIST)\n[units::lists {*}$units]\n"
     set sample [sample $header]
     spill [file join $folder bench_run.sp] "* written by benches/[file tail $::argv0] from signoff's header\nlet mismatch_sample = $sample\n"
+    # The last fallback of an operating point, a transient of 10 us from
+    # zero, hands back the state at its end, far from DC for a front end that
+    # settles in hundreds of microseconds. It is switched off, so that such a
+    # point fails instead.
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    spill [file join $folder .spiceinit] "[slurp $kit]\nset num_threads=1\n"
+    spill [file join $folder .spiceinit] "[slurp $kit]\nset num_threads=1\noptran 1 1 1 0 0 0\n"
 
     # The header's parameters stand, so the deck's own lines for them are dropped.
     set given {}
@@ -87,15 +91,20 @@ proc run::deck {arguments {options {}}} {
     spill $composed "$text\n"
 
     # run
+    # ngspice's messages are kept apart from what the deck prints. Through one
+    # pipe, a message could land inside a printed line, the two streams being
+    # buffered differently.
     set env(PDK) ihp-sg13g2
     cd $folder
-    set status [catch {exec ngspice -b $composed 2>@1} output]
-    spill [file join $folder ngspice.log] "$output\n"
+    set status [catch {exec ngspice -b $composed 2> ngspice_messages.log} output]
+    set messages [slurp ngspice_messages.log]
+    spill [file join $folder ngspice.log] "$output\n$messages"
     puts $output
+    puts -nonewline $messages
     if {$status} {
         fail "ngspice failed on $composed"
     }
-    if {[regexp $errors $output line]} {
+    if {[regexp $errors $output line] || [regexp $errors [solved_again $output $messages] line]} {
         fail "ngspice reported '[string trim $line]' on $composed"
     }
     if {![regexp -line {^ops = } $output]} {
@@ -103,6 +112,26 @@ proc run::deck {arguments {options {}}} {
     }
     refuse_failures $output
     return $output
+}
+
+# ngspice's messages without those of operating points that failed and that
+# the deck then solved again (benches/dc_point.sp). They are taken out only
+# when the deck printed as many second solutions as ngspice aborted
+# operating points.
+proc run::solved_again {output messages} {
+    set aborted [regexp -all -line {^op simulation\(s\) aborted$} $messages]
+    set again [regexp -all -line {^point: operating point solved again } $output]
+    if {$aborted != $again} {
+        fail "ngspice aborted $aborted operating points and the deck solved $again of them again"
+    }
+    set kept {}
+    foreach line [split $messages \n] {
+        if {$aborted && [regexp {^(Warning: (Dynamic gmin|True gmin|source) stepping failed|Error: The operating point could not be simulated successfully\.|\s+Any of the following steps may fail\.!|doAnalyses: Too many iterations without convergence|op simulation\(s\) aborted)$} $line]} {
+            continue
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
 }
 
 # The netlist without the dummies whose terminals all lie on one net. They

@@ -44,6 +44,15 @@ low_headroom_k is -T_bal(0) and high_headroom_k is T_bal(1023) less the CUT span
 
 The transient benches integrate by Gear's method. With the trapezoidal rule the ramp at slow_hot stopped at 0.53 V of supply on "timestep too small" in an npn13G2 unit of the extracted netlist.
 
+Operating points
+----------------
+
+The front end has no operating point by direct Newton iteration, so its benches go straight to ngspice's gmin and source stepping. ngspice's last fallback, a transient of 10 us from zero, is switched off in the ``.spiceinit`` that benches/run.tcl writes. It hands back the state at the end of that transient, which is far from DC for a front end that settles in hundreds of microseconds, so a point that needs it fails instead.
+
+In the CI run of main 02c4e97 on another machine a point of the dc bench at tt failed every stepping, where the same commit converged here. Single points were then run here by hand on the extracted front end of that commit, with glibc's generic maths routines in place of its FMA ones (``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX``) and with the netlist's lines shuffled. One point of about 13,000 failed the same way, code 511 at T(Q1) - T(Q2) = 5.1 K at tt. Dynamic gmin stepping in smaller steps with more iterations (``gminfactor=3 itl2=100``) solved it, and a second solution with a sparse pivot threshold of 1e-2 gave the same VOUT within 3 uV. The same setting solved every point of a grid of 40 ordinary points. Spice3's fixed gmin and source stepping solved the failed point in one trial and not in another, and failed four of the first five points of the grid.
+
+A point of the balance search (benches/dc_point.sp) that fails is therefore solved once more with that setting, and the deck prints a "point: operating point solved again" line. benches/run.tcl keeps ngspice's messages apart from what the deck prints and takes the messages of a failed operating point out of its error scan only when there are as many of those lines as aborted operating points. The other operating points of the benches, those of the ac, noise and transient analyses and of the dnl and dac testbenches, have no second solution.
+
 Measurements
 ------------
 

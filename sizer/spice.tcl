@@ -1,5 +1,5 @@
 namespace eval spice {
-    variable errors {(?in)^\s*(error|fatal)\b|no such (device|variable|vector)|simulation\(s\) aborted|timestep too small|could not find|cannot compute|is not available|gmin stepping failed|source stepping failed}
+    variable errors {(?in)^\s*(error|fatal)\y|no such (device|variable|vector)|simulation\(s\) aborted|timestep too small|could not find|cannot compute|is not available|gmin stepping failed|source stepping failed}
     variable jobs 2
     variable corners {
         tt {mos mos_tt res res_typ hbt hbt_typ temperature 27 vdd 3.3}
@@ -64,7 +64,8 @@ proc spice::batch {root decks} {
         set folder [file join $root $name]
         file delete -force $folder
         file mkdir $folder
-        spill [file join $folder .spiceinit] "$kit\nset num_threads=1\n"
+        # transient fallback of an operating point off, as in benches/run.tcl
+        spill [file join $folder .spiceinit] "$kit\nset num_threads=1\noptran 1 1 1 0 0 0\n"
         spill [file join $folder deck.sp] $text
         lappend queue $name $folder
     }

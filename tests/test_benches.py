@@ -1,9 +1,10 @@
 import re
+import shutil
 import subprocess
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, SIZING, run, tool
+from conftest import CASES, PDK_ROOT, ROOT, SIZING, run, tool
 
 BENCHES = ROOT / "benches"
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -131,6 +132,86 @@ def test_an_ngspice_error_fails_the_bench(tmp_path, front):
     assert result.returncode != 0
     assert "ngspice reported" in result.stderr
     assert "bw_khz" not in figures
+
+
+MARKER = "point: operating point solved again at code 96, dt 0.4 K, common 0 K\n"
+ABORTED = "op simulation(s) aborted\n"
+
+
+@pytest.fixture
+def failed_once(tmp_path):
+    shutil.copy(CASES / "op_solved_again.sp", tmp_path)
+    (tmp_path / ".spiceinit").write_text("optran 1 1 1 0 0 0\n")
+    result = run([tool("ngspice"), "-b", "op_solved_again.sp"], cwd=tmp_path, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count(MARKER) == 1 and result.stderr.count(ABORTED) == 1
+    return result.stdout, result.stderr
+
+
+# Prints 1 when the messages that run::solved_again keeps still hold an error.
+def solved_again(folder, output, messages):
+    (folder / "output.txt").write_text(output)
+    (folder / "messages.txt").write_text(messages)
+    script = (f"source {{{BENCHES / 'run.tcl'}}}\n"
+              "set kept [run::solved_again [run::slurp output.txt] [run::slurp messages.txt]]\n"
+              "puts [regexp $run::errors $kept]\n")
+    return subprocess.run([tool("tclsh")], input=script, cwd=folder, capture_output=True, text=True, timeout=60)
+
+
+def test_a_point_solved_again_leaves_no_error_of_its_failure(tmp_path, failed_once):
+    output, messages = failed_once
+    result = solved_again(tmp_path, output, messages)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "0"
+    assert re.search(r"(?m)^Error: The operating point could not be simulated", messages)
+
+
+@pytest.mark.parametrize("change, counts", [
+    (lambda output, messages: (output.replace(MARKER, ""), messages), "aborted 1 operating points and the deck solved 0"),
+    (lambda output, messages: (output.replace(MARKER, MARKER.replace("solved", "solve")), messages), "aborted 1 operating points and the deck solved 0"),
+    (lambda output, messages: (output, messages.replace(ABORTED, ABORTED * 2)), "aborted 2 operating points and the deck solved 1"),
+    (lambda output, messages: (output, messages.replace(ABORTED, "")), "aborted 0 operating points and the deck solved 1"),
+    (lambda output, messages: (output.replace(MARKER, MARKER * 2), messages), "aborted 1 operating points and the deck solved 2"),
+])
+def test_failed_points_and_second_solutions_must_pair(tmp_path, failed_once, change, counts):
+    result = solved_again(tmp_path, *change(*failed_once))
+    assert result.returncode != 0
+    assert counts in result.stderr
+
+
+@pytest.mark.parametrize("line", ["Error: Transient op failed, timestep too small", "tran simulation(s) aborted",
+                                  "Error: incomplete or empty netlist"])
+def test_other_failures_stay_beside_a_point_solved_again(tmp_path, failed_once, line):
+    output, messages = failed_once
+    result = solved_again(tmp_path, output, messages.replace(ABORTED, f"{ABORTED}{line}\n"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "1"
+
+
+def test_dc_bench_solves_a_failed_point_again(tmp_path, front):
+    benches = tmp_path / "benches"
+    shutil.copytree(BENCHES, benches)
+    point = benches / "dc_point.sp"
+    text = point.read_text()
+
+    # deliberate test bug: the planted loop has no solution at the first point, and the second solution breaks it
+    first = "alter idac dc = point_code * ilsb\nop\n"
+    second = "option gminfactor=3 itl2=100\nop\n"
+    assert first in text and second in text
+    text = text.replace(first, "alter idac dc = point_code * ilsb\nif ops eq 0\nalter rplant 1e9\nend\nop\n")
+    point.write_text(text.replace(second, "option gminfactor=3 itl2=100\nalter rplant 1e-9\nop\n"))
+    deck = variant(tmp_path, "dc.sp", ".include front_circuit.sp",
+                   ".include front_circuit.sp\nbplant xplant 0 v = v(yplant) < 0.5 ? 1 : 0\n"
+                   "rplant1 xplant yplant 1\nrplant yplant 0 1e-9")
+
+    folder = tmp_path / "run"
+    folder.mkdir()
+    result = run([tool("tclsh"), str(benches / "dc.tcl"), str(deck), CELL], timeout=600,
+                 env={"SIGNOFF_HEADER": str(header(folder)), "SIGNOFF_NETLIST": str(front), "SIGNOFF_DIR": str(folder)})
+    assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
+    assert result.stdout.count("point: operating point solved again at code 0,") == 1
+    assert result.stdout.count(ABORTED) == 1
+    assert re.search(r"(?m)^headroom_k = ", result.stdout)
 
 
 def pair_deck(folder):

@@ -320,6 +320,7 @@ def test_a_small_pair_deck_against_the_hand_figure(tmp_path, pdk_root):
 @pytest.mark.parametrize("deck, message", [
     ("broken deck\nr1 a 0 1k\n.control\nop\nlet x = v(nowhere)\necho \"sizer end\"\n.endc\n.end\n", "ngspice failed on broken"),
     ("broken deck\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\necho \"figure x 1\"\n.endc\n.end\n", "ended before its end marker"),
+    ("broken deck\nr1 a 0 1k\n.control\nop\necho \"Error: planted\"\necho \"sizer end\"\n.endc\n.end\n", "ngspice failed on broken"),
 ])
 def test_batch_refuses_an_ngspice_error_and_a_missing_end(tmp_path, pdk_root, deck, message):
     (tmp_path / "deck.sp").write_text(deck)
