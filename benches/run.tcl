@@ -104,7 +104,7 @@ proc run::deck {arguments {options {}}} {
     if {$status} {
         fail "ngspice failed on $composed"
     }
-    if {[regexp $errors $output line] || [regexp $errors [solved_again $output $messages] line]} {
+    if {[regexp $errors "$output\n[solved_again $output $messages]" line]} {
         fail "ngspice reported '[string trim $line]' on $composed"
     }
     if {![regexp -line {^ops = } $output]} {
@@ -124,9 +124,12 @@ proc run::solved_again {output messages} {
     if {$aborted != $again} {
         fail "ngspice aborted $aborted operating points and the deck solved $again of them again"
     }
+    if {!$aborted} {
+        return $messages
+    }
     set kept {}
     foreach line [split $messages \n] {
-        if {$aborted && [regexp {^(Warning: (Dynamic gmin|True gmin|source) stepping failed|Error: The operating point could not be simulated successfully\.|\s+Any of the following steps may fail\.!|doAnalyses: Too many iterations without convergence|op simulation\(s\) aborted)$} $line]} {
+        if {[regexp {^(Warning: (Dynamic gmin|True gmin|source) stepping failed|Error: The operating point could not be simulated successfully\.|\s+Any of the following steps may fail\.!|doAnalyses: Too many iterations without convergence|op simulation\(s\) aborted)$} $line]} {
             continue
         }
         lappend kept $line
